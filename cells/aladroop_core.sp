@@ -1,23 +1,29 @@
-* aladroop_core: cross-coupled latch, reset switch and supply footer of one comparator
-.subckt aladroop_core outl outr bankl bankr tail rst en vdd vss
+* aladroop_core: cross-coupled latch, reset switch and supply header of one comparator
+.subckt aladroop_core outl outr bankl bankr rst enb vdd vss
 
 * latch nmos, sources on the triode banks
-xm4l outl outr bankl vss sg13_lv_nmos w=2u l=0.5u ng=2
-xm4r outr outl bankr vss sg13_lv_nmos w=2u l=0.5u ng=2
+xm4l outl outr bankl vss sg13_lv_nmos w=10u l=0.2u ng=4
+xm4r outr outl bankr vss sg13_lv_nmos w=10u l=0.2u ng=4
 
 * latch pmos
-xm5l outl outr vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
-xm5r outr outl vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2
+xm5l outl outr top vdd sg13_lv_pmos w=24u l=0.2u ng=8
+xm5r outr outl top vdd sg13_lv_pmos w=24u l=0.2u ng=8
 
-* reset switch, sized at slow_cold where its gate is about 0.1 V above threshold
-xm6 outl rst outr vss sg13_lv_nmos w=2u l=0.13u ng=2
+* reset switch
+* about 4 mS at slow_cold, where its gate is barely above threshold, so that it holds the
+* shorted latch against its own gain; two mirrored halves give both outputs the same junctions
+xm6a outl rst outr vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm6b outr rst outl vss sg13_lv_nmos w=8u l=0.13u ng=2
 
-* footer: the branches draw current only while clk is high, so the reset phase costs no static power
-xm7 tail en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* header
+* the latch draws no current for a short pulse after the falling edge, so that
+* the shorted outputs fall together and no regeneration can hold them apart
+xm7 top enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 
 * wire estimates
 cwl outl vss 4f
 cwr outr vss 4f
+cwt top vss 4f
 cwbl bankl vss 6f
 cwbr bankr vss 6f
 .ends aladroop_core

@@ -1,28 +1,30 @@
-* aladroop_srlatch: output latch, set when outl falls and reset when outr falls
+* aladroop_srlatch: output latch, set when outr rises and reset when outl rises
 .subckt aladroop_srlatch outl outr q vdd vss
 
-* low-threshold detectors, quiet at the reset level near vdd/2
-xmdln setp outl vss vss sg13_lv_nmos w=1u l=0.13u
-xmdlp setp outl vdd vdd sg13_lv_pmos w=0.3u l=1u
-xmdrn resetp outr vss vss sg13_lv_nmos w=1u l=0.13u
-xmdrp resetp outr vdd vdd sg13_lv_pmos w=0.3u l=1u
+* high-threshold detectors, quiet at the reset and balance levels of the latch
+xmdrn setn outr vss vss sg13_lv_nmos w=0.6u l=0.25u
+xmdrp setn outr vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmdln resetn outl vss vss sg13_lv_nmos w=0.6u l=0.25u
+xmdlp resetn outl vdd vdd sg13_lv_pmos w=4u l=0.13u
 
-* nor latch
-xmn1 qb setp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmn2 qb qi vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp1 qb setp p1 vdd sg13_lv_pmos w=1u l=0.13u
-xmp2 p1 qi vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn3 qi resetp vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmn4 qi qb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp3 qi resetp p2 vdd sg13_lv_pmos w=1u l=0.13u
-xmp4 p2 qb vdd vdd sg13_lv_pmos w=1u l=0.13u
+* nand latch
+xmn1 qi setn n1 vss sg13_lv_nmos w=1u l=0.13u
+xmn2 n1 qbi vss vss sg13_lv_nmos w=1u l=0.13u
+xmp1 qi setn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp2 qi qbi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmn3 qbi resetn n2 vss sg13_lv_nmos w=1u l=0.13u
+xmn4 n2 qi vss vss sg13_lv_nmos w=1u l=0.13u
+xmp3 qbi resetn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmp4 qbi qi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* output driver
-xmon q qb vss vss sg13_lv_nmos w=1u l=0.13u
-xmop q qb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* output driver, with a matching dummy load on qi
+xmon q qbi vss vss sg13_lv_nmos w=1u l=0.13u
+xmop q qbi vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmdn dummy qi vss vss sg13_lv_nmos w=1u l=0.13u
+xmdp dummy qi vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * wire estimates
-cws setp vss 1f
-cwr resetp vss 1f
+cws setn vss 1f
+cwr resetn vss 1f
 cwq q vss 3f
 .ends aladroop_srlatch

@@ -1,0 +1,111 @@
+"""Clocked transients of the whole quantizer for the command benches."""
+
+import os
+from pathlib import Path
+
+from .levels import bit
+from .spice import run
+
+PERIOD = 2.5e-9
+FIRST_EDGE = 1.25e-9
+EDGE = 50e-12
+SAMPLE_DELAY = 2.4e-9
+LEVEL_DELAY = 1.0e-9
+VSET = 0.95
+SPAN = {"fine": 0.168, "coarse": 0.224}
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUTS = [f"therm{k}" for k in range(15)]
+
+
+def corner():
+    """Corner settings from signoff's environment."""
+    try:
+        return {
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ.get("SIGNOFF_DIR", ".")),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def edge(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def staircase(levels, start=0.0):
+    """PWL points of rail - set: level i holds from LEVEL_DELAY after edge i - 1 to the same point of edge i."""
+    points = [(0.0, levels[0] if levels else start)]
+    for cycle in range(1, len(levels)):
+        t = edge(cycle - 1) + LEVEL_DELAY
+        points += [(t, levels[cycle - 1]), (t + EDGE, levels[cycle])]
+    return points
+
+
+def pwl(points, offset=0.0):
+    return " ".join(f"{t:.5e} {offset + v:.6f}" for t, v in points)
+
+
+def deck(title, rail_points, range_points, vdd, header, netlist, extra_save=(), probes=""):
+    therm = " ".join(OUTPUTS)
+    loads = "\n".join(f"cl{k} therm{k} 0 5f" for k in range(15))
+    saves = " ".join(OUTPUTS + list(extra_save))
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/aladroop.sp
+.option num_threads=1
+
+* supply and inputs, each through its own source impedance
+vdd vdd 0 {vdd}
+vrailsrc railsrc 0 pwl({pwl(rail_points, VSET)})
+rrailsrc railsrc vrail 10
+vsetsrc setsrc 0 {VSET}
+rsetsrc setsrc vset 10
+vrefpf refpfsrc 0 {VSET + SPAN['fine']}
+rrefpf refpfsrc vrefp_f 50
+vrefnf refnfsrc 0 {VSET - SPAN['fine']}
+rrefnf refnfsrc vrefn_f 50
+vrefpc refpcsrc 0 {VSET + SPAN['coarse']}
+rrefpc refpcsrc vrefp_c 50
+vrefnc refncsrc 0 {VSET - SPAN['coarse']}
+rrefnc refncsrc vrefn_c 50
+vrange rangesrc 0 pwl({pwl(range_points)})
+rrange rangesrc range 1k
+vclk clksrc 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+rclk clksrc clk 50
+
+xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk {therm} vdd 0 aladroop
+
+* encoder input load
+{loads}
+{probes}
+.control
+set num_threads=1
+save {saves}
+tran 10p {{TSTOP}}
+wrdata {{NAME}}.dat {saves}
+.endc
+.end
+"""
+
+
+def simulate(name, levels, span_range, settings, extra_save=(), probes="", range_points=None):
+    """Runs one cycle a level and returns the run's result and the decision bits of every cycle."""
+    vdd = settings["vdd"]
+    if range_points is None:
+        range_points = [(0.0, vdd if span_range == "coarse" else 0.0)]
+    tstop = edge(len(levels) - 1) + SAMPLE_DELAY + 20e-12
+    text = deck(f"aladroop {name}", staircase(levels), range_points, vdd,
+                settings["header"], settings["netlist"], extra_save, probes)
+    text = text.replace("{TSTOP}", f"{tstop:.5e}").replace("{NAME}", name)
+    result = run(text, settings["folder"], name, tstop, OUTPUTS + list(extra_save))
+    bits = [[bit(result.value(signal, edge(cycle) + SAMPLE_DELAY), vdd) for signal in OUTPUTS]
+            for cycle in range(len(levels))]
+    return result, bits
+
+
+def comparator_bits(bits):
+    """Reorders therm[k] into comparator order, comparator n driving therm[14 - n]."""
+    return [list(reversed(row)) for row in bits]

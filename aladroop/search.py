@@ -1,0 +1,154 @@
+import math
+import numbers
+from dataclasses import dataclass
+
+
+class BracketError(Exception):
+    pass
+
+
+def worst(values):
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick from")
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"non-finite value among {values}")
+    return max(values, key=abs)
+
+
+@dataclass(frozen=True)
+class Threshold:
+    above: float
+    below: float
+
+    def signed_error(self, ideal):
+        return worst([self.above - ideal, self.below - ideal])
+
+    def worst_error(self, ideal):
+        return abs(self.signed_error(ideal))
+
+    @property
+    def hysteresis(self):
+        return self.above - self.below
+
+
+def check_bits(bits, cycles, count):
+    if len(bits) != cycles:
+        raise ValueError(f"simulate returned {len(bits)} cycles for {cycles} levels")
+    for cycle, decisions in enumerate(bits):
+        if len(decisions) != count:
+            raise ValueError(f"cycle {cycle}: {len(decisions)} decisions for {count} comparators")
+        for decision in decisions:
+            if decision not in (0, 1):
+                raise ValueError(f"cycle {cycle}: decision {decision!r} is not 0 or 1")
+
+
+class Schedule:
+    """One transient: a falling pass that approaches each comparator from
+    above, then a rising pass that approaches each from below."""
+
+    def __init__(self, high, low, from_above, from_below):
+        count = len(from_above)
+        self.levels = [high, *from_above, low, *reversed(from_below)]
+        self.above_cycle = [1 + k for k in range(count)]
+        self.below_cycle = [len(self.levels) - 1 - k for k in range(count)]
+
+        falling = self.levels[:count + 1]
+        rising = self.levels[count + 1:]
+        if any(b >= a for a, b in zip(falling, falling[1:])):
+            raise BracketError(f"falling pass is not monotonic: {falling}")
+        if any(b <= a for a, b in zip(rising, rising[1:])):
+            raise BracketError(f"rising pass is not monotonic: {rising}")
+
+    def run(self, simulate):
+        count = len(self.above_cycle)
+        bits = simulate(list(self.levels))
+        check_bits(bits, len(self.levels), count)
+        above = [bits[self.above_cycle[k]][k] for k in range(count)]
+        below = [bits[self.below_cycle[k]][k] for k in range(count)]
+        return above, below
+
+
+def check_ends(decisions, levels, expected, approach, end):
+    for k, decision in enumerate(decisions):
+        if decision != expected:
+            raise BracketError(
+                f"comparator {k} {approach}: {end} end {levels[k]:.6g} V reads "
+                f"{decision}, so its threshold lies outside the bracket")
+
+
+def narrow(bracket, trial, decision):
+    if decision:
+        bracket[1] = trial
+    else:
+        bracket[0] = trial
+
+
+def search(simulate, centers, half_width, rounds):
+    count = len(centers)
+    if count == 0:
+        raise ValueError("no comparators")
+    if any(b >= a for a, b in zip(centers, centers[1:])):
+        raise ValueError("centers must descend, comparator 0 highest")
+    if isinstance(half_width, numbers.Real):
+        half_width = [half_width] * count
+    if len(half_width) != count or min(half_width) <= 0:
+        raise ValueError("one positive half width per comparator")
+    if rounds < 1:
+        raise ValueError("at least one bisection round")
+
+    bottom = [c - w for c, w in zip(centers, half_width)]
+    top = [c + w for c, w in zip(centers, half_width)]
+
+    # lead-in levels a full bracket beyond the outermost ends
+    margin = 2 * max(half_width)
+    high = max(top) + margin
+    low = min(bottom) - margin
+
+    # bracket ends
+    above, below = Schedule(high, low, top, bottom).run(simulate)
+    check_ends(above, top, 1, "from above", "upper")
+    check_ends(below, bottom, 0, "from below", "lower")
+    above, below = Schedule(high, low, bottom, top).run(simulate)
+    check_ends(above, bottom, 0, "from above", "lower")
+    check_ends(below, top, 1, "from below", "upper")
+
+    # bisection
+    above_bracket = [[lo, hi] for lo, hi in zip(bottom, top)]
+    below_bracket = [[lo, hi] for lo, hi in zip(bottom, top)]
+    for _ in range(rounds):
+        above_trial = [(lo + hi) / 2 for lo, hi in above_bracket]
+        below_trial = [(lo + hi) / 2 for lo, hi in below_bracket]
+        above, below = Schedule(high, low, above_trial, below_trial).run(simulate)
+        for k in range(count):
+            narrow(above_bracket[k], above_trial[k], above[k])
+            narrow(below_bracket[k], below_trial[k], below[k])
+
+    return [Threshold((a_lo + a_hi) / 2, (b_lo + b_hi) / 2)
+            for (a_lo, a_hi), (b_lo, b_hi) in zip(above_bracket, below_bracket)]
+
+
+def bisect_one(decide, lo, hi, rounds):
+    if not lo < hi:
+        raise ValueError(f"empty bracket {lo} to {hi}")
+    if rounds < 1:
+        raise ValueError("at least one bisection round")
+
+    def ask(level):
+        decision = decide(level)
+        if decision not in (0, 1):
+            raise ValueError(f"decision {decision!r} at {level:.6g} V is not 0 or 1")
+        return decision
+
+    if ask(lo) != 0:
+        raise BracketError(f"lower end {lo:.6g} V reads 1")
+    if ask(hi) != 1:
+        raise BracketError(f"upper end {hi:.6g} V reads 0")
+
+    for _ in range(rounds):
+        trial = (lo + hi) / 2
+        if ask(trial):
+            hi = trial
+        else:
+            lo = trial
+    return (lo + hi) / 2

@@ -1,0 +1,56 @@
+aladroop ramp: fine range, 400 MS/s, rail swept from -200 mV to +200 mV about the set-point
+.include $ROOT/cells/aladroop.sp
+.option num_threads=1
+.param vset=0.95 span=0.2 tlead=5n tramp=90n
+
+* supply and inputs, each through its own source impedance
+vdd vdd 0 {vdd}
+vrailsrc railsrc 0 pwl(0 {vset-span} {tlead} {vset-span} {tlead+tramp} {vset+span})
+rrailsrc railsrc vrail 10
+vsetsrc setsrc 0 {vset}
+rsetsrc setsrc vset 10
+vrefpf refpfsrc 0 {vset+0.168}
+rrefpf refpfsrc vrefp_f 50
+vrefnf refnfsrc 0 {vset-0.168}
+rrefnf refnfsrc vrefn_f 50
+vrefpc refpcsrc 0 {vset+0.224}
+rrefpc refpcsrc vrefp_c 50
+vrefnc refncsrc 0 {vset-0.224}
+rrefnc refncsrc vrefn_c 50
+vrange rangesrc 0 0
+rrange rangesrc range 1k
+vclk clksrc 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
+rclk clksrc clk 50
+
+xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
++ vdd 0 aladroop
+
+* encoder input load
+cl0 therm0 0 5f
+cl1 therm1 0 5f
+cl2 therm2 0 5f
+cl3 therm3 0 5f
+cl4 therm4 0 5f
+cl5 therm5 0 5f
+cl6 therm6 0 5f
+cl7 therm7 0 5f
+cl8 therm8 0 5f
+cl9 therm9 0 5f
+cl10 therm10 0 5f
+cl11 therm11 0 5f
+cl12 therm12 0 5f
+cl13 therm13 0 5f
+cl14 therm14 0 5f
+
+* threshold replica of one triode element, 100 nA a square at 50 mV
+xreplica vth vth 0 0 sg13_lv_nmos w=0.3u l=2.3u
+ireplica vdd vth 13n
+
+.control
+set num_threads=1
+save therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd#branch clk xdut.xslice01.bankl vrail vth
+tran 10p 96.25n
+wrdata ramp.dat therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 i(vdd) xdut.xslice01.bankl vrail vth
+.endc
+.end
