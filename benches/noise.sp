@@ -2,8 +2,9 @@ aladroop noise: comparator 1 in its settled reset phase at balance, input-referr
 .option num_threads=1
 .param vset=0.95 threshold=0.144
 
-* the clocked latch has no periodic noise analysis here, so the estimate takes the linear
-* reset phase just before release, where the input imbalance is set, and integrates to 2 GHz
+* ngspice has no periodic noise analysis, so the estimate takes the linear reset phase just
+* before release, where the input imbalance is set, and integrates the input-referred density
+* up to 400 MHz, the bandwidth of the 200 ohm input network. This is an estimate only.
 vdd vdd 0 {vdd}
 vrail vrail 0 dc {vset+threshold} ac 1
 vset vset 0 {vset}
@@ -20,9 +21,10 @@ cload q 0 5f
 
 .control
 set num_threads=1
-noise v(xdut.outl, xdut.outr) vrail dec 20 1meg 2g
+noise v(xdut.outl, xdut.outr) vrail dec 20 1meg 400meg
 setplot noise2
 let input_mv = sqrt(inoise_total) * 1000
-print input_mv
+let density_nv = noise1.inoise_spectrum[0] * 1e9
+print input_mv density_nv
 .endc
 .end
