@@ -1,9 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/aladroop.toml
 
-.PHONY: all netlists tables ramp test pytest signoff clean
+.PHONY: all setup netlists tables ramp gm test pytest signoff clean
 
 all: netlists
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
 
 netlists:
 	$(PYTHON) cells/make_slices.py
@@ -11,17 +14,20 @@ netlists:
 tables:
 	$(PYTHON) -m aladroop.tables --out doc/device_tables.md
 
-ramp: netlists
+ramp: setup netlists
 	signoff sim $(CONFIG) ramp --corner tt
 	signoff sim $(CONFIG) thresholds_fine --corner tt
 
-pytest:
+gm:
+	$(PYTHON) -m aladroop.offset_gm
+
+pytest: setup
 	$(PYTHON) -m pytest -q tests; status=$$?; if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
 signoff:
 	signoff run $(CONFIG)
 
-test: netlists pytest
+test: setup netlists pytest
 	@echo 'open items (signoff/pending):'
 	@cat signoff/pending
 	signoff run $(CONFIG)

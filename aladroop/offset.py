@@ -8,8 +8,8 @@ from .search import BracketError, bisect_one
 from .spice import SimulationError, run
 
 LEAD = 2
-HALF_WIDTH = 0.040
-ROUNDS = 5
+HALF_WIDTH = 0.300
+ROUNDS = 9
 
 
 def deck(level, vdd, header, netlist):

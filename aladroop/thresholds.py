@@ -28,20 +28,24 @@ def main():
     kicks = {"rail": [], "ref": []}
     runs = []
 
+    # each level is held for a settling cycle and read in the next, because a step of one
+    # threshold spacing leaves about a tenth of itself on rail after one cycle
     def run_levels(levels):
         name = f"thresholds_{len(runs)}"
         runs.append(name)
-        padded = [levels[0]] * LEAD + list(levels)
+        padded = [levels[0]] * LEAD + [level for level in levels for _ in range(2)]
         result, bits = simulate(name, padded, args.range, settings,
                                 extra_save=["xdut.rail", "xdut.set", "xdut.refp", "xdut.refn"])
+        read = list(range(LEAD + 1, len(padded), 2))
 
         # input and reference deviation at release
-        for cycle, level in enumerate(padded[LEAD:], LEAD):
+        for cycle in read:
             t = edge(cycle) + RELEASE
-            kicks["rail"].append(result.value("xdut.rail", t) - result.value("xdut.set", t) - level)
+            kicks["rail"].append(result.value("xdut.rail", t) - result.value("xdut.set", t) - padded[cycle])
             kicks["ref"].append(worst([result.value("xdut.refp", t) - VSET - span,
                                        result.value("xdut.refn", t) - VSET + span]))
-        return comparator_bits(bits)[LEAD:]
+        ordered = comparator_bits(bits)
+        return [ordered[cycle] for cycle in read]
 
     thresholds = search(run_levels, centers, args.half_width, args.rounds)
 

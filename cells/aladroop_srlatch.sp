@@ -2,6 +2,8 @@
 .subckt aladroop_srlatch outl outr q vdd vss
 
 * high-threshold detectors, quiet at the reset and balance levels of the latch
+* 4 um of pmos against 0.6 um of nmos puts the trip near 0.7 vdd, above the balance
+* level of the outputs (0.59 V at tt, 0.75 V at fast_hot)
 xmdrn setn outr vss vss sg13_lv_nmos w=0.6u l=0.25u
 xmdrp setn outr vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmdln resetn outl vss vss sg13_lv_nmos w=0.6u l=0.25u

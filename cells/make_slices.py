@@ -33,6 +33,8 @@ def slice_text(n):
         f".subckt aladroop_slice_{n:02d} rail set setref refp refn rst enb q vdd vss",
         "",
         "* left input bank",
+        "* each element has 0.69 um2 of gate, within the 12 fF budget, and 4.1 uS of dI/dVg at",
+        "* 0.1 V of Vds (tt), so that a branch settles near 110 uA with about 0.12 V of Vds1",
     ]
     lines += [f"xmil{i:02d} bankl rail vss vss {ELEMENT}" for i in range(14)]
     lines += ["", "* left reference bank"]

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed, and a second reading added four cases.
 Each finding below states its failing case, how severe it was, what was changed and which
 bench or test now covers it. Findings 11 and 12 came from the first simulations of the whole
-quantizer and were reviewed in the same way.
+quantizer and were reviewed in the same way, and finding 13 from its threshold search.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +121,12 @@ quantizer and were reviewed in the same way.
      - The header closes again 0.3 ns after the falling edge, so the branch currents settle
        for about 0.95 ns with the outputs shorted before the switch opens.
      - ramp, decision
+   * - 13
+     - The staircase of the threshold search stepped by one threshold spacing a cycle, and the
+       rail network (about 0.65 ns with the gate load of 15 slices) left 2.5 to 3.5 mV of each
+       24 mV step at the next release. Descending and ascending passes read thresholds 5 to
+       7.5 mV apart, which looked like hysteresis of the comparator.
+     - medium
+     - Each level is held for one settling cycle and read in the next. The bench prints
+       kick_rail_mv, the worst deviation of rail - set from its level at release.
+     - thresholds benches

@@ -103,9 +103,9 @@ def test_hysteresis_is_seen_from_both_sides():
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the brief expects above = T + h and below = T - h, but a comparator that trips at "
-    "T + h rising and T - h falling reads T - h when approached from above"))
-def test_hysteresis_as_briefed():
+    "listed miss: expects above = T + h and below = T - h, as the review case words it, but a "
+    "comparator that trips at T + h rising and T - h falling reads T - h from above"))
+def test_hysteresis_as_worded_in_review():
     h = 7e-3
     results = search(Comparators(IDEAL, hysteresis=h), IDEAL, HALF_WIDTH, ROUNDS)
     for ideal, result in zip(IDEAL, results):
