@@ -38,8 +38,8 @@ rclk clksrc clk 50
 * input networks as in the top level
 xrrail vrail rail 0 rppd w=2u l=1.28u
 xrset vset set 0 rppd w=2u l=1.28u
-xrsetref vset setref 0 rppd w=2u l=3.6u
-xcsetref setref 0 cap_cmim w=36.5u l=36.5u
+xrsetref vset setref 0 rppd w=4u l=1.43u
+xcsetref setref 0 cap_cmim w=85.6u l=85.6u
 xrefsel vrefp_f vrefn_f vrefp_c vrefn_c 0 refp refn vdd 0 aladroop_refsel
 xclkbuf clk rst enb vdd 0 aladroop_clkbuf
 

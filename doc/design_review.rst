@@ -27,7 +27,8 @@ quantizer and were reviewed in the same way, and finding 13 from its threshold s
        mismatch reaches the input multiplied by 3 to 30.
      - high
      - None found by analysis that also meets power and decision time. Measured on the
-       schematic, see the offset note. The row stays open and is not eased.
+       schematic at tt and slow_cold (about 76 mV sigma at tt, see "Offset of comparator
+       1"). The row stays open and is not eased.
      - offset, 30 seeds
    * - 3
      - Regeneration from 12 mV needs about 200 uA a branch, which costs 3.6 mW of static
