@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from .levels import InvalidLevel
 from .quantizer import SPAN, VSET, comparator_bits, corner, edge, simulate
@@ -31,7 +30,9 @@ def main():
 
     # each level is held for a settling cycle and read in the next, because a step of one
     # threshold spacing leaves about a tenth of itself on rail after one cycle
-    def run_pass(name, levels):
+    def run_levels(levels):
+        name = f"thresholds_{len(runs)}"
+        runs.append(name)
         padded = [levels[0]] * LEAD + [level for level in levels for _ in range(2)]
         result, bits = simulate(name, padded, args.range, settings,
                                 extra_save=["xdut.rail", "xdut.set", "xdut.refp", "xdut.refn"])
@@ -45,16 +46,6 @@ def main():
                                        result.value("xdut.refn", t) - VSET + span]))
         ordered = comparator_bits(bits)
         return [ordered[cycle] for cycle in read]
-
-    # the descending and the ascending pass run side by side, each from its own lead-in level
-    def run_levels(levels):
-        name = f"thresholds_{len(runs)}"
-        runs.append(name)
-        half = len(levels) // 2
-        with ThreadPoolExecutor(2) as pool:
-            above = pool.submit(run_pass, f"{name}_above", levels[:half])
-            below = pool.submit(run_pass, f"{name}_below", levels[half:])
-            return above.result() + below.result()
 
     thresholds = search(run_levels, centers, args.half_width, args.rounds)
 
