@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aladroop.toml
 
-.PHONY: all setup netlists tables ramp gm test pytest signoff clean
+.PHONY: all setup netlists tables ramp gm plots test pytest signoff clean
 
 all: netlists
 
@@ -20,6 +20,11 @@ ramp: setup netlists
 
 gm:
 	$(PYTHON) -m aladroop.offset_gm
+
+# datasheet plots from the last full sign-off run; LABEL names that run
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m aladroop.plots build/signoff/aladroop/spec --label "$(LABEL)"
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests; status=$$?; if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status

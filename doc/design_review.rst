@@ -52,8 +52,10 @@ quantizer and were reviewed in the same way, and finding 13 from its threshold s
      - The simulator figure was 7.6 us a device and time point, not 15 us, so the planned
        threshold benches took 122 CPU minutes.
      - high
-     - Three bisection rounds a search, every bench with its own minutes.
-     - CI time table in doc/ci_time.rst
+     - Three bisection rounds a search, every bench with its own minutes. The clean-clone CI
+       run of 2026-12-25 took 55 minutes on 8 cores, over the 30 aimed at and within 120.
+       The threshold searches at tt and fast_hot (45 minutes each) are the longest path.
+     - the table "CI run time" in doc/
    * - 7
      - No input was mid-code in both ranges, and the reference time constant was 3.6 to 4 ns.
      - medium

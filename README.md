@@ -22,11 +22,39 @@ selects a fine range of 24 mV steps (±192 mV) or a coarse range of 32 mV steps 
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet) with the kit's junction areas and
-estimated wire loads. Each names the run that made it. Rows that are not met are listed, with
-their reasons, in signoff/pending.
+Every figure is from the schematic (no block is drawn yet) with the kit's junction areas
+and estimated wire loads. The table comes from the clean-clone CI run of 2026-12-25
+(`.ci/run`, which runs `signoff run signoff/aladroop.toml`). The offset figures at slow_cold come
+from `signoff sim signoff/aladroop.toml offset --corner slow_cold`, run on 2026-12-24, also
+on the schematic. Run times are in "CI run time" in doc/.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| ramp, distinct codes (fine range, 400 MS/s) | 16 | 16 | 13 | 15 | 16 |
+| power (mW) | 3.6 at tt | 3.38 | 1.73 | 1.97 | 6.25 |
+| Vds1 in reset, comparator 1 (mV) | | 116 | 16 | 27 | 276 |
+| branch current in reset (uA) | | 138 | 71 | 34 | 261 |
+| lowest element's Vds/Vdsat in reset | | 0.21 | 0.03 | 0.06 | 0.41 |
+| threshold error, fine range (mV) | 6 | 6.25 | outside the ±10 mV bracket | outside the ±10 mV bracket | 6.25 |
+| threshold error, coarse range (mV) | 6 | 8.75 | outside the ±10 mV bracket | outside the ±10 mV bracket | 8.75 |
+| hysteresis, both ranges (mV) | | 2.5 | | | 2.5 |
+| refp and refn deviation at release, fine range (mV) | | 6.0 | | | 11.3 |
+| decision time at 12 mV (ns) | 1.0 | 0.845 | wrong decision | wrong decision | 0.647 |
+| output equalization at release (mV) | | 0.66 | | | 0.73 |
+| range toggle (cycles) | 4 | 3 | 7 | 7 | 3 |
+| offset sigma, comparator 1 (mV) | 8 | 76 (29 of 30 samples) | 162 (18 of 30 samples) | | |
+| input noise, .noise estimate (mV rms, stretch) | 1 | 86 | 125 | 103 | 69 |
+
+Threshold figures have a resolution of 1.25 mV. Samples of the offset bench whose threshold
+lies outside its ±300 mV bracket are left out of the sigma, which therefore understates it.
+The rows that fail are listed with their causes in signoff/pending, and the offset is
+discussed in "Offset of comparator 1".
+
+![ramp transfer](doc/ramp.png)
+
+![threshold error](doc/thresholds.png)
+
+Both plots are drawn by `make plots LABEL=...` (aladroop/plots.py) from that run's folder.
 
 ## Ports
 
@@ -58,7 +86,7 @@ takes the result.
 
 Two commands do all the set-up on a machine that has the tools listed below. The first
 converts a ramp at the typical corner and prints its codes, then bisects the fine-range
-thresholds. The second runs the tests: it regenerates the netlists, runs pytest, prints the
+thresholds (about 5 and 45 minutes). The second runs the tests: it regenerates the netlists, runs pytest, prints the
 open items and runs the sign-off.
 
     make ramp
@@ -69,7 +97,7 @@ last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN mean
 failing item stands in signoff/pending.
 
 Tools: ngspice 45, the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy and pytest (the
-Makefile installs both from PyPI), GNU make and patch (.ci/run installs both from Debian).
+Makefile installs both from PyPI, and matplotlib for the plots), GNU make and patch (.ci/run installs both from Debian).
 
 ## Files
 
@@ -80,4 +108,4 @@ Makefile installs both from PyPI), GNU make and patch (.ci/run installs both fro
 | aladroop/ | Python: threshold search, ramp decoder, command benches, device tables |
 | signoff/ | the sign-off configuration, the copied limits and signoff/pending |
 | tests/ | pytest, own inputs in tests/cases/, the planted fault in tests/faults/ |
-| doc/ | design review, offset note, CI time, device tables and a note for each design failure |
+| doc/ | design review, offset note, CI time, device tables, datasheet plots and a note for each design failure |
