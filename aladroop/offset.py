@@ -3,7 +3,7 @@
 import sys
 
 from .levels import InvalidLevel, bit
-from .quantizer import EDGE, FIRST_EDGE, PERIOD, SAMPLE_DELAY, SPAN, VSET, corner, edge
+from .quantizer import SAMPLE_DELAY, SPAN, VSET, clock, corner, edge, sources
 from .search import BracketError, bisect_one
 from .spice import SimulationError, run
 
@@ -19,21 +19,8 @@ def deck(level, vdd, header, netlist):
 .include {netlist}
 .option num_threads=1
 
-vdd vdd 0 {vdd}
-vrailsrc railsrc 0 {VSET + level}
-rrailsrc railsrc vrail 10
-vsetsrc setsrc 0 {VSET}
-rsetsrc setsrc vset 10
-vrefpf refpfsrc 0 {VSET + SPAN['fine']}
-rrefpf refpfsrc vrefp_f 50
-vrefnf refnfsrc 0 {VSET - SPAN['fine']}
-rrefnf refnfsrc vrefn_f 50
-vrefpc refpcsrc 0 {VSET + SPAN['coarse']}
-rrefpc refpcsrc vrefp_c 50
-vrefnc refncsrc 0 {VSET - SPAN['coarse']}
-rrefnc refncsrc vrefn_c 50
-vclk clksrc 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-rclk clksrc clk 50
+{sources(vdd, VSET + level)}
+{clock(vdd)}
 
 * input networks as in the top level
 xrrail vrail rail 0 rppd w=2u l=1.28u

@@ -47,6 +47,28 @@ def pwl(points, offset=0.0):
     return " ".join(f"{t:.5e} {offset + v:.6f}" for t, v in points)
 
 
+def sources(vdd, rail):
+    """Supply, rail, set-point and both reference pairs, each behind its source impedance."""
+    return f"""vdd vdd 0 {vdd}
+vrailsrc railsrc 0 {rail}
+rrailsrc railsrc vrail 10
+vsetsrc setsrc 0 {VSET}
+rsetsrc setsrc vset 10
+vrefpf refpfsrc 0 {VSET + SPAN['fine']}
+rrefpf refpfsrc vrefp_f 50
+vrefnf refnfsrc 0 {VSET - SPAN['fine']}
+rrefnf refnfsrc vrefn_f 50
+vrefpc refpcsrc 0 {VSET + SPAN['coarse']}
+rrefpc refpcsrc vrefp_c 50
+vrefnc refncsrc 0 {VSET - SPAN['coarse']}
+rrefnc refncsrc vrefn_c 50"""
+
+
+def clock(vdd):
+    return f"""vclk clksrc 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
+rclk clksrc clk 50"""
+
+
 def deck(title, rail_points, range_points, vdd, header, netlist, extra_save=(), probes=""):
     therm = " ".join(OUTPUTS)
     loads = "\n".join(f"cl{k} therm{k} 0 5f" for k in range(15))
@@ -58,23 +80,10 @@ def deck(title, rail_points, range_points, vdd, header, netlist, extra_save=(), 
 .option num_threads=1
 
 * supply and inputs, each through its own source impedance
-vdd vdd 0 {vdd}
-vrailsrc railsrc 0 pwl({pwl(rail_points, VSET)})
-rrailsrc railsrc vrail 10
-vsetsrc setsrc 0 {VSET}
-rsetsrc setsrc vset 10
-vrefpf refpfsrc 0 {VSET + SPAN['fine']}
-rrefpf refpfsrc vrefp_f 50
-vrefnf refnfsrc 0 {VSET - SPAN['fine']}
-rrefnf refnfsrc vrefn_f 50
-vrefpc refpcsrc 0 {VSET + SPAN['coarse']}
-rrefpc refpcsrc vrefp_c 50
-vrefnc refncsrc 0 {VSET - SPAN['coarse']}
-rrefnc refncsrc vrefn_c 50
+{sources(vdd, f"pwl({pwl(rail_points, VSET)})")}
 vrange rangesrc 0 pwl({pwl(range_points)})
 rrange rangesrc range 1k
-vclk clksrc 0 pulse(0 {vdd} {FIRST_EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})
-rclk clksrc clk 50
+{clock(vdd)}
 
 xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk {therm} vdd 0 aladroop
 
