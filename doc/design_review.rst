@@ -5,6 +5,10 @@ The plan was reviewed before any circuit existed, and a second reading added fou
 Each finding below states its failing case, how severe it was, what was changed and which
 bench or test now covers it. Findings 11 and 12 came from the first simulations of the whole
 quantizer and were reviewed in the same way, and finding 13 from its threshold search.
+Figures in findings 1 to 10 and 4.1 to 4.4 are the review's hand estimates, not simulated.
+Those in findings 11 to 13 come from development runs of 2026-12-24 on the schematic, whose
+folders were not kept, and the measured figures quoted in the fix column come from the
+clean-clone CI run of 2026-12-25 on the schematic unless they name another run.
 
 .. list-table::
    :header-rows: 1

@@ -16,3 +16,5 @@ The reference line of the set-point was built with 2 pF like refp and refn, alth
 carries 308 gates against 56, and it still held 13 mV of kick at release. It now has
 11 pF and 110 ohm, the same capacitance and time constant per gate as the other reference
 lines, and the transmission gates grew so that refp and refn see about the same resistance.
+
+The figures above come from ramp and threshold-bench development runs of 2026-12-24 on the schematic, whose folders were not kept.

@@ -10,3 +10,5 @@ asymmetry of the first reset switch tipped every decision the same way.
 The header now closes 0.3 ns after the falling edge, so the currents settle with the outputs
 shorted for about 0.95 ns before the rising edge opens the switch, and the switch is split
 into two mirrored halves so that both outputs carry the same junctions.
+
+The failure was seen in ramp and decision-bench development runs of 2026-12-24 on the schematic, whose folders were not kept.
