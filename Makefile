@@ -1,25 +1,41 @@
 PYTHON ?= python3
 CONFIG := signoff/aladroop.toml
 
-.PHONY: all setup netlists tables ramp gm plots test pytest signoff clean
+.PHONY: all setup netlists layout tables ramp thresholds gm elements referral crossings plots test pytest signoff clean
 
 all: netlists
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 netlists:
 	$(PYTHON) cells/make_slices.py
+
+# drawn slice 01, written to build/gds (never committed)
+layout:
+	$(PYTHON) layout/slice01.py
 
 tables:
 	$(PYTHON) -m aladroop.tables --out doc/device_tables.md
 
 ramp: setup netlists
 	signoff sim $(CONFIG) ramp --corner tt
+
+thresholds: setup netlists
 	signoff sim $(CONFIG) thresholds_fine --corner tt
 
 gm:
 	$(PYTHON) -m aladroop.offset_gm
+
+# longer sweeps, run outside CI; their results are recorded in doc/
+elements:
+	$(PYTHON) -m aladroop.elements
+
+referral:
+	$(PYTHON) -m aladroop.referral
+
+crossings:
+	$(PYTHON) -m aladroop.crossings
 
 # datasheet plots from the last full sign-off run; LABEL names that run
 plots:
@@ -32,7 +48,7 @@ pytest: setup
 signoff:
 	signoff run $(CONFIG)
 
-test: setup netlists pytest
+test: setup netlists layout pytest
 	@echo 'open items (signoff/pending):'
 	@cat signoff/pending
 	signoff run $(CONFIG)

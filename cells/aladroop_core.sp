@@ -1,31 +1,31 @@
-* aladroop_core: cross-coupled latch, reset switch and supply header of one comparator
-.subckt aladroop_core outl outr bankl bankr rst enb vdd vss
+* aladroop_core: precharged latch over cascoded banks, one comparator
+.subckt aladroop_core outl outr bankl bankr tail vb ck ckb vdd vss
 
-* latch nmos, sources on the triode banks
-* L of 0.2 um has a lower threshold than 0.13 um in this kit, and 10 um carry the 110 uA of
-* a branch at about 0.45 V of Vgs (12 uA/um at 0.5 V, tt), which leaves Vds1 to the banks
-xm4l outl outr bankl vss sg13_lv_nmos w=10u l=0.2u ng=4
-xm4r outr outl bankr vss sg13_lv_nmos w=10u l=0.2u ng=4
+* precharge, on while ck is low
+xmpl outl ck vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpr outr ck vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* latch pmos, 3.2 uA/um at 0.5 V (tt), sized for the same current at about 0.58 V
-xm5l outl outr top vdd sg13_lv_pmos w=24u l=0.2u ng=8
-xm5r outr outl top vdd sg13_lv_pmos w=24u l=0.2u ng=8
+* latch pmos
+xm5l outl outr vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
+xm5r outr outl vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
+
+* latch nmos
+xm4l outl outr nl vss sg13_lv_nmos w=8u l=0.2u ng=2
+xm4r outr outl nr vss sg13_lv_nmos w=8u l=0.2u ng=2
+
+* equalizer below the latch
+* a pmos, because body effect cuts an nmos off near the 0.8 V that these nodes reach in reset
+xmeq nl ck nr vdd sg13_lv_pmos w=1u l=0.13u
+
+* cascodes
+xm3l nl vb bankl vss sg13_lv_nmos w=10u l=0.5u ng=2
+xm3r nr vb bankr vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * reset switch
-* 1.6 mS at tt, above half the latch gm of 2.6 mS, so the shorted latch holds still while the
-* currents settle; two mirrored halves give both outputs the same junctions
-xm6a outl rst outr vss sg13_lv_nmos w=8u l=0.13u ng=2
-xm6b outr rst outl vss sg13_lv_nmos w=8u l=0.13u ng=2
+* equalizes the bank drains, which sit near 0.3 V in reset where it has gate drive; it has
+* no path to vss, so nothing flows while the outputs are precharged
+xm6 bankl ckb bankr vss sg13_lv_nmos w=2u l=0.13u
 
-* header
-* the latch draws no current for a short pulse after the falling edge, so that the shorted
-* outputs fall together and no regeneration can hold them apart; about 20 mV drop at tt
-xm7 top enb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-
-* wire estimates
-cwl outl vss 4f
-cwr outr vss 4f
-cwt top vss 4f
-cwbl bankl vss 6f
-cwbr bankr vss 6f
+* footer, shared by the element sources of both banks
+xm7 tail ck vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 .ends aladroop_core

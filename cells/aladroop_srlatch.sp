@@ -1,32 +1,25 @@
-* aladroop_srlatch: output latch, set when outr rises and reset when outl rises
+* aladroop_srlatch: output latch, set when outl falls and reset when outr falls
 .subckt aladroop_srlatch outl outr q vdd vss
 
-* high-threshold detectors, quiet at the reset and balance levels of the latch
-* 4 um of pmos against 0.6 um of nmos puts the trip near 0.7 vdd, above the balance
-* level of the outputs (0.59 V at tt, 0.75 V at fast_hot)
-xmdrn setn outr vss vss sg13_lv_nmos w=0.6u l=0.25u
-xmdrp setn outr vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmdln resetn outl vss vss sg13_lv_nmos w=0.6u l=0.25u
-xmdlp resetn outl vdd vdd sg13_lv_pmos w=4u l=0.13u
+* output inverters
+* both latch outputs see the same small gate, whatever the stored state
+xmsn set outl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmsp set outl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmrn reset outr vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmrp reset outr vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* nand latch
-xmn1 qi setn n1 vss sg13_lv_nmos w=1u l=0.13u
-xmn2 n1 qbi vss vss sg13_lv_nmos w=1u l=0.13u
-xmp1 qi setn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmp2 qi qbi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmn3 qbi resetn n2 vss sg13_lv_nmos w=1u l=0.13u
-xmn4 n2 qi vss vss sg13_lv_nmos w=1u l=0.13u
-xmp3 qbi resetn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmp4 qbi qi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-
-* output driver, with a matching dummy load on qi
-xmon q qbi vss vss sg13_lv_nmos w=1u l=0.13u
-xmop q qbi vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmdn dummy qi vss vss sg13_lv_nmos w=1u l=0.13u
-xmdp dummy qi vdd vdd sg13_lv_pmos w=2u l=0.13u
+* nor latch, holds while both inverter outputs are low in reset
+xmn1 qb set vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmn2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp1 qb set p1 vdd sg13_lv_pmos w=2u l=0.13u
+xmp2 p1 q vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn3 q reset vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmn4 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp3 q reset p2 vdd sg13_lv_pmos w=2u l=0.13u
+xmp4 p2 qb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * wire estimates
-cws setn vss 1f
-cwr resetn vss 1f
+cws set vss 1f
+cwr reset vss 1f
 cwq q vss 3f
 .ends aladroop_srlatch
