@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/aladroop.toml
 
-.PHONY: all setup netlists layout tables ramp thresholds gm elements referral crossings plots test pytest signoff clean
+.PHONY: all setup netlists layout tables ramp thresholds elements referral crossings plots test pytest signoff clean
 
 all: netlists
 
@@ -23,9 +23,6 @@ ramp: setup netlists
 
 thresholds: setup netlists
 	signoff sim $(CONFIG) thresholds_fine --corner tt
-
-gm:
-	$(PYTHON) -m aladroop.offset_gm
 
 # longer sweeps, run outside CI; their results are recorded in doc/
 elements:

@@ -2,27 +2,19 @@
 
 import sys
 
-import numpy as np
-
 from .levels import InvalidLevel
 from .quantizer import SPAN, comparator_bits, corner, edge, simulate
 from .search import BracketError, bisect_one
 from .spice import SimulationError
+from .waves import crossing
 
 LEAD = 2
+SETTLE = 6
 OVERDRIVE = 0.012
+# wider than the threshold limit, because the row is the decision time about the own threshold
+BRACKET = 0.030
+FULL_SCALE = 0.2
 OUTPUT = "therm13"
-
-
-def crossing(time, wave, level, start, stop):
-    """First time after start at which wave crosses level, or None."""
-    window = (time >= start) & (time <= stop)
-    t, v = time[window], wave[window] - level
-    change = np.nonzero(np.sign(v[1:]) != np.sign(v[:-1]))[0]
-    if not len(change):
-        return None
-    i = change[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
 def main():
@@ -31,30 +23,43 @@ def main():
     ideal = 12 / 14 * SPAN["fine"]
     runs = []
 
+    # the lines and vb take several cycles from the operating point to their periodic state,
+    # so each level is read after SETTLE cycles; the 50 ps step is the threshold search's own
     def decide(level):
         name = f"bisect_{len(runs)}"
         runs.append(name)
-        _, bits = simulate(name, [level] * (LEAD + 1), "fine", settings)
-        return comparator_bits(bits)[LEAD][1]
+        _, bits = simulate(name, [level] * (SETTLE + 1), "fine", settings, max_step=50e-12)
+        return comparator_bits(bits)[SETTLE][1]
 
-    threshold = bisect_one(decide, ideal - 0.010, ideal + 0.010, 5)
+    threshold = bisect_one(decide, ideal - BRACKET, ideal + BRACKET, 6)
     print(f"comparator 1 threshold {1e3 * threshold:.2f} mV", file=sys.stderr)
 
-    levels = [threshold - OVERDRIVE] * LEAD
+    # full-scale decisions both ways, then one settling cycle, because a full-scale step
+    # leaves several millivolts on rail after one cycle
+    levels = [-FULL_SCALE, FULL_SCALE] * LEAD + [threshold - OVERDRIVE]
+    first = len(levels)
     levels += [threshold + OVERDRIVE, threshold - OVERDRIVE] * 3
-    saves = ["clk", "xdut.rst", "xdut.xslice01.outl", "xdut.xslice01.outr"]
+    saves = ["clk", "xdut.ck", "xdut.xslice01.bankl", "xdut.xslice01.bankr"]
     result, bits = simulate("decision", levels, "fine", settings, extra_save=saves)
 
     times, residues = [], []
     for cycle in range(LEAD, len(levels)):
+        # bank drains of comparator 1 where ck rises, on every cycle after the first two
+        rise = crossing(result.time, result.waves["xdut.ck"], vdd / 2, edge(cycle), edge(cycle) + 0.5e-9, direction=1)
+        if rise is None:
+            raise SimulationError(f"cycle {cycle}: ck never rose")
+        residues.append(result.value("xdut.xslice01.bankl", rise) - result.value("xdut.xslice01.bankr", rise))
+        if cycle < first:
+            continue
+
         expected = 1 if levels[cycle] > threshold else 0
         if comparator_bits(bits)[cycle][1] != expected:
             raise SimulationError(f"cycle {cycle}: comparator 1 decided {1 - expected} at "
                                   f"{1e3 * (levels[cycle] - threshold):+.1f} mV of overdrive")
         start = crossing(result.time, result.waves["clk"], vdd / 2, edge(cycle) - 0.2e-9, edge(cycle) + 0.2e-9)
-        done = crossing(result.time, result.waves[OUTPUT], vdd / 2, start, edge(cycle) + 2.4e-9) if start else None
         if start is None:
             raise SimulationError(f"cycle {cycle}: no clock edge found")
+        done = crossing(result.time, result.waves[OUTPUT], vdd / 2, start, edge(cycle) + 2.4e-9)
 
         # an output that keeps its level needs no transition
         if done is None:
@@ -63,12 +68,6 @@ def main():
                 continue
             raise SimulationError(f"cycle {cycle}: therm13 never crossed vdd/2")
         times.append(done - start)
-
-        # output equalization where rst crosses vdd/2 on its way down
-        release = crossing(result.time, result.waves["xdut.rst"], vdd / 2, start, start + 1e-9)
-        if release is None:
-            raise SimulationError(f"cycle {cycle}: rst never fell")
-        residues.append(result.value("xdut.xslice01.outl", release) - result.value("xdut.xslice01.outr", release))
 
     if not times:
         raise SimulationError("no decision changed the output")

@@ -1,77 +1,72 @@
-"""Threshold of comparator 1 alone, with its clock buffer and its input and reference networks."""
+"""Threshold of comparator 1 alone, bisected from above and from below in one transient."""
 
+import argparse
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from .levels import InvalidLevel, bit
-from .quantizer import SAMPLE_DELAY, SPAN, VSET, clock, corner, edge, sources
-from .search import BracketError, bisect_one
-from .spice import SimulationError, run
+import numpy as np
 
-LEAD = 2
-HALF_WIDTH = 0.300
-ROUNDS = 9
-
-
-def deck(level, vdd, header, netlist):
-    tstop = edge(LEAD) + SAMPLE_DELAY + 20e-12
-    return tstop, f"""aladroop offset of comparator 1
-.include {header}
-.include {netlist}
-.option num_threads=1
-
-{sources(vdd, VSET + level)}
-{clock(vdd)}
-
-* input networks as in the top level
-xrrail vrail rail 0 rppd w=2u l=1.28u
-xrset vset set 0 rppd w=2u l=1.28u
-xrsetref vset setref 0 rppd w=4u l=1.43u
-xcsetref setref 0 cap_cmim w=85.6u l=85.6u
-xrefsel vrefp_f vrefn_f vrefp_c vrefn_c 0 refp refn vdd 0 aladroop_refsel
-xclkbuf clk rst enb vdd 0 aladroop_clkbuf
-
-xdut rail set setref refp refn rst enb q vdd 0 aladroop_slice_01
-
-* the other 14 slices, as gate loads
-cother_rail rail 0 1.2p
-cother_set set 0 1.2p
-cother_setref setref 0 1.7p
-cother_refp refp 0 0.3p
-cother_refn refn 0 0.3p
-cother_rst rst 0 360f
-cother_enb enb 0 280f
-cload q 0 5f
-
-.control
-set num_threads=1
-save q
-tran 10p {tstop:.5e}
-wrdata {{NAME}}.dat q
-.endc
-.end
-"""
+from .levels import InvalidLevel
+from .quantizer import corner
+from .search import BracketError
+from .slice import HALF_WIDTH, ROUNDS, ideal, measure, own_settings, resolution, snapshot
+from .spice import SimulationError
 
 
 def main():
+    # the row runs the defaults; a wider or moved bracket is for design runs only
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--center-mv", type=float, default=1e3 * ideal())
+    parser.add_argument("--half-width-mv", type=float, default=1e3 * HALF_WIDTH)
+    parser.add_argument("--rounds", type=int, default=ROUNDS)
+    parser.add_argument("--sweep", metavar="CORNER", help="run the samples here, outside signoff")
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--commit", help="with --sweep, read the cells from this commit instead of cells/")
+    args = parser.parse_args()
+    center, half_width = args.center_mv / 1e3, args.half_width_mv / 1e3
+    if args.sweep:
+        return sweep(args.sweep, args.samples, center, half_width, args.rounds, args.jobs, args.commit)
+
     settings = corner()
-    vdd = settings["vdd"]
-    ideal = 12 / 14 * SPAN["fine"]
-    runs = []
+    sample = os.environ.get("SIGNOFF_SEED", "nominal")
+    label = f"sample {sample} at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"
+    found = measure(settings, "offset", label=label, center=center, half_width=half_width, rounds=args.rounds)
+    print(f"{label}: from above {1e3 * found.above:+.3f} mV, from below {1e3 * found.below:+.3f} mV, "
+          f"bracket {1e3 * center:+.1f} ± {1e3 * half_width:.1f} mV in {args.rounds} rounds "
+          f"({1e3 * resolution(args.rounds, half_width):.3f} mV)", file=sys.stderr)
+    print(f"threshold_mv = {1e3 * found.threshold:.3f}")
 
-    def decide(level):
-        name = f"offset_{len(runs)}"
-        runs.append(name)
-        tstop, text = deck(level, vdd, settings["header"], settings["netlist"])
-        result = run(text.replace("{NAME}", name), settings["folder"], name, tstop, ["q"])
-        return bit(result.value("q", edge(LEAD) + SAMPLE_DELAY), vdd)
 
-    threshold = bisect_one(decide, ideal - HALF_WIDTH, ideal + HALF_WIDTH, ROUNDS)
-    print(f"ideal {1e3 * ideal:.2f} mV, resolution {1e3 * HALF_WIDTH / 2 ** ROUNDS:.2f} mV", file=sys.stderr)
-    print(f"threshold_mv = {1e3 * threshold:.3f}")
+def sweep(name, samples, center, half_width, rounds, jobs, commit=None):
+    folder = Path("build") / "h3" / "offset" / name
+    stamp = snapshot(folder, commit)
+
+    def one(seed):
+        settings = own_settings(folder / f"sample_{seed}", name, seed=seed)
+        try:
+            return measure(settings, "offset", label=f"sample {seed} at {name}", center=center,
+                           half_width=half_width, rounds=rounds).threshold, None
+        except BracketError as error:
+            return None, str(error)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, range(1, samples + 1)))
+    inside = np.array([value for value, _ in results if value is not None])
+    for seed, (value, error) in enumerate(results, 1):
+        print(f"sample {seed}: " + (f"{1e3 * value:+.3f} mV" if error is None else error), file=sys.stderr)
+    print(f"{name}: {len(inside)} of {samples} inside {1e3 * (center - half_width):+.1f} to "
+          f"{1e3 * (center + half_width):+.1f} mV ({1e3 * resolution(rounds, half_width):.3f} mV resolution, "
+          f"cells sha256 {stamp})")
+    if len(inside) > 1:
+        print(f"{name}: mean {1e3 * inside.mean():+.2f} mV, sigma {1e3 * inside.std(ddof=1):.2f} mV, "
+              f"range {1e3 * inside.min():+.2f} to {1e3 * inside.max():+.2f} mV")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, BracketError, InvalidLevel) as error:
+    except (SimulationError, BracketError, InvalidLevel, ValueError) as error:
         sys.exit(f"offset: {error}")

@@ -38,8 +38,13 @@ def staircase(levels, start=0.0):
     """PWL points of rail - set: level i holds from LEVEL_DELAY after edge i - 1 to the same point of edge i."""
     points = [(0.0, levels[0] if levels else start)]
     for cycle in range(1, len(levels)):
+        # a held level adds no points, because every PWL corner is a breakpoint that costs time steps
+        if levels[cycle] == levels[cycle - 1]:
+            continue
         t = edge(cycle - 1) + LEVEL_DELAY
         points += [(t, levels[cycle - 1]), (t + EDGE, levels[cycle])]
+    if len(points) == 1:
+        points.append((edge(len(levels)), points[0][1]))
     return points
 
 
@@ -69,10 +74,11 @@ def clock(vdd):
 rclk clksrc clk 50"""
 
 
-def deck(title, rail_points, range_points, vdd, header, netlist, extra_save=(), probes=""):
+def deck(title, rail_points, range_points, vdd, header, netlist, extra_save=(), probes="", max_step=None):
     therm = " ".join(OUTPUTS)
     loads = "\n".join(f"cl{k} therm{k} 0 5f" for k in range(15))
     saves = " ".join(OUTPUTS + list(extra_save))
+    limit = f" 0 {max_step:.4g}" if max_step else ""
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -93,21 +99,21 @@ xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk {therm} vdd 0 aladroop
 .control
 set num_threads=1
 save {saves}
-tran 10p {{TSTOP}}
+tran 10p {{TSTOP}}{limit}
 wrdata {{NAME}}.dat {saves}
 .endc
 .end
 """
 
 
-def simulate(name, levels, span_range, settings, extra_save=(), probes="", range_points=None):
+def simulate(name, levels, span_range, settings, extra_save=(), probes="", range_points=None, max_step=None):
     """Runs one cycle a level and returns the run's result and the decision bits of every cycle."""
     vdd = settings["vdd"]
     if range_points is None:
         range_points = [(0.0, vdd if span_range == "coarse" else 0.0)]
     tstop = edge(len(levels) - 1) + SAMPLE_DELAY + 20e-12
     text = deck(f"aladroop {name}", staircase(levels), range_points, vdd,
-                settings["header"], settings["netlist"], extra_save, probes)
+                settings["header"], settings["netlist"], extra_save, probes, max_step)
     text = text.replace("{TSTOP}", f"{tstop:.5e}").replace("{NAME}", name)
     result = run(text, settings["folder"], name, tstop, OUTPUTS + list(extra_save))
     bits = [[bit(result.value(signal, edge(cycle) + SAMPLE_DELAY), vdd) for signal in OUTPUTS]

@@ -8,13 +8,35 @@ import numpy as np
 
 from .ramp import average_power_mw, distinct_codes, missing_codes, sample_codes
 from .spice import SimulationError, read_wrdata
+from .waves import crossing, split_time, window_mean
 
 OUTPUTS = [f"therm{k}" for k in range(15)]
-SIGNALS = OUTPUTS + ["supply", "bankl", "vrail", "vth"]
+SIGNALS = OUTPUTS + ["supply", "ck", "outl", "outr", "bankl", "bankr", "tail"]
 PERIOD = 2.5e-9
 FIRST_EDGE = 1.25e-9
 SAMPLE_DELAY = 2.4e-9
-REFN_FINE = 0.950 - 0.168
+RESET_WINDOW = 0.5e-9
+APART = 0.1
+
+
+def reset_current(time, supply, edges):
+    """Mean supply current over the last RESET_WINDOW before each rising clock edge."""
+    return np.array([-window_mean(time, supply, edge - RESET_WINDOW, edge) for edge in edges])
+
+
+def bank_vds(time, waves, edges, vdd):
+    """Comparator 1's bank drains less its tail when its outputs are APART of vdd apart, one value a decision."""
+    values = []
+    for edge in edges:
+        rise = crossing(time, waves["ck"], vdd / 2, edge, edge + PERIOD / 2, direction=1)
+        if rise is None:
+            raise SimulationError(f"ck does not rise after the clock edge at {edge:.4g} s")
+        moment = split_time(time, waves["outl"], waves["outr"], APART * vdd, rise, edge + PERIOD / 2)
+        if moment is None:
+            raise SimulationError(f"comparator 1 does not decide after the clock edge at {edge:.4g} s")
+        drains = (np.interp(moment, time, waves["bankl"]) + np.interp(moment, time, waves["bankr"])) / 2
+        values.append(drains - np.interp(moment, time, waves["tail"]))
+    return np.array(values)
 
 
 def main():
@@ -32,23 +54,17 @@ def main():
     print("codes seen, cycle by cycle:", " ".join(map(str, codes)), file=sys.stderr)
     missing = missing_codes(codes)
 
-    # reset-phase operating point of comparator 1, 50 ps before each edge
-    before = [edge - 50e-12 for edge in edges[2:]]
-    vds1 = np.array([value("bankl", t) for t in before])
-    branch = np.array([-value("supply", t) for t in before]) / 30
-    gate_low = np.array([min(value("vrail", t), REFN_FINE) for t in before])
-    vdsat = gate_low - np.array([value("vth", t) for t in before])
-    if np.any(vdsat <= 0):
-        raise SimulationError("the lowest element gate lies below the replica threshold")
+    # the first two cycles are discarded
+    current = reset_current(time, waves["supply"], edges[2:])
+    vds = bank_vds(time, waves, edges[2:], vdd)
 
     print(f"codes = {distinct_codes(codes)}")
     print(f"missing_codes = {len(missing)}")
     if missing:
         print("missing:", " ".join(map(str, missing)), file=sys.stderr)
     print(f"power_mw = {average_power_mw(time, waves['supply'], vdd, edges[2], edges[-1]):.4f}")
-    print(f"vds1_mv = {1e3 * vds1.mean():.2f}")
-    print(f"branch_ua = {1e6 * branch.mean():.2f}")
-    print(f"vds_over_vdsat = {np.max(vds1 / vdsat):.3f}")
+    print(f"reset_current_ua = {1e6 * current.mean():.2f}")
+    print(f"bank_vds_mv = {1e3 * vds.mean():.2f}")
 
 
 if __name__ == "__main__":

@@ -152,3 +152,113 @@ def bisect_one(decide, lo, hi, rounds):
         else:
             lo = trial
     return (lo + hi) / 2
+
+
+def run_pass(simulate, lead, probes, count, falling):
+    """One transient: the lead level, then each (comparator, level) probe in turn, in one direction.
+
+    Consecutive probes at the same level, such as the shared end of two touching brackets,
+    are read from one simulated level. Returns the decision of each probe's own comparator.
+    """
+    levels, index = [lead], []
+    for _, level in probes:
+        if abs(level - levels[-1]) > 1e-12 or len(levels) == 1:
+            levels.append(level)
+        index.append(len(levels) - 1)
+    steps = list(zip(levels, levels[1:]))
+    if any((b >= a) if falling else (b <= a) for a, b in steps):
+        raise BracketError(f"{'falling' if falling else 'rising'} pass is not monotonic: {levels}")
+    bits = simulate(list(levels))
+    check_bits(bits, len(levels), count)
+    return [bits[i][k] for i, (k, _) in zip(index, probes)]
+
+
+def check_end(comparator, approach, end, level, decision, expected):
+    if decision != expected:
+        raise BracketError(
+            f"comparator {comparator} {approach}: {end} end {level:.6g} V reads "
+            f"{decision}, so its threshold lies outside the bracket")
+
+
+def seeded_search(simulate, centers, half_width, rounds):
+    """Bisects every threshold from above, then checks it from below at the ends of the
+    interval found from above, which seeds a bracket of one resolution step.
+
+    A comparator that reads alike at both ends from below is read once more from below, one
+    interval further in the direction its decisions point. Where that fails too, it is
+    bisected again from below over its whole bracket, after a check of that bracket's ends.
+    """
+    count = len(centers)
+    if count == 0:
+        raise ValueError("no comparators")
+    if any(b >= a for a, b in zip(centers, centers[1:])):
+        raise ValueError("centers must descend, comparator 0 highest")
+    if isinstance(half_width, numbers.Real):
+        half_width = [half_width] * count
+    if len(half_width) != count or min(half_width) <= 0:
+        raise ValueError("one positive half width per comparator")
+    if rounds < 1:
+        raise ValueError("at least one bisection round")
+
+    bottom = [c - w for c, w in zip(centers, half_width)]
+    top = [c + w for c, w in zip(centers, half_width)]
+    margin = 2 * max(half_width)
+    high = max(top) + margin
+    low = min(bottom) - margin
+
+    # bracket ends from above
+    probes = [(k, level) for k in range(count) for level in (top[k], bottom[k])]
+    decisions = run_pass(simulate, high, probes, count, falling=True)
+    for k in range(count):
+        check_end(k, "from above", "upper", top[k], decisions[2 * k], 1)
+        check_end(k, "from above", "lower", bottom[k], decisions[2 * k + 1], 0)
+
+    # bisection from above
+    above = [[lo, hi] for lo, hi in zip(bottom, top)]
+    for _ in range(rounds):
+        trials = [(lo + hi) / 2 for lo, hi in above]
+        decisions = run_pass(simulate, high, list(enumerate(trials)), count, falling=True)
+        for k in range(count):
+            narrow(above[k], trials[k], decisions[k])
+
+    # from below at the ends of the interval found from above
+    probes = [(k, level) for k in reversed(range(count)) for level in above[k]]
+    decisions = run_pass(simulate, low, probes, count, falling=False)
+    below = {}
+    shifts = {}
+    for i, k in enumerate(reversed(range(count))):
+        lo, hi = above[k]
+        width = hi - lo
+        seen = (decisions[2 * i], decisions[2 * i + 1])
+        if seen == (0, 1):
+            below[k] = [lo, hi]
+        elif seen == (1, 1) and lo - width >= bottom[k] - 1e-12:
+            shifts[k] = (lo - width, lo, 0)
+        elif seen == (0, 0) and hi + width <= top[k] + 1e-12:
+            shifts[k] = (hi, hi + width, 1)
+
+    # one interval further where the interval read alike at both ends from below
+    if shifts:
+        probes = [(k, shifts[k][shifts[k][2]]) for k in reversed(sorted(shifts))]
+        decisions = run_pass(simulate, low, probes, count, falling=False)
+        for (k, _), decision in zip(probes, decisions):
+            lo, hi, expected = shifts[k]
+            if decision == expected:
+                below[k] = [lo, hi]
+    misses = [k for k in range(count) if k not in below]
+
+    # whole bracket from below where the seed missed
+    if misses:
+        probes = [(k, level) for k in reversed(misses) for level in (bottom[k], top[k])]
+        decisions = run_pass(simulate, low, probes, count, falling=False)
+        for i, k in enumerate(reversed(misses)):
+            check_end(k, "from below", "lower", bottom[k], decisions[2 * i], 0)
+            check_end(k, "from below", "upper", top[k], decisions[2 * i + 1], 1)
+            below[k] = [bottom[k], top[k]]
+        for _ in range(rounds):
+            trials = [(k, sum(below[k]) / 2) for k in reversed(misses)]
+            decisions = run_pass(simulate, low, trials, count, falling=False)
+            for (k, trial), decision in zip(trials, decisions):
+                narrow(below[k], trial, decision)
+
+    return [Threshold(sum(above[k]) / 2, sum(below[k]) / 2) for k in range(count)]

@@ -43,14 +43,10 @@ cl12 therm12 0 5f
 cl13 therm13 0 5f
 cl14 therm14 0 5f
 
-* threshold replica of one triode element, 100 nA a square at 50 mV
-xreplica vth vth 0 0 sg13_lv_nmos w=0.3u l=2.3u
-ireplica vdd vth 13n
-
 .control
 set num_threads=1
-save therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd#branch clk xdut.xslice01.bankl vrail vth
+save therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd#branch xdut.ck xdut.xslice01.outl xdut.xslice01.outr xdut.xslice01.bankl xdut.xslice01.bankr xdut.xslice01.tail
 tran 10p 96.25n
-wrdata ramp.dat therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 i(vdd) xdut.xslice01.bankl vrail vth
+wrdata ramp.dat therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 i(vdd) xdut.ck xdut.xslice01.outl xdut.xslice01.outr xdut.xslice01.bankl xdut.xslice01.bankr xdut.xslice01.tail
 .endc
 .end

@@ -1,21 +1,31 @@
 * aladroop_core: precharged latch over cascoded banks, one comparator
-.subckt aladroop_core outl outr bankl bankr tail vb ck ckb vdd vss
+.subckt aladroop_core outl outr bankl bankr tail vb ck ckb ckd vdd vss
 
-* precharge, on while ck is low
-xmpl outl ck vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmpr outr ck vdd vdd sg13_lv_pmos w=2u l=0.13u
+* precharge and output equalizer, on while ck is low
+xmpl outl ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmpr outr ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmeo outl ck outr vdd sg13_lv_pmos w=1u l=0.13u
 
 * latch pmos
-xm5l outl outr vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
-xm5r outr outl vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
+* at slow_cold the pair has only 0.6 V of gate drive when the outputs reach 0.5 V, so it is
+* wide for its capacitance; L of 0.13 um gives more current there than 0.2 um
+xm5l outl outr vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm5r outr outl vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * latch nmos
 xm4l outl outr nl vss sg13_lv_nmos w=8u l=0.2u ng=2
 xm4r outr outl nr vss sg13_lv_nmos w=8u l=0.2u ng=2
 
 * equalizer below the latch
-* a pmos, because body effect cuts an nmos off near the 0.8 V that these nodes reach in reset
+* a pmos, because body effect cuts an nmos off near the 0.6 V that these nodes reach in reset
 xmeq nl ck nr vdd sg13_lv_pmos w=1u l=0.13u
+
+* bypass
+* grounds the latch sources about 0.1 ns into the decision, once the banks have set the
+* differential, so that the latch regenerates with full gate drive; ckd falls with the
+* undelayed falling edge, so the bypass is open before the precharge starts
+xm8l nl ckd vss vss sg13_lv_nmos w=3u l=0.13u
+xm8r nr ckd vss vss sg13_lv_nmos w=3u l=0.13u
 
 * cascodes
 xm3l nl vb bankl vss sg13_lv_nmos w=10u l=0.5u ng=2
@@ -27,5 +37,5 @@ xm3r nr vb bankr vss sg13_lv_nmos w=10u l=0.5u ng=2
 xm6 bankl ckb bankr vss sg13_lv_nmos w=2u l=0.13u
 
 * footer, shared by the element sources of both banks
-xm7 tail ck vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm7 tail ck vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 .ends aladroop_core

@@ -1,91 +1,430 @@
 Offset of comparator 1
 ======================
 
-The offset of comparator 1 was measured on the schematic with the offset bench, which
-bisects the threshold of slice 01 alone, with its clock buffer, its input and reference
-networks and the gate loads of the other 14 slices. The bracket is ±300 mV around the ideal
-+144 mV, in nine rounds (1.2 mV resolution). Each corner ran the 30 fixed-seed samples of
-``signoff sim signoff/aladroop.toml offset --corner CORNER`` (run on 2026-12-24, with the
-networks of the top level).
+The offset row is the sigma of comparator 1's threshold (ideal +144 mV, fine range) over the
+30 fixed-seed samples at each of the four corners, and the worst corner counts. The threshold
+is found by the offset bench on the slice alone, and the same measurement serves the referral
+steps and the corner crossings.
+
+Offset bench
+------------
+
+The bench (``python3 -m aladroop.offset``, product code in ``aladroop/slice.py``) simulates
+aladroop_slice_01 inside the networks of the top level. When the deck is written, the top
+level's subcircuit is read from ``cells/aladroop.sp`` and every slice other than comparator 1
+is replaced by its gate load, so that the input resistors, the setref filter, the reference
+selector, the clock buffer, the bias block and the wire estimates are exactly those of the
+quantizer. The gate loads are counted from the generated slices: each kit device of another
+slice whose gate is on a line is repeated there with m= set to its count, and its inner nets
+are tied to its body, which keeps the gate capacitance of an on channel. Capacitors and MOS
+capacitors between lines are copied as they are. A device with its channel between a line
+and an inner net cannot be reduced to a gate load, so the bench stops on it. The output
+carries 5 fF.
+
+One transient holds a whole sample. Two bisections, one approaching the threshold from above
+and one from below, are interleaved, and ngspice steps the rail source from the decisions as
+the run goes (``stop``, ``alter`` and ``resume`` in the control section). The decisions and
+levels are written to a file of their own, because ngspice's messages on stderr can split
+its stdout lines, and the bisection is replayed from that file: a level that the bisection
+would not have chosen, a read taken at the wrong time, a missing cycle or an output between
+0.2 and 0.8 vdd fails the sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - bracket
+     - ideal +144 mV ± 40 mV, both ends read from both directions first
+   * - rounds
+     - 8 a direction, a final bracket of 0.31 mV
+   * - one trial
+     - a lead-in cycle 20 mV beyond the bracket on the side of approach, then the level held
+       for two cycles, the second of which is read
+   * - level change
+     - 1.6 ns after a rising edge, in the reset phase
+   * - read
+     - q, 2.4 ns after the rising edge
+   * - length
+     - 62 cycles (155 ns), step limit 50 ps
+   * - figure
+     - threshold_mv, the mean of the two directions
+
+A sample fails when an end of the bracket reads the wrong way, and the message names the
+sample and the corner. A threshold outside the bracket is never clipped to its end. The
+rail settles with about 0.65 ns, and the level held for two cycles is within 0.3 mV of its
+value at the read edge for the largest step of a search. A one-cycle lead-in is not settled,
+and the slice decides the rail's direction of travel as much as its level there, so the
+lead-in decisions are printed but not judged. A 50 ps step limit read the same thresholds as
+10 ps and 20 ps within one resolution step (0.31 mV) at tt and slow_cold, at a third of the
+time of 10 ps.
+
+Design runs outside the row use ``--sweep CORNER`` with a moved or wider bracket, for
+example ``python3 -m aladroop.offset --sweep tt --half-width-mv 200 --rounds 11``, which runs
+the 30 seeds with the kit's mismatch libraries and prints the sigma of the samples inside.
+With the same netlist these runs read the same thresholds as signoff's samples (samples 3, 7
+and 16 at tt agreed within 0.3 mV).
+
+CPU time
+~~~~~~~~
+
+``signoff sim signoff/aladroop.toml offset --corner tt -j 2`` took 281 CPU seconds for 30
+samples, and 274 s at slow_cold (about 9.3 s a sample). Four corners therefore take about
+19 CPU minutes, inside the 30 minutes that the CPU budget gives the offset row.
+
+Measured offset
+---------------
+
+The runs of 2026-12-25 were made on the schematic, with the cells of the working tree while
+the comparator was being reworked, so the runs of one day differ in their netlist. Each row
+names its netlist.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - run
+     - netlist
      - samples inside the bracket
+     - mean (mV)
+     - sigma (mV)
+   * - tt
+     - ``signoff sim ... offset --corner tt``, ±40 mV
+     - working tree at 08:14 UTC, not committed
+     - 8 of 30 (+116 to +178 mV); 15 above +184 mV, 6 below +104 mV, and sample 29 stopped on
+       a read-time check that printed times to five digits, widened since
+     - not computed
+     - not computed
+   * - slow_cold
+     - ``signoff sim ... offset --corner slow_cold``, ±40 mV
+     - working tree at 08:31 UTC, not committed
+     - 1 of 30 (+149 mV); 13 above, 16 below
+     - not computed
+     - not computed
+   * - tt
+     - ``--sweep tt``, ±200 mV, 11 rounds (0.2 mV)
+     - as the slow_cold run above
+     - 30 of 30
+     - +170.4
+     - 78.0 (range -20 to +319 mV)
+
+The same sweep on commit 8ab8a78's cells gives the following (samples inside ±40 mV of the
+ideal are counted from the sweep's thresholds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples inside ±200 mV
+     - inside ±40 mV
      - mean (mV)
      - sigma of those inside (mV)
      - range (mV)
-     - outside the bracket
+     - CPU seconds
    * - tt
-     - 29 of 30
-     - 158
-     - 76
-     - 38 to 296
-     - 1 above +444 mV
+     - 30 of 30
+     - 14 (11 above, 5 below)
+     - +160.8
+     - 56.0
+     - +50 to +257
+     - 472
    * - slow_cold
-     - 18 of 30
-     - 103
-     - 162
-     - -135 to +367
-     - 10 above +444 mV, 2 below -156 mV
+     - 20 of 30 (6 above +344 mV, 4 below -56 mV)
+     - 9 (5 above, 6 below, among those inside ±200 mV)
+     - +143.2
+     - 74.5, an understatement because a third of the samples fall outside
+     - +41 to +319
+     - 353
 
-The samples outside the bracket are left out of the sigma, so both figures understate it.
-The specification's limit is 8 mV on the extracted slice, so the row is unmet by about a
-factor of 10 at tt and is listed in signoff/pending.
+The row cannot be judged while samples fall outside the bracket, and the spread measured with
+the wide bracket is seven to ten times the specification's 8 mV. The referral steps below
+show where it comes from.
 
-Reset-phase transconductances
------------------------------
+Element
+-------
 
-``make gm`` prints the small-signal operating point of comparator 1 in the settled reset
-phase (schematic, no mismatch).
+``make elements`` solves the DC balance of comparator 1's 56 elements for each candidate size:
+the gates on the comparator's wiring (read from ``cells/make_slices.py``), every source at 0 V,
+every drain at a common Vs, and element mismatch alone through the kit's mismatch libraries
+with seeds 1 to 30. The threshold is the rail level at which the two banks carry the same
+current, found by linear interpolation on a 0.5 mV sweep. The table comes from the run of
+2026-12-25 with comparator 1's wiring as in commit 8ab8a78 (DC, kit models):
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - corner
+     - Vs (V)
+     - sigma (mV)
+     - mean - ideal (mV)
+     - bank current, one side (uA)
+   * - 0.3u/2.3u
+     - tt
+     - 0.15
+     - 7.00
+     - -1.22
+     - 140
+   * - 0.3u/2.3u
+     - tt
+     - 0.25
+     - 6.18
+     - -1.12
+     - 214
+   * - 0.3u/2.3u
+     - slow_cold
+     - 0.15
+     - 6.20
+     - -1.07
+     - 142
+   * - 0.3u/2.3u
+     - slow_cold
+     - 0.25
+     - 5.46
+     - -1.04
+     - 214
+   * - 0.6u/2u
+     - tt
+     - 0.15
+     - 4.00
+     - -0.71
+     - 321
+   * - 0.6u/2u
+     - tt
+     - 0.25
+     - 3.65
+     - -0.74
+     - 492
+   * - 0.6u/2u
+     - slow_cold
+     - 0.15
+     - 3.68
+     - -0.73
+     - 333
+   * - 0.6u/2u
+     - slow_cold
+     - 0.25
+     - 3.36
+     - -0.81
+     - 504
+   * - 0.75u/1.5u
+     - tt
+     - 0.15
+     - 3.66
+     - +1.31
+     - 526
+   * - 0.75u/1.5u
+     - tt
+     - 0.25
+     - 3.29
+     - +1.08
+     - 806
+   * - 0.75u/1.5u
+     - slow_cold
+     - 0.15
+     - 3.30
+     - +1.08
+     - 547
+   * - 0.75u/1.5u
+     - slow_cold
+     - 0.25
+     - 2.97
+     - +0.82
+     - 823
+   * - 0.5u/3u
+     - tt
+     - 0.15
+     - 3.76
+     - +1.12
+     - 182
+   * - 0.5u/3u
+     - tt
+     - 0.25
+     - 3.37
+     - +0.91
+     - 280
+   * - 0.5u/3u
+     - slow_cold
+     - 0.15
+     - 3.41
+     - +0.95
+     - 189
+   * - 0.5u/3u
+     - slow_cold
+     - 0.25
+     - 3.06
+     - +0.70
+     - 287
+
+The 0.3u/2.3u figures (7.00 mV at tt and 6.20 mV at slow_cold, Vs 0.15 V) agree with the
+comparator study's solve. Elements of 0.5u/3u and 0.75u/1.5u give about the same sigma, but
+0.5u/3u does it at a third of the bank current, at 1.5 um² of gate against 1.1 um². A
+30-sample sigma is uncertain by about ±13 %.
+
+Referral of each device
+-----------------------
+
+``make referral`` steps the threshold of one device at a time by 10 mV (a DC source in
+series with its gate, in a copy of the netlist written to the run folder; an nmos gate is
+lowered and a pmos gate raised) and bisects comparator 1's threshold with 12 rounds in a
+±200 mV bracket (0.1 mV resolution). The referral is the threshold move over 10 mV. The
+predicted share is the referral times the kit's threshold sigma of that device (3.9 mV um
+for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos over the root of its area, read off the kit's
+mismatch library) times the root of the number of such devices in the comparator. It leaves
+out the current-factor terms (width, length, mobility), which the element solve above
+includes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - count
+     - one device's sigma (mV)
+     - referral, tt
+     - share, tt (mV)
+     - referral, slow_cold
+     - share, slow_cold (mV)
+   * - latch NMOS (xm4l)
+     - 2
+     - 3.08
+     - +5.67
+     - 24.72
+     - +14.07
+     - 61.36
+   * - latch PMOS (xm5l)
+     - 2
+     - 2.46
+     - -1.95
+     - 6.79
+     - -1.80
+     - 6.25
+   * - cascode (xm3l)
+     - 2
+     - 1.74
+     - above 20
+     - above 49
+     - above 20
+     - above 49
+   * - reset switch (xm6)
+     - 1
+     - 7.65
+     - +0.00
+     - 0.00
+     - +0.00
+     - 0.00
+   * - equalizer below the latch (xmeq)
+     - 1
+     - 6.10
+     - +0.00
+     - 0.00
+     - -0.01
+     - 0.06
+   * - precharge PMOS (xmpl)
+     - 2
+     - 4.31
+     - -1.63
+     - 9.95
+     - -8.75
+     - 53.39
+   * - output inverter NMOS (xmsn)
+     - 2
+     - 15.30
+     - +0.00
+     - 0.00
+     - -0.18
+     - 3.80
+   * - element, left on rail (xmil00)
+     - 14
+     - 3.56
+     - +0.00
+     - 0.00
+     - +0.00
+     - 0.00
+   * - element, left on refn (xmrl13)
+     - 1
+     - 3.56
+     - +0.17
+     - 0.59
+     - +0.00
+     - 0.00
+   * - element, left on setref (xmrl00)
+     - 13
+     - 3.56
+     - +0.17
+     - 2.13
+     - +0.00
+     - 0.00
+   * - element, right on refp (xmrr00)
+     - 11
+     - 3.56
+     - +0.00
+     - 0.00
+     - -0.02
+     - 0.23
+   * - element, right on set (xmir00)
+     - 14
+     - 3.56
+     - +0.00
+     - 0.00
+     - -0.02
+     - 0.26
+   * - element, right on setref (xmrr11)
+     - 3
+     - 3.56
+     - +0.00
+     - 0.00
+     - -0.02
+     - 0.12
+
+The steps were run on 2026-12-25 on commit 8ab8a78's cells (schematic), whose nominal
+threshold was +159.62 mV at tt and +149.86 mV at slow_cold. A cascode step moved the threshold out
+of the ±200 mV bracket at both corners, so its referral is above 20 and its share above
+49 mV. The latch NMOS (5.7 at tt, 14 at slow_cold) and the precharge PMOS (1.6 and 8.8)
+follow. Together they account for more than 55 mV at tt, and they put the decision above
+the banks: one element's step moved the threshold by 0 or by 0.17 of the step, in jumps,
+where a decision set by the bank balance would move it by about 0.07 for each of the 14
+input elements. The comparator study's cascode slice had referrals of 1.4 to 3.6
+for the same devices, which points at the bank drain voltage at the moment the latch
+regenerates (finding R2.4 of the design review) as the first thing to measure on this slice.
+
+Noise
+-----
+
+The noise bench is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+It linearizes the integration phase of comparator 1: ck high (precharge off, footer on), ckb
+and ckd low, the lines at their DC levels and the outputs held at vdd - 0.35 V, where the
+latch PMOS turn on, by a bench-only 1 H inductor to a source on each output. The input-referred
+density is integrated from 1 MHz to 2 GHz, the noise bandwidth 1/(2T) of an integration lasting
+T = 250 ps. The lines are driven without the top level's input resistors, so the figure is the
+comparator's own. The kit's rppd does make thermal noise in ``.noise``: a test compares one
+rppd against 4kTR within 10 %.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - branch current (uA)
-     - Vds1 (mV)
-     - gm M4 (mS)
-     - gm M5 (mS)
-     - reset switch (mS)
-     - gm of the rail bank (uS)
+     - input-referred noise (mV rms)
+     - output level held (mV)
+     - bank Vds at that point (mV)
    * - tt
-     - 112.9
-     - 118.4
-     - 1.33
-     - 1.24
-     - 1.61
-     - 58.4
+     - 2.06
+     - 850
+     - 107
    * - slow_cold
-     - 41.3
-     - 39.7
-     - 0.72
-     - 0.70
-     - 0.35
-     - 22.6
+     - 2.56
+     - 730
+     - 73
+   * - slow_hot
+     - 2.65
+     - 730
+     - 90
+   * - fast_hot
+     - 2.40
+     - 970
+     - 143
 
-With the outputs shorted, a threshold step of a latch device moves the branch current by its
-gm, and the rail bank must move it back. A latch mismatch therefore reaches the input
-multiplied by gm4/gm_in (23 at tt, 32 at slow_cold) for M4 and gm5/gm_in (21 and 31) for
-M5. The kit's 3.9 mV um and 2.2 mV um give a pair difference of 3.9 mV for M4 (10 um by
-0.2 um) and 1.4 mV for M5 (24 um by 0.2 um). Referred to the input that is 89 mV and 30 mV at
-tt, about 94 mV together, which is close to the 76 mV measured. At slow_cold the same sum
-gives 132 mV. The measured spread is larger there, because the reset switch (0.35 mS) is
-weaker than the latch (1.42 mS) and the latch begins to decide before release.
-
-Comparison with the plan
-------------------------
-
-The plan put the latch share alone above 8 mV and the bank share at 4.6 mV, and expected the
-offset row to need three recorded attempts. The measurement confirms that the latch
-dominates, but by about ten times the plan's figure. The plan took gm_in as about 1/V of
-branch current (113 uS at tt), where the rail bank gives 58 uS because half of the current of
-a side flows in the reference elements. The latch also runs at 12/V of gm/I to meet the
-decision time, at the upper end of the plan's 10 to 25/V.
-
-The referred offset of a latch device scales as gm·sigma(Vth)/gm_in, which at a fixed current
-falls as 1/L for the latch devices and rises with the bank's share of gm. Longer latch devices
-slow the decision, and a larger bank loads the rail beyond its 2.5 pF budget. Both are left
-to the offset attempts of the next milestone, which are recorded in doc/notes as they are
-made.
+These come from ``signoff sim signoff/aladroop.toml noise`` on 2026-12-25 (schematic, the
+working tree at 09:25 UTC). ngspice reports ``inoise_total`` as an rms voltage, so the bench
+prints it without a square root; the earlier figures of 69 to 125 mV took the root of an rms
+value. The density falls from about 300 nV/√Hz at 1 MHz to 15 nV/√Hz at 2 GHz at slow_cold.
+The estimate is above the specification's stretch figure of 1 mV.

@@ -12,6 +12,7 @@ from aladroop.quantizer import (
     EDGE, FIRST_EDGE, LEVEL_DELAY, PERIOD, comparator_bits, edge, pwl, staircase)
 from aladroop.thresholds import ideal
 from aladroop.toggle import expected_code
+from aladroop.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -150,27 +151,57 @@ RAMP_CYCLES = 38
 RAMP_STOP = FIRST_EDGE + RAMP_CYCLES * PERIOD
 RAMP_STEP = 25e-12
 THERM_THRESHOLDS = [(2 * k - 14) / 14 * 0.168 for k in range(15)]
+CK_DELAY = 0.1e-9
+SPLIT = 0.2e-9
+RESET_UA = 40.0
+EVALUATE_MA = 2.5
 
 
 def rail(t):
     return -0.2 + 0.4 * t / RAMP_STOP
 
 
-def write_ramp(folder, thresholds=THERM_THRESHOLDS):
-    time = np.arange(0, RAMP_STOP + RAMP_STEP / 2, RAMP_STEP)
+def ramp_time(edges):
+    # a grid, plus points 0.1 ps either side of every step of the synthetic waves
+    steps = np.concatenate([edges - 0.5e-9, edges, edges + CK_DELAY, edges + CK_DELAY + PERIOD / 2])
+    grid = np.arange(0, RAMP_STOP + RAMP_STEP / 2, RAMP_STEP)
+    time = np.concatenate([grid, steps - 0.1e-12, steps + 0.1e-12])
+    return np.unique(time[(time >= 0) & (time <= RAMP_STOP)])
+
+
+def write_ramp(folder, thresholds=THERM_THRESHOLDS, undecided=None):
+    edges = FIRST_EDGE + PERIOD * np.arange(RAMP_CYCLES)
+    time = ramp_time(edges)
 
     # each output follows the rail sampled at the latest edge, settled 0.5 ns later
-    edges = FIRST_EDGE + PERIOD * np.arange(RAMP_CYCLES)
     cycle = np.searchsorted(edges + 0.5e-9, time, side="right") - 1
     held = np.where(cycle >= 0, rail(edges[np.maximum(cycle, 0)]), -1.0)
     therm = [VDD * (held > threshold) for threshold in thresholds]
 
-    columns = therm + [np.full_like(time, -2.5e-3), np.full_like(time, 0.1),
-                       0.95 + rail(time), np.full_like(time, 0.3)]
+    # clock phase, comparator 1 and supply, cycle by cycle
+    latest = np.searchsorted(edges, time, side="right") - 1
+    since = time - (edges[np.maximum(latest, 0)] + CK_DELAY)
+    high = (latest >= 0) & (since >= 0) & (since < PERIOD / 2)
+    ck = np.where(high, VDD, 0.0)
+    fast = np.clip(VDD - 1.5e9 * since, 0, VDD)
+    slow = np.clip(VDD - 0.9e9 * since, 0, VDD)
+    odd = latest % 2 == 1
+    outl = np.where(high, np.where(odd, fast, slow), VDD)
+    outr = np.where(high, np.where(odd, slow, fast), VDD)
+    if undecided is not None:
+        hold = latest == undecided
+        outr = np.where(hold, outl, outr)
+    tail = np.where(high, 0.05 + 0.1e9 * since, 0.3)
+    drain = np.where(high, tail + 0.30 - 0.5e9 * since, 0.3)
+    to_edge = edges[np.minimum(latest + 1, RAMP_CYCLES - 1)] - time
+    quiet = (to_edge > 0) & (to_edge <= 0.5e-9)
+    supply = np.where(quiet, -RESET_UA * 1e-6, -EVALUATE_MA * 1e-3)
+
+    columns = therm + [supply, ck, outl, outr, drain + 0.01, drain - 0.01, tail]
     assert len(columns) == len(ramp_post.SIGNALS)
     data = np.column_stack([part for column in columns for part in (time, column)])
     path = folder / "ramp.dat"
-    np.savetxt(path, data, fmt="%.9e")
+    np.savetxt(path, data, fmt="%.12e")
     return path
 
 
@@ -195,18 +226,26 @@ def test_ramp_figures(signoff, capsys):
     out = capsys.readouterr()
     values = figures(out.out)
 
-    assert list(values) == ["codes", "missing_codes", "power_mw", "vds1_mv", "branch_ua", "vds_over_vdsat"]
+    assert list(values) == ["codes", "missing_codes", "power_mw", "reset_current_ua", "bank_vds_mv"]
     assert values["codes"] == 16
     assert values["missing_codes"] == 0
-    assert values["power_mw"] == pytest.approx(3.0, abs=1e-3)
-    assert values["vds1_mv"] == pytest.approx(100.0, abs=0.01)
+    mean_ma = (0.5 * RESET_UA * 1e-3 + 2.0 * EVALUATE_MA) / 2.5
+    assert values["power_mw"] == pytest.approx(VDD * mean_ma, abs=2e-3)
 
-    # the earliest read has the lowest rail, so the largest ratio
-    first = FIRST_EDGE + 2 * PERIOD - 50e-12
-    assert values["vds_over_vdsat"] == pytest.approx(0.1 / (0.95 + rail(first) - 0.3), abs=1e-3)
+    # the quiet 0.5 ns before each edge, not the busy phase after it
+    assert values["reset_current_ua"] == pytest.approx(RESET_UA, abs=0.5)
+
+    # read 0.2 ns after ck rises, where the outputs are 0.12 V apart
+    assert values["bank_vds_mv"] == pytest.approx(1e3 * (0.30 - 0.5e9 * SPLIT), abs=0.5)
     codes = [int(code) for code in out.err.splitlines()[0].split(":")[1].split()]
     assert len(codes) == RAMP_CYCLES
     assert codes == sorted(codes) and codes[2] == 0 and codes[-1] == 15
+
+
+def test_ramp_fails_when_comparator_1_does_not_decide(signoff):
+    write_ramp(signoff, undecided=9)
+    with pytest.raises(SimulationError, match="does not decide"):
+        ramp_post.main()
 
 
 def test_ramp_reports_a_missing_code(signoff, capsys):
@@ -283,6 +322,31 @@ def test_run_minutes_land_in_their_cells(tmp_path, capsys, monkeypatch):
     assert rows["offset"]["tt"] == "not run"
 
 
+def test_run_minutes_are_summed_against_the_budget(tmp_path, capsys, monkeypatch):
+    spec = tmp_path / "spec"
+    stamp(spec / "ramp" / "slow_hot", 6)
+    stamp(spec / "ramp" / "tt", 2.5)
+    for sample in range(30):
+        stamp(spec / "offset" / f"tt_sample_{sample}", 0.5 + sample % 2)
+    monkeypatch.setattr(sys, "argv", ["ci_time", str(spec), "--label", "nightly"])
+    ci_time.main()
+    lines = capsys.readouterr().out.splitlines()
+    sums = {line.split("|")[1].strip(): float(line.split("|")[-2]) for line in lines if line.startswith("| ")
+            and line.split("|")[1].strip() not in ("bench",)}
+    assert sums == {"offset": 30.0, "ramp": 8.5, "total": 38.5}
+    assert lines[-1] == "The run took 38.5 CPU minutes, within the budget of 200 CPU minutes."
+
+
+def test_run_over_budget_says_so(tmp_path, capsys, monkeypatch):
+    spec = tmp_path / "spec"
+    for corner, length in zip(ci_time.CORNERS, [60, 70, 50, 21]):
+        stamp(spec / "thresholds_fine" / corner, length)
+    monkeypatch.setattr(sys, "argv", ["ci_time", str(spec), "--label", "nightly"])
+    ci_time.main()
+    assert capsys.readouterr().out.splitlines()[-1] == (
+        "The run took 201.0 CPU minutes, over the budget of 200 CPU minutes.")
+
+
 def test_empty_spec_folder_exits(tmp_path, capsys, monkeypatch):
     spec = tmp_path / "spec"
     spec.mkdir()
@@ -309,3 +373,141 @@ def test_ideal_thresholds():
     assert values[7] == pytest.approx(0.0, abs=1e-15)
     assert values[-1] == pytest.approx(-0.168, abs=1e-15)
     assert values[1] - values[2] == pytest.approx(0.024, abs=1e-12)
+
+
+# line deviations during integration
+
+from aladroop.spice import Result
+from aladroop.thresholds import LINES, line_deviations, line_difference, settled_levels
+
+WINDOW_DEVIATIONS = {"rail": -0.020, "set": -0.018, "setref": -0.004, "refp": -0.006, "refn": 0.003}
+
+
+def line_result(levels, deviations, ck_rises=True):
+    """Lines off their settled level by the given deviation for 0.4 ns after ck rises, 50 mV off before and after."""
+    time = np.arange(0, edge(len(levels)) + 1e-9, 5e-12)
+    steps = [edge(c) + 0.08e-9 + d for c in range(len(levels)) for d in (-0.1e-12, 0.1e-12, 0.3999e-9, 0.4001e-9)]
+    time = np.unique(np.concatenate([time, steps]))
+    cycle = np.clip(np.searchsorted([edge(c) for c in range(len(levels))], time, side="right") - 1, 0, None)
+    since = time - np.array([edge(c) for c in cycle]) - 0.08e-9
+    inside = (since >= 0) & (since < 0.4e-9)
+    waves = {"xdut.ck": np.where((since >= 0) & (since < PERIOD / 2) & ck_rises, VDD, 0.0)}
+    for line in LINES:
+        settled = np.array([settled_levels(levels[c], 0.168)[line] for c in cycle])
+        waves[f"xdut.{line}"] = settled + np.where(inside, deviations[line], 0.05)
+    return Result(time, waves)
+
+
+def test_line_deviations_are_read_in_the_integration_window():
+    levels = [0.2, 0.2, 0.178, 0.178, 0.158, 0.158]
+    result = line_result(levels, WINDOW_DEVIATIONS)
+    found = line_deviations(result, [(3, levels[3]), (5, levels[5])], 0.168, VDD)
+    for line in LINES:
+        assert found[line] == pytest.approx(WINDOW_DEVIATIONS[line], abs=0.05e-3), line
+
+
+@pytest.mark.parametrize("deviations, expected", [
+    ({"rail": -0.020, "set": -0.018, "setref": -0.004, "refp": -0.006, "refn": 0.003}, 0.023),
+    ({"rail": -0.018, "set": -0.020, "setref": 0.003, "refp": -0.006, "refn": -0.004}, 0.023),
+    ({"rail": 0.001, "set": 0.002, "setref": 0.009, "refp": -0.001, "refn": 0.0}, 0.008),
+    ({"rail": 0.002, "set": 0.001, "setref": 0.0, "refp": -0.001, "refn": 0.009}, 0.008),
+])
+def test_line_difference_takes_the_largest_input_to_reference_gap(deviations, expected):
+    assert line_difference(deviations) == pytest.approx(expected, abs=1e-12)
+
+
+def test_line_difference_ignores_gaps_within_a_group():
+    deviations = {"rail": -0.030, "set": 0.0, "setref": 0.0, "refp": 0.0, "refn": 0.0}
+    assert line_difference(deviations) == pytest.approx(0.030)
+    deviations = {"rail": 0.0, "set": 0.0, "setref": -0.030, "refp": 0.0, "refn": 0.030}
+    assert line_difference(deviations) == pytest.approx(0.030)
+
+
+def test_line_deviations_fail_without_a_clock_edge():
+    levels = [0.2, 0.2, 0.178, 0.178]
+    result = line_result(levels, WINDOW_DEVIATIONS, ck_rises=False)
+    with pytest.raises(SimulationError, match="ck does not rise"):
+        line_deviations(result, [(3, levels[3])], 0.168, VDD)
+    with pytest.raises(ValueError):
+        line_deviations(line_result(levels, WINDOW_DEVIATIONS), [], 0.168, VDD)
+
+
+def test_line_deviations_fail_on_a_missing_line():
+    levels = [0.2, 0.2, 0.178, 0.178]
+    result = line_result(levels, WINDOW_DEVIATIONS)
+    del result.waves["xdut.refn"]
+    with pytest.raises(SimulationError, match="xdut.refn"):
+        line_deviations(result, [(3, levels[3])], 0.168, VDD)
+
+
+# decision bench
+
+from aladroop import decision
+
+TRUE_THRESHOLD = 0.1452
+
+
+def decision_run(levels, residues, rise_time, fall_time, wrong=None):
+    """Waves of the decision run: clk, ck 55 ps later, therm13 and comparator 1's bank drains."""
+    time = np.arange(0, edge(len(levels) - 1) + 2.5e-9, 5e-12)
+    waves = {"clk": np.zeros_like(time), "xdut.ck": np.zeros_like(time), "therm13": np.zeros_like(time),
+             "xdut.xslice01.bankl": np.full_like(time, 0.3), "xdut.xslice01.bankr": np.full_like(time, 0.3)}
+    bits = []
+    state = 0
+    for cycle, level in enumerate(levels):
+        start = edge(cycle)
+        after = (time >= start) & (time < start + PERIOD)
+        high = np.clip((time - start) / EDGE, 0, 1) - np.clip((time - start - PERIOD / 2) / EDGE, 0, 1)
+        waves["clk"] = np.where(after, VDD * high, waves["clk"])
+        rise = start + EDGE / 2 + 55e-12
+        waves["xdut.ck"] = np.where(after, VDD * np.clip((time - rise) / 20e-12 + 0.5, 0, 1), waves["xdut.ck"])
+        offset = residues[cycle] + 0.1 * np.abs(time - rise) * 1e9
+        waves["xdut.xslice01.bankl"] = np.where(after, 0.3 + offset, waves["xdut.xslice01.bankl"])
+        new = int(level > TRUE_THRESHOLD) if cycle != wrong else int(level <= TRUE_THRESHOLD)
+        switch = start + EDGE / 2 + (rise_time if new else fall_time)
+        if new != state:
+            ramp = np.clip((time - switch) / 20e-12 + 0.5, 0, 1)
+            waves["therm13"] = np.where(after, VDD * (state + (new - state) * ramp), waves["therm13"])
+        else:
+            waves["therm13"] = np.where(after, VDD * state, waves["therm13"])
+        state = new
+        bits.append([0] * 13 + [new, 0])
+    return Result(time, waves), bits
+
+
+def run_decision(monkeypatch, capsys, residues, wrong=None):
+    def simulate(name, levels, span_range, settings, extra_save=(), max_step=None):
+        if name.startswith("bisect"):
+            return None, [[0] * 13 + [int(level > TRUE_THRESHOLD), 0] for level in levels]
+        return decision_run(levels, residues, 0.61e-9, 0.74e-9, wrong)
+
+    monkeypatch.setattr(decision, "corner", lambda: {"vdd": VDD})
+    monkeypatch.setattr(decision, "simulate", simulate)
+    decision.main()
+    return figures(capsys.readouterr().out)
+
+
+@pytest.mark.parametrize("residues, worst", [
+    ([0.0, 0.0, -1.5e-3, 0.2e-3, 1.2e-3] + [0.3e-3] * 6, 1.5),
+    ([0.0, 0.0, 1.2e-3, 0.2e-3, -1.5e-3] + [0.3e-3] * 6, 1.5),
+    ([0.0, 0.0, 0.1e-3, 0.2e-3, 0.3e-3] + [0.3e-3] * 5 + [-0.9e-3], 0.9),
+])
+def test_decision_time_and_equalization(monkeypatch, capsys, residues, worst):
+    values = run_decision(monkeypatch, capsys, residues)
+    assert values["time_ns"] == pytest.approx(0.74, abs=0.01)
+    assert values["equalization_mv"] == pytest.approx(worst, abs=0.02)
+
+
+def test_decision_fails_on_a_wrong_decision(monkeypatch, capsys):
+    with pytest.raises(SimulationError, match="comparator 1 decided"):
+        run_decision(monkeypatch, capsys, [0.0] * 11, wrong=7)
+
+
+def test_staircase_holds_repeated_levels_without_corners():
+    levels = [0.1, 0.1, 0.05, 0.05, 0.05, -0.02]
+    points = staircase(levels)
+    assert len(points) == 1 + 2 * 2
+    for cycle, level in enumerate(levels):
+        assert interpolate(points, edge(cycle)) == pytest.approx(level, abs=1e-12)
+    assert len(staircase([0.1, 0.1, 0.1])) == 2
+    assert interpolate(staircase([0.1, 0.1, 0.1]), edge(2)) == pytest.approx(0.1)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from aladroop.search import BracketError, Threshold, bisect_one, search, worst
+from aladroop.search import BracketError, Threshold, bisect_one, search, seeded_search, worst
 
 FULL_SCALE = 0.168
 IDEAL = [(14 - 2 * k) / 14 * FULL_SCALE for k in range(15)]
@@ -224,3 +224,157 @@ def test_monte_carlo_sigma():
     drawn_sigma = np.std(drawn, ddof=1)
     assert np.std(found, ddof=1) == pytest.approx(drawn_sigma, abs=0.2e-3)
     assert np.std(found, ddof=1) == pytest.approx(sigma, abs=3 * sigma / np.sqrt(2 * 29))
+
+
+# seeded search: from above, then from below at the interval found from above
+
+class Asymmetric(Comparators):
+    """Comparators that trip at T falling but at T + extra rising, one extra for each."""
+
+    def __init__(self, thresholds, extra):
+        super().__init__(thresholds)
+        self.extra = list(extra)
+
+    def __call__(self, levels):
+        self.calls.append(list(levels))
+        state = [0] * len(self.thresholds)
+        bits = []
+        for level in levels:
+            for k, threshold in enumerate(self.thresholds):
+                state[k] = int(level > (threshold if state[k] else threshold + self.extra[k]))
+            bits.append(list(state))
+        return bits
+
+
+def test_seeded_known_thresholds():
+    comparators = Comparators(actual())
+    results = seeded_search(comparators, IDEAL, HALF_WIDTH, ROUNDS)
+
+    # ends, rounds and one check from below, with no fallback
+    assert len(comparators.calls) == ROUNDS + 2
+    for k, (result, threshold) in enumerate(zip(results, actual())):
+        assert abs(result.above - threshold) <= RESOLUTION, k
+        assert abs(result.below - threshold) <= RESOLUTION, k
+        assert result.signed_error(IDEAL[k]) == pytest.approx(OFFSETS[k], abs=RESOLUTION)
+
+
+def test_seeded_bench_settings_resolve_1p25_mv():
+    thresholds = [ideal + offset for ideal, offset in zip(IDEAL, np.linspace(-9.3e-3, 9.7e-3, 15))]
+    results = seeded_search(Comparators(thresholds), IDEAL, 0.010, 3)
+    for result, threshold in zip(results, thresholds):
+        assert abs(result.above - threshold) <= 1.25e-3 * (1 + 1e-9)
+        assert abs(result.below - threshold) <= 1.25e-3 * (1 + 1e-9)
+
+
+def test_seeded_shared_ends_are_read_once():
+    comparators = Comparators(actual())
+    seeded_search(comparators, IDEAL, HALF_WIDTH, ROUNDS)
+    ends = comparators.calls[0]
+    assert len(ends) == 17
+    assert ends[1:] == pytest.approx([IDEAL[0] + HALF_WIDTH] + [c - HALF_WIDTH for c in IDEAL])
+
+
+def test_seeded_passes_are_monotonic_and_approach_from_their_side():
+    comparators = Comparators(actual())
+    seeded_search(comparators, IDEAL, 0.010, ROUNDS)
+    top = [c + 0.010 for c in IDEAL]
+    bottom = [c - 0.010 for c in IDEAL]
+
+    ends = comparators.calls[0]
+    assert ends[1::2] == top and ends[2::2] == bottom
+    for levels in comparators.calls[:-1]:
+        assert levels[0] > max(top)
+        assert all(a > b for a, b in zip(levels, levels[1:]))
+    last = comparators.calls[-1]
+    assert len(last) == 31 and last[0] < min(bottom)
+    assert all(a < b for a, b in zip(last, last[1:]))
+
+
+def test_seeded_hysteresis_falls_back_to_a_search_from_below():
+    h = 7e-3
+    comparators = Comparators(IDEAL, hysteresis=h)
+    results = seeded_search(comparators, IDEAL, HALF_WIDTH, ROUNDS)
+
+    # ends and rounds from above, the seeded check, one interval further, then ends and rounds from below
+    assert len(comparators.calls) == 2 * ROUNDS + 4
+    for ideal, result in zip(IDEAL, results):
+        assert result.above == pytest.approx(ideal - h, abs=RESOLUTION)
+        assert result.below == pytest.approx(ideal + h, abs=RESOLUTION)
+        assert result.hysteresis == pytest.approx(-2 * h, abs=2 * RESOLUTION)
+
+
+@pytest.mark.parametrize("extra", [[0.0, 4e-3], [4e-3, 0.0]])
+def test_seeded_fallback_touches_only_the_misses(extra):
+    extra = extra + [0.0] * 13
+    comparators = Asymmetric(actual(), extra)
+    results = seeded_search(comparators, IDEAL, HALF_WIDTH, ROUNDS)
+    missed = extra.index(4e-3)
+
+    for level in comparators.calls[ROUNDS + 2]:
+        assert level < IDEAL[-1] - HALF_WIDTH or abs(level - IDEAL[missed]) <= HALF_WIDTH + 1e-12
+    for k, (result, threshold) in enumerate(zip(results, actual())):
+        assert result.above == pytest.approx(threshold, abs=RESOLUTION)
+        assert result.below == pytest.approx(threshold + extra[k], abs=RESOLUTION)
+
+
+@pytest.mark.parametrize("shift, approach, end", [
+    (+0.020, "from above", "upper"),
+    (-0.020, "from above", "lower"),
+])
+def test_seeded_threshold_outside_bracket_raises(shift, approach, end):
+    thresholds = actual()
+    thresholds[5] = IDEAL[5] + shift
+    with pytest.raises(BracketError, match=f"comparator 5 {approach}: {end} end"):
+        seeded_search(Comparators(thresholds), IDEAL, HALF_WIDTH, ROUNDS)
+
+
+def test_seeded_rising_threshold_outside_bracket_raises():
+    extra = [0.0] * 15
+    extra[4] = 0.015
+    with pytest.raises(BracketError, match="comparator 4 from below: upper end"):
+        seeded_search(Asymmetric(actual(), extra), IDEAL, HALF_WIDTH, ROUNDS)
+
+
+def test_seeded_inverted_comparator_raises():
+    with pytest.raises(BracketError, match="comparator 9 "):
+        seeded_search(Comparators(actual(), inverted={9}), IDEAL, HALF_WIDTH, ROUNDS)
+
+
+def test_seeded_overlapping_brackets_raise():
+    with pytest.raises(BracketError, match="not monotonic"):
+        seeded_search(Comparators(actual()), IDEAL, 0.013, ROUNDS)
+
+
+def test_seeded_garbled_decisions_raise():
+    with pytest.raises(ValueError):
+        seeded_search(lambda levels: [[1] * 15] * (len(levels) - 1), IDEAL, HALF_WIDTH, ROUNDS)
+    with pytest.raises(ValueError):
+        seeded_search(lambda levels: [[1] * 14] * len(levels), IDEAL, HALF_WIDTH, ROUNDS)
+    with pytest.raises(ValueError):
+        seeded_search(lambda levels: [[0.5] * 15] * len(levels), IDEAL, HALF_WIDTH, ROUNDS)
+
+
+def test_seeded_simulation_failure_passes_through():
+    def broken(levels):
+        raise RuntimeError("ngspice died")
+
+    with pytest.raises(RuntimeError, match="ngspice died"):
+        seeded_search(broken, IDEAL, HALF_WIDTH, ROUNDS)
+
+
+@pytest.mark.parametrize("extra, interval", [(2.0e-3, (2.5e-3, 5.0e-3)), (-2.0e-3, (-2.5e-3, 0.0))])
+def test_seeded_miss_by_one_interval_costs_one_pass(extra, interval):
+    # thresholds 1 mV above each center, inside the interval c to c + 2.5 mV that three rounds find
+    thresholds = [c + 1.0e-3 for c in IDEAL]
+    extras = [0.0] * 15
+    extras[6] = extra
+    comparators = Asymmetric(thresholds, extras)
+    results = seeded_search(comparators, IDEAL, 0.010, 3)
+
+    assert len(comparators.calls) == 3 + 3
+    assert comparators.calls[-1][1:] == pytest.approx([IDEAL[6] + interval[extra > 0]])
+    assert results[6].above == pytest.approx(IDEAL[6] + 1.25e-3)
+    assert results[6].below == pytest.approx(IDEAL[6] + sum(interval) / 2)
+    assert abs(results[6].below - thresholds[6] - extra) <= 1.25e-3
+    for k in set(range(15)) - {6}:
+        assert results[k].below == results[k].above == pytest.approx(IDEAL[k] + 1.25e-3)

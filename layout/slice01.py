@@ -1,0 +1,667 @@
+"""Draws aladroop_slice_01 from its schematic and writes build/gds/aladroop_slice_01.gds."""
+
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "aladroop_slice_01"
+SCHEMATIC = [ROOT / "cells" / f"{name}.sp" for name in (TOP, "aladroop_core", "aladroop_srlatch")]
+OUTPUT = ROOT / "build" / "gds" / f"{TOP}.gds"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "mim": (36, 0), "vmim": (129, 0),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25),
+}
+
+# drawing values, from the kit's rules with a little margin
+GRID = 0.005
+END = 0.34          # contact region at a diffusion end: 0.11 to gate, 0.16 contact, 0.07 enclosure
+INNER = 0.38        # contact region between two gates
+NARROW = 0.30       # below this width the contact regions widen to a 0.3 um pad, 0.07 from the gate
+CONT = 0.16
+CONT_PITCH = 0.34
+VIA = 0.19
+STUB = 0.21         # metal1 that lands a via1
+TRACK = 0.20
+PITCH = 0.44        # metal2 tracks
+WIDE_PITCH = 1.0    # beside a fast net
+MATRIX_MARGIN = 0.5  # more space around the bank tracks
+SPINE_PITCH = 0.50  # metal3 spines
+GAP = 0.30          # between diffusion islands
+PAD = 0.50          # gate contact centre above the widest diffusion of a row
+ROWS, COLUMNS = 7, 9
+
+CLOCKS = ("ck", "ckb", "ckd")
+AXIS = ("tail",)
+TWIN = ("ck",)
+FAST = {"outl", "outr", "xcore_nl", "xcore_nr", "bankl", "bankr", "tail"}
+SENSITIVE = ("outl", "xcore_nl", "bankl", "rail")  # outermost first
+ELEMENT = re.compile(r"xm(i|r)(l|r)\d+$")
+
+# core rows from the bottom: tie, mirrored pairs from the outside in, devices on the axis
+CORE = [
+    ("vss", [], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"]),
+    ("vdd", [], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"]),
+    ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"]),
+    ("vdd", [("xsr_xmsp", "xsr_xmrp"), ("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"]),
+    ("vss", [("xsr_xmsn", "xsr_xmrn"), ("xcore_xm4l", "xcore_xm4r")], []),
+    ("vss", [("xmnrail", "xmnset"), ("xcore_xm8l", "xcore_xm8r")], ["xcore_xm7"]),
+    ("vss", [("xcore_xm3l", "xcore_xm3r")], ["xcore_xm6"]),
+]
+
+
+# schematic
+
+def value(text):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    match = re.fullmatch(r"([0-9.eE+-]+)([unm]?)", text)
+    if not match:
+        raise ValueError(f"cannot read size {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def read_subcircuits(paths):
+    subcircuits, name = {}, None
+    for path in paths:
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                subcircuits[name] = {"ports": words[2:], "lines": []}
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name:
+                subcircuits[name]["lines"].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, name, nets, prefix=""):
+    devices = []
+    for words in subcircuits[name]["lines"]:
+        if not words[0].lower().startswith("x"):
+            continue
+        params = dict(word.split("=") for word in words if "=" in word)
+        pins = [word for word in words[1:] if "=" not in word]
+        model, pins = pins[-1], [nets.get(pin, prefix + pin) for pin in pins[:-1]]
+        if "m" in params:
+            raise ValueError(f"{words[0]}: m= is not drawn")
+        if model in subcircuits:
+            inner = dict(zip(subcircuits[model]["ports"], pins))
+            devices += flatten(subcircuits, model, inner, prefix + words[0] + "_")
+            continue
+        if model == "cap_cmim":
+            devices.append({"name": prefix + words[0], "kind": "mim", "top": pins[0], "bottom": pins[1],
+                            "w": value(params["w"]), "l": value(params["l"])})
+            continue
+        kind = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}[model]
+        drain, gate, source, body = pins
+        if body != ("vss" if kind == "n" else "vdd"):
+            raise ValueError(f"{words[0]}: body on {body}")
+        devices.append({"name": prefix + words[0], "kind": kind, "d": drain, "g": gate, "s": source,
+                        "w": value(params["w"]), "l": value(params["l"]), "ng": int(params.get("ng", 1))})
+    return devices
+
+
+# geometry
+
+cell = gdstk.Cell(TOP)
+
+
+def snap(x):
+    return round(x / GRID) * GRID
+
+
+def box(layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def sizes(width):
+    return (END + 0.03, INNER + 0.06) if width < NARROW else (END, INNER)
+
+
+def segment(kind, width, regions, gates):
+    """One diffusion island: regions[i] and regions[i + 1] lie either side of gates[i] = (net, l)."""
+    end, inner = sizes(width)
+    return {"kind": kind, "w": width, "regions": regions, "gates": gates,
+            "length": 2 * end + sum(l for _, l in gates) + inner * (len(gates) - 1)}
+
+
+def fingers(device):
+    """A device as one island with its drains inside, so that ng = 2 reads s g d g s."""
+    regions = [device["s"] if i % 2 == 0 else device["d"] for i in range(device["ng"] + 1)]
+    return segment(device["kind"], device["w"] / device["ng"], regions, [(device["g"], device["l"])] * device["ng"])
+
+
+def single(device, reverse=False):
+    regions = [device["d"], device["s"]] if reverse else [device["s"], device["d"]]
+    return segment(device["kind"], device["w"] / device["ng"], regions, [(device["g"], device["l"])])
+
+
+def pair(left, right):
+    """Two matched devices, A B B A where ng = 2, with every drain region alike on both sides."""
+    if left["ng"] != right["ng"] or left["ng"] > 2:
+        return [fingers(left), fingers(right)]
+    width, gates = left["w"] / left["ng"], [(left["g"], left["l"]), (right["g"], right["l"])]
+    if left["s"] == right["s"]:
+        first = segment(left["kind"], width, [left["d"], left["s"], right["d"]], gates)
+        if left["ng"] == 1:
+            return [first]
+        return [first, segment(left["kind"], width, [right["d"], left["s"], left["d"]], gates[::-1])]
+    if left["ng"] == 1:
+        return [single(left), single(right, reverse=True)]
+    return [single(left), single(right), single(right, reverse=True), single(left, reverse=True)]
+
+
+def contacts(length):
+    if length < NARROW:
+        return [length / 2]
+    count = max(1, int((length - 2 * 0.07 + 0.18) / CONT_PITCH + 1e-9))
+    return [(length - count * CONT_PITCH + 0.18) / 2 + i * CONT_PITCH + CONT / 2 for i in range(count)]
+
+
+tracks = {}   # net: {y: [x]}
+ties = {}     # net: [(y, x_low, x_high)]
+caps = {}     # net: [y] of metal4 leads
+
+
+def track(net, y, x):
+    tracks.setdefault(net, {}).setdefault(y, []).append(x)
+
+
+def mate(net):
+    """The matched net of a differential pair: outl and outr, nl and nr, and the input lines rail and set."""
+    if net in ("rail", "set"):
+        return {"rail": "set", "set": "rail"}[net]
+    if net[-1] in "lr":
+        return net[:-1] + {"l": "r", "r": "l"}[net[-1]]
+    return None
+
+
+def order(nets):
+    """Clock tracks, then the band mirrored about its middle: left nets, the rest, right nets."""
+    clocks = [net for net in nets if net in CLOCKS]
+    rest = [net for net in nets if net not in CLOCKS]
+    lefts = [net for net in SENSITIVE if net in rest and mate(net) in rest]
+    rights = [mate(net) for net in reversed(lefts)]
+    middle = sorted(net for net in rest if net not in lefts + rights)
+    return clocks + lefts + middle + rights
+
+
+def stack(levels, start, wide=WIDE_PITCH):
+    """Track heights from start upwards, a level a list of nets that share it; fast nets keep a wide space."""
+    heights, y, previous = {}, start, None
+    for level in levels:
+        if previous is not None:
+            y += wide if FAST & set(level + previous) else PITCH
+        for net in level:
+            heights[net] = y
+        previous = level
+    return heights, (y if levels else start - PITCH)
+
+
+def mirrored_levels(nets, flip):
+    """Levels of a mirrored row: the other nets, then the pairs, most sensitive next to the diffusion.
+
+    On the drain side a pair shares one level, because each member stays on its own half. On the
+    gate side the members cross the axis, so they take two levels, in an order that alternates
+    from row to row.
+    """
+    lefts = [net for net in reversed(SENSITIVE) if net in nets and mate(net) in nets]
+    middle = sorted(net for net in nets if net not in lefts and mate(net) not in lefts)
+    if flip is None:
+        return [[net] for net in middle] + [[net, mate(net)] for net in lefts]
+    pairs = [level for net in reversed(lefts) for level in ([[mate(net)], [net]] if flip else [[net], [mate(net)]])]
+    return pairs + [[net] for net in middle]
+
+
+def reverse(segment):
+    return dict(segment, regions=segment["regions"][::-1], gates=segment["gates"][::-1])
+
+
+def row(segments, base, tie, x0=0.0, drains=None, even=False, flip=None, margin=0.0):
+    """Tie strip at base, source and drain tracks, the diffusion, then gate tracks; returns the next base.
+
+    Regions and gates on the tie net reach the strip on Metal1 and take no track. Where even is
+    set, the tracks of a matched pair and the gate tracks span the same length, so that the spines
+    across the row meet each of them alike. A row of the core is mirrored and gives flip.
+    """
+    nets = list(dict.fromkeys(net for s in segments for net in s["regions"] if net != tie))
+    gate_nets = list(dict.fromkeys(net for s in segments for net, _ in s["gates"] if net != tie))
+    if flip is None:
+        drains = [[net] for net in drains or order(nets)]
+        gate_levels = [[net] for net in order(gate_nets)]
+    else:
+        drains, gate_levels = mirrored_levels(nets, None), mirrored_levels(gate_nets, flip)
+    if sorted(net for level in drains for net in level) != sorted(nets):
+        raise ValueError(f"drain order {drains} does not cover {nets}")
+    drain_y, last = stack(drains, base + 0.55 + margin, WIDE_PITCH + margin)
+    bottom = last + 0.5 + margin
+    pad = bottom + max(s["w"] for s in segments) + PAD
+    gate_y, last = stack(gate_levels, pad + 0.5)
+
+    x = x0
+    for s in segments:
+        top = bottom + s["w"]
+        box("activ", x, bottom, x + s["length"], top)
+        if s["kind"] == "p":
+            box("psd", x - 0.2, bottom - 0.3, x + s["length"] + 0.2, top + 0.3)
+        rows = contacts(s["w"])
+        end, inner = sizes(s["w"])
+        dummy_gate = all(net == tie for net, _ in s["gates"])
+        if not dummy_gate and any(net == tie for net, _ in s["gates"]):
+            raise ValueError(f"a gate on {tie} beside a live gate is not drawn")
+        centres, left = [], x
+        for i, net in enumerate(s["regions"]):
+            size = end if i in (0, len(s["regions"]) - 1) else inner
+            centre = left + (0.15 if i == 0 else size - 0.15 if size == end else size / 2)
+            centres.append(centre)
+            if s["w"] < NARROW:
+                box("activ", centre - 0.15, bottom + s["w"] / 2 - 0.15, centre + 0.15, bottom + s["w"] / 2 + 0.15)
+            for y in rows:
+                square("cont", centre, bottom + y, CONT)
+            if net == tie:
+                high = pad + 0.13 if dummy_gate else bottom + rows[-1] + CONT / 2 + 0.05
+                box("metal1", centre - STUB / 2, base - 0.13, centre + STUB / 2, high)
+            else:
+                box("metal1", centre - STUB / 2, drain_y[net] - 0.15, centre + STUB / 2, bottom + rows[-1] + CONT / 2 + 0.05)
+                square("via1", centre, drain_y[net], VIA)
+                track(net, drain_y[net], centre)
+            left += size
+            if i == len(s["gates"]):
+                break
+            net_gate, length = s["gates"][i]
+            box("poly", left, bottom - 0.2, left + length, pad)
+            middle, half = left + length / 2, max(length, 0.3) / 2
+            box("poly", middle - half, pad - 0.15, middle + half, pad + 0.15)
+            square("cont", middle, pad, CONT)
+            if not dummy_gate:
+                box("metal1", middle - STUB / 2, pad - 0.13, middle + STUB / 2, gate_y[net_gate] + 0.15)
+                square("via1", middle, gate_y[net_gate], VIA)
+                track(net_gate, gate_y[net_gate], middle)
+            left += length
+        if dummy_gate:
+            box("metal1", centres[0] - STUB / 2, pad - 0.13, centres[-1] + STUB / 2, pad + 0.13)
+        x += s["length"] + GAP
+
+    right = x - GAP
+
+    # matched tracks of a row span the same length, and every gate track crosses the whole row
+    if even:
+        gates = [x for net in gate_nets for x in tracks[net][gate_y[net]]]
+        for net in gate_nets:
+            tracks[net][gate_y[net]] += [min(gates), max(gates)]
+        for net in nets:
+            other = mate(net)
+            if other in nets and net < other:
+                ends = tracks[net][drain_y[net]] + tracks[other][drain_y[other]]
+                for name in (net, other):
+                    tracks[name][drain_y[name]] += [min(ends), max(ends)]
+
+    # substrate or well tie along the whole row
+    box("activ", x0, base - 0.18, right, base + 0.18)
+    if tie == "vss":
+        box("psd", x0 - 0.1, base - 0.28, right + 0.1, base + 0.28)
+    for i in range(int((right - x0 - 0.36) / 0.5) + 1):
+        square("cont", x0 + 0.18 + i * 0.5, base, CONT)
+    ties.setdefault(tie, []).append((base, x0, right))
+    return last + 0.55, right
+
+
+def length_of(segments):
+    return sum(s["length"] for s in segments) + GAP * (len(segments) - 1)
+
+
+def capacitor(device, x, y):
+    """A cap_cmim with its top plate led out to the left on TopMetal1; returns (net, y, x) of both leads."""
+    w, l = device["w"], device["l"]
+    box("mim", x, y, x + w, y + l)
+    box("metal5", x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
+    across = [int((size - 0.72 + 0.84) / 1.26 + 1e-9) for size in (w, l)]
+    start = [origin + (size - (count * 1.26 - 0.84 + 0.72)) / 2 + 0.36
+             for origin, size, count in zip((x, y), (w, l), across)]
+    for i in range(across[0]):
+        for j in range(across[1]):
+            box("vmim", start[0] + i * 1.26, start[1] + j * 1.26, start[0] + i * 1.26 + 0.42, start[1] + j * 1.26 + 0.42)
+    high_x, high_y = (first + (count - 1) * 1.26 + 0.84 for first, count in zip(start, across))
+    middle = (start[1] - 0.42 + high_y) / 2
+
+    # top plate lead: TopMetal1 to a Metal5 island beside the bottom plate, then Metal4
+    island = x - 1.51
+    box("topmetal1", island - 0.63, start[1] - 0.42, high_x, high_y)
+    box("metal5", island - 0.31, middle - 0.31, island + 0.31, middle + 0.31)
+    square("topvia1", island, middle, 0.42)
+    square("via4", island, middle, VIA)
+
+    # bottom plate lead
+    lower = y - 0.3
+    square("via4", x - 0.35, lower, VIA)
+    return (device["top"], middle, island), (device["bottom"], lower, x - 0.35)
+
+
+# spines
+
+def centroid(net):
+    xs = [x for y, found in tracks[net].items() for x in found]
+    return sum(xs) / len(xs)
+
+
+def extent(net):
+    ys = list(tracks.get(net, {})) + [y for y, _, _ in ties.get(net, [])] + caps.get(net, [])
+    return min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.6)
+
+
+def allocate(nets, centre, sides):
+    """Metal3 spine positions: tail on the axis, matched nets and ck mirrored about it, the rest near their terminals.
+
+    ck takes two spines, so that it meets both halves of the core alike. sides maps a net to the x where its spine starts, moving away from the block, for nets led
+    out to one edge.
+    """
+    taken = []
+
+    def free(net, x, span):
+        for other, position, (low, high) in taken:
+            space = WIDE_PITCH if FAST & {net, other} else SPINE_PITCH
+            if abs(x - position) < space - 1e-6 and span[1] > low - 0.3 and span[0] < high + 0.3:
+                return False
+        return True
+
+    def grid(x):
+        return centre + round((x - centre) / SPINE_PITCH) * SPINE_PITCH
+
+    placed = {}
+    for net in [net for net in AXIS if net in nets]:
+        span = extent(net)
+        placed[net] = [centre]
+        taken.append((net, centre, span))
+
+    pairs = [(net, mate(net)) for net in SENSITIVE if net in nets and mate(net) in nets and net != "rail"]
+    pairs += [(net, net) for net in TWIN if net in nets]
+    for net, other in pairs:
+        span = min(extent(net)[0], extent(other)[0]), max(extent(net)[1], extent(other)[1])
+        start = round(abs(centroid(net) - centre) / SPINE_PITCH)
+        for step in sorted(range(1, 80), key=lambda k: (abs(k - start), k)):
+            x = step * SPINE_PITCH
+            if free(net, centre - x, span) and free(other, centre + x, span):
+                placed.setdefault(net, []).append(centre - x)
+                placed.setdefault(other, []).append(centre + x)
+                taken += [(net, centre - x, span), (other, centre + x, span)]
+                break
+    for net in nets:
+        if net in placed:
+            continue
+        span = extent(net)
+        if net in sides:
+            candidates = [sides[net] - k * SPINE_PITCH for k in range(200)]
+        else:
+            start = grid(centroid(net))
+            candidates = [start + k * SPINE_PITCH for j in range(200) for k in ((j + 1) // 2 * (-1) ** j,)]
+        for x in candidates:
+            if free(net, x, span):
+                placed[net] = [x]
+                taken.append((net, x, span))
+                break
+        else:
+            raise ValueError(f"no room for the spine of {net}")
+    return placed
+
+
+# placement
+
+def matrix(elements):
+    """Common-centroid positions about the centre cell: mirror pairs, the centre, and mirrored triples."""
+    cells = [(r, c) for r in range(-(ROWS // 2), ROWS // 2 + 1) for c in range(-(COLUMNS // 2), COLUMNS // 2 + 1)]
+    groups = {}
+    for device in elements:
+        side, role = device["side"], device["role"]
+        groups.setdefault((side, role), []).append(device)
+    fillers = len(cells) - len(elements)
+    if fillers < 0:
+        raise ValueError("matrix too small")
+    counts = {key: len(members) for key, members in groups.items()}
+    counts[("", "filler")] = fillers
+    label, free = {}, set(cells)
+
+    def take(position, key):
+        label[position] = key
+        free.discard(position)
+        counts[key] -= 1
+
+    odd = sorted((key for key, count in counts.items() if count % 2), key=lambda key: counts[key])
+    take((0, 0), odd.pop(0))
+    odd.sort(key=lambda key: key[1] != "filler")
+    for first, second in zip(odd[0::2], odd[1::2]):
+        triple = find_triple(free)
+        for position in triple:
+            take(position, first)
+            take((-position[0], -position[1]), second)
+    if any(count % 2 for count in counts.values()):
+        raise ValueError("odd groups left without a partner")
+
+    # mirror pairs dealt in turn, then swapped while that improves the rows
+    pairs = sorted({tuple(sorted([p, (-p[0], -p[1])])) for p in free})
+    deal = [key for key in sorted(counts, key=str) for _ in range(counts[key] // 2)]
+    for i, (a, b) in enumerate(pairs):
+        label[a] = label[b] = deal[i]
+    improve(label, pairs)
+
+    members = {key: list(devices) for key, devices in groups.items()}
+    return {position: (members[key].pop() if key[1] != "filler" else None) for position, key in sorted(label.items())}
+
+
+def find_triple(free):
+    """Three free cells summing to the centre, whose mirror images are free too."""
+    edge = COLUMNS // 2
+    candidates = sorted(free, key=lambda p: (abs(p[1]) != edge, abs(p[0]) + abs(p[1])))
+    for a in candidates:
+        for b in candidates:
+            c = (-a[0] - b[0], -a[1] - b[1])
+            triple = [a, b, c]
+            mirror = [(-p[0], -p[1]) for p in triple]
+            if len(set(triple + mirror)) == 6 and all(p in free for p in triple + mirror):
+                return triple
+    raise ValueError("no triple left")
+
+
+def cost(label):
+    score = 0
+    for (r, c), key in label.items():
+        right = label.get((r, c + 1))
+        if right and key[0] and key[0] == right[0]:
+            score += 1
+        if key[1] == "filler" and abs(c) != COLUMNS // 2:
+            score += 3
+    return score
+
+
+def improve(label, pairs):
+    better = True
+    while better:
+        better = False
+        for i in range(len(pairs)):
+            for j in range(i + 1, len(pairs)):
+                (a, b), (c, d) = pairs[i], pairs[j]
+                if label[a] == label[c]:
+                    continue
+                before = cost(label)
+                label[a], label[c] = label[c], label[a]
+                label[b], label[d] = label[d], label[b]
+                if cost(label) < before:
+                    better = True
+                else:
+                    label[a], label[c] = label[c], label[a]
+                    label[b], label[d] = label[d], label[b]
+
+
+def dummy(length, width):
+    return segment("n", width, ["vss", "vss"], [("vss", length)])
+
+
+def build(device):
+    return fingers(device) if device["ng"] > 1 else single(device)
+
+
+def centred(device):
+    """A device on the axis of the core, its left net on the left."""
+    segment = build(device)
+    first = segment["regions"][0]
+    return reverse(segment) if mate(first) in segment["regions"] and first.endswith("r") else segment
+
+
+def main():
+    subcircuits = read_subcircuits(SCHEMATIC)
+    devices = flatten(subcircuits, TOP, {port: port for port in subcircuits[TOP]["ports"]})
+    by_name = {device["name"]: device for device in devices}
+    capacitors = [device for device in devices if device["kind"] == "mim"]
+    ports = subcircuits[TOP]["ports"]
+
+    # element roles from instance names and gate nets
+    elements = [device for device in devices if ELEMENT.match(device["name"])]
+    if len(elements) != 56:
+        raise ValueError(f"expected 56 triode elements, found {len(elements)}")
+    for device in elements:
+        kind, side = ELEMENT.match(device["name"]).groups()
+        device["side"] = side
+        device["role"] = "input" if kind == "i" else device["g"]
+        if device["ng"] != 1:
+            raise ValueError(f"{device['name']}: an element has one finger")
+    placed = matrix(elements)
+    length, width = elements[0]["l"], elements[0]["w"]
+
+    rows_matrix = []
+    for r in range(-(ROWS // 2), ROWS // 2 + 1):
+        line = [dummy(length, width)]
+        for c in range(-(COLUMNS // 2), COLUMNS // 2 + 1):
+            device = placed[(r, c)]
+            line.append(single(device) if device else dummy(length, width))
+        rows_matrix.append(line + [dummy(length, width)])
+    pitch = rows_matrix[0][0]["length"] + GAP
+    centre = snap((COLUMNS // 2 + 1) * pitch + rows_matrix[0][0]["length"] / 2)
+
+    # core rows, each mirrored about the axis of the matrix
+    # the floorplan may name devices that the schematic does not hold at present
+    floorplan = []
+    for tie, pairs, middle in CORE:
+        pairs = [two for two in pairs if two[0] in by_name or two[1] in by_name]
+        middle = [name for name in middle if name in by_name]
+        if pairs or middle:
+            floorplan.append((tie, pairs, middle))
+    listed = [name for _, pairs, _ in floorplan for two in pairs for name in two]
+    listed += [name for _, _, middle in floorplan for name in middle]
+    missing = {device["name"] for device in devices} - {device["name"] for device in elements + capacitors}
+    missing ^= set(listed)
+    if missing or len(listed) != len(set(listed)):
+        raise ValueError(f"the core floorplan and the schematic differ in {sorted(missing)}")
+    rows_core = []
+    for tie, pairs, middle in floorplan:
+        lefts = [build(by_name[left]) for left, _ in pairs]
+        rights = [reverse(build(by_name[right])) for _, right in pairs]
+        rows_core.append((tie, lefts + [centred(by_name[name]) for name in middle] + rights[::-1]))
+
+    # core at the bottom, pmos rows in one well between the nmos rows, then the matrix
+    base, well, core_left, rows_core_done = 0.0, None, centre, []
+    for tie, segments in rows_core:
+        if tie == "vdd" and well is None:
+            well = [base - 0.2, None]
+            base += 0.6
+        if tie == "vss" and well and well[1] is None:
+            well[1] = base - 0.2
+            base += 0.8
+        x0 = snap(centre - length_of(segments) / 2)
+        core_left = min(core_left, x0)
+        base, right = row(segments, base, tie, x0, flip=len(rows_core_done) % 2 == 1)
+        rows_core_done.append(base)
+        if tie == "vdd":
+            box("nwell", x0 - 0.6, well[0], right + 0.6, base - 0.2)
+    if well is None or well[1] is None:
+        raise ValueError("the core floorplan needs pmos rows between nmos rows")
+    box("nwell", core_left - 0.6, well[0], 2 * centre - core_left + 0.6, well[1])
+    core_top = base
+
+    for number, segments in enumerate(rows_matrix):
+        banks = ["bankl", "bankr"] if number % 2 == 0 else ["bankr", "bankl"]
+        base, _ = row(segments, base, "vss", 0.0, drains=[banks[0], "tail", banks[1]], even=True,
+                      margin=MATRIX_MARGIN)
+
+    # neutralizer capacitors left of the core
+    leads = []
+    x, y = core_left - 4.0, 2.0
+    for device in capacitors:
+        x_cap = x - device["w"]
+        leads += capacitor(device, x_cap, y)
+        y += device["l"] + 3.0
+    for net, y_lead, _ in leads:
+        caps.setdefault(net, []).append(y_lead)
+
+    # spines
+    spread = {net: len(ys) for net, ys in tracks.items()}
+    needed = [net for net in list(tracks) + list(ties)
+              if spread.get(net, 0) > 1 or net in ports or net in caps or net in ties]
+    needed = list(dict.fromkeys(needed))
+    sides = {net: -1.0 for net in ("rail", "set", "setref", "refp", "refn", "vss")}
+    sides["vdd"] = core_left - 1.0
+    spine_x = allocate(needed, centre, sides)
+
+    for net, y_lead, end in leads:
+        x = min(spine_x[net], key=lambda x: abs(x - end))
+        box("metal4", min(x, end) - 0.15, y_lead - 0.15, max(x, end) + 0.15, y_lead + 0.15)
+        square("via3", x, y_lead, VIA)
+
+    # tracks, which must not meet another net's track on the same height
+    drawn = {}
+    for net, ys in tracks.items():
+        for y, xs in ys.items():
+            ends = xs + spine_x.get(net, [])
+            low, high = min(ends) - 0.15, max(ends) + 0.15
+            if high - low < 0.75:
+                low, high = (high - 0.75, high) if net.endswith("l") and mate(net) else (low, low + 0.75)
+            for other, start, stop in drawn.get(y, []):
+                if start < high + 0.21 and low < stop + 0.21:
+                    raise ValueError(f"tracks of {net} and {other} meet at y = {y:.3f}")
+            drawn.setdefault(y, []).append((net, low, high))
+            box("metal2", low, y - TRACK / 2, high, y + TRACK / 2)
+            for x in spine_x.get(net, []):
+                square("via2", x, y, VIA)
+    for net, rows in ties.items():
+        for y, low, high in rows:
+            x = spine_x[net][0]
+            box("metal1", min(low, x - 0.2), y - 0.13, max(high, x + 0.2), y + 0.13)
+            square("via1", x, y, VIA)
+            box("metal2", x - 0.19, y - 0.2, x + 0.19, y + 0.2)
+            square("via2", x, y, VIA)
+    for net, xs in spine_x.items():
+        low, high = extent(net)
+        for x in xs:
+            box("metal3", x - TRACK / 2, low, x + TRACK / 2, high)
+        if net in ports:
+            x, y = xs[0], high - 0.2
+            box("metal3_pin", x - TRACK / 2, y - 0.2, x + TRACK / 2, y + 0.2)
+            cell.add(gdstk.Label(net, (x, y), layer=LAYERS["metal3_text"][0], texttype=LAYERS["metal3_text"][1]))
+
+    missing_ports = [port for port in ports if port not in spine_x]
+    if missing_ports:
+        raise ValueError(f"ports without a net: {missing_ports}")
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    library.write_gds(OUTPUT)
+    (xmin, ymin), (xmax, ymax) = cell.bounding_box()
+    print(f"{OUTPUT.relative_to(ROOT)}: {xmax - xmin:.2f} x {ymax - ymin:.2f} um, {len(devices)} devices")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, KeyError, OSError) as error:
+        sys.exit(f"slice01: {error}")

@@ -1,0 +1,233 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from aladroop import slice as bench
+from aladroop.levels import InvalidLevel
+from aladroop.quantizer import SAMPLE_DELAY, edge
+from aladroop.search import BracketError
+from aladroop.spice import SimulationError, run
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases" / "slices"
+VDD = 1.2
+CENTER = 0.144
+
+
+def fake_search(above, below, rounds=bench.ROUNDS, center=CENTER, half_width=bench.HALF_WIDTH, high=VDD, low=0.0):
+    """The lines a run writes for a comparator that trips at above from above and at below from below."""
+    brackets = bench.Brackets(center, half_width)
+    lines = []
+    for index, trial in enumerate(bench.plan(rounds)):
+        lead, first, second = bench.cycles(index)
+        level = brackets.level(trial)
+        trip = above if trial.direction == "above" else below
+        decision = int(level > trip)
+        if index:
+            lines.append(f"slice_level {lead} {brackets.lead(trial):.6f}")
+        lines.append(f"slice_level {first} {level:.6f}")
+        lines.append(f"slice_read {lead} {edge(lead) + SAMPLE_DELAY + 1e-12:.5e} {high if trial.direction == 'above' else low}")
+        lines.append(f"slice_read {second} {edge(second) + SAMPLE_DELAY + 1e-12:.5e} {high if decision else low}")
+        brackets.narrow(trial, level, decision)
+    return "\n".join(lines) + "\n"
+
+
+def judge(text, **options):
+    return bench.judge(text, options.get("center", CENTER), bench.HALF_WIDTH, options.get("rounds", bench.ROUNDS),
+                       VDD, "sample 7 at tt")
+
+
+# known thresholds
+
+def test_resolution_is_half_a_millivolt_or_better():
+    assert bench.resolution() <= 0.5e-3
+    assert bench.resolution() > 0.1e-3
+
+
+@pytest.mark.parametrize("above, below", [(0.1503, 0.1481), (0.1217, 0.1262), (0.1791, 0.1790)])
+def test_known_threshold_from_both_sides(above, below):
+    found = judge(fake_search(above, below))
+    assert found.above == pytest.approx(above, abs=bench.resolution())
+    assert found.below == pytest.approx(below, abs=bench.resolution())
+    assert found.threshold == pytest.approx((above + below) / 2, abs=bench.resolution())
+    assert found.hysteresis == pytest.approx(above - below, abs=2 * bench.resolution())
+
+
+def test_threshold_far_from_the_ideal_is_not_pulled_to_it():
+    found = judge(fake_search(0.110, 0.110))
+    assert found.threshold == pytest.approx(0.110, abs=bench.resolution())
+
+
+# bracket ends
+
+TOP = CENTER + bench.HALF_WIDTH
+BOTTOM = CENTER - bench.HALF_WIDTH
+
+
+@pytest.mark.parametrize("above, below, end", [
+    (TOP + 0.006, TOP + 0.005, "top"), (TOP - 0.004, TOP + 0.0005, "top"),
+    (BOTTOM - 0.004, BOTTOM - 0.003, "bottom"), (BOTTOM - 0.0005, BOTTOM + 0.006, "bottom")])
+def test_threshold_outside_the_bracket_names_the_sample(above, below, end):
+    with pytest.raises(BracketError, match=rf"sample 7 at tt: the {end} end .*outside"):
+        judge(fake_search(above, below))
+
+
+# damaged runs
+
+def test_missing_read_fails():
+    text = "\n".join(line for line in fake_search(0.15, 0.15).splitlines() if not line.startswith("slice_read 9 "))
+    with pytest.raises(SimulationError, match="cycle 9"):
+        judge(text)
+
+
+def test_empty_record_fails():
+    with pytest.raises(SimulationError, match="no decision"):
+        judge("")
+
+
+def test_garbled_line_fails():
+    text = fake_search(0.15, 0.15).replace("slice_read 6 ", "slice_read 6 2.6e-08 1.2x\n#", 1)
+    with pytest.raises(SimulationError):
+        judge(text)
+
+
+def test_level_that_the_bisection_did_not_choose_fails():
+    text = re.sub(r"^slice_level 17 \S+$", "slice_level 17 0.150000", fake_search(0.15, 0.15), flags=re.M)
+    with pytest.raises(SimulationError, match="cycle 17"):
+        judge(text)
+
+
+def test_output_between_the_rails_fails():
+    text = re.sub(r"^(slice_read 12 \S+) \S+$", r"\1 0.6", fake_search(0.15, 0.15), flags=re.M)
+    with pytest.raises(InvalidLevel):
+        judge(text)
+
+
+def test_read_taken_late_fails():
+    late = f"{edge(12) + SAMPLE_DELAY + 0.2e-9:.5e}"
+    text = re.sub(r"^slice_read 12 \S+", f"slice_read 12 {late}", fake_search(0.15, 0.15), flags=re.M)
+    with pytest.raises(SimulationError, match="cycle 12 read"):
+        judge(text)
+
+
+def test_cycle_printed_twice_fails():
+    text = fake_search(0.15, 0.15)
+    with pytest.raises(SimulationError, match="twice"):
+        judge(text + text.splitlines()[-1] + "\n")
+
+
+# the search inside a real ngspice transient, on a comparator made of a bench-only expression
+
+def ideal_deck(trip, control_lines):
+    body = "\n".join(control_lines)
+    return f"""slice search on an ideal comparator
+vrailsrc railsrc 0 {0.95 + CENTER + bench.HALF_WIDTH + bench.MARGIN}
+rsrc railsrc line 10
+cline line 0 10p
+* samples the line for 0.2 ns after each rising edge and holds it
+vsample sample 0 pulse(0 1 {edge(0):.4e} 10p 10p 0.18n 2.5n)
+ssample line held sample 0 sampler
+.model sampler sw vt=0.5 ron=10 roff=1e12
+chold held 0 1p
+bq q 0 v = {VDD} * (v(held) > {0.95 + trip} ? 1 : 0)
+.control
+set num_threads=1
+save q
+{body}
+wrdata {{NAME}}.dat q
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("trip", [0.1373, 0.1618])
+def test_search_inside_ngspice_finds_a_known_threshold(tmp_path, trip):
+    lines, tstop = bench.control(CENTER, bench.HALF_WIDTH, bench.ROUNDS, VDD)
+    text = ideal_deck(trip, lines).replace("{NAME}", "ideal")
+    run(text, tmp_path, "ideal", tstop, ["q"])
+    found = bench.judge((tmp_path / "ideal.search").read_text(), CENTER, bench.HALF_WIDTH, bench.ROUNDS, VDD, "ideal")
+    assert found.above == pytest.approx(trip, abs=bench.resolution())
+    assert found.below == pytest.approx(trip, abs=bench.resolution())
+
+
+# gate loads of the other slices
+
+def cases(*names):
+    return [(CASES / name).read_text() for name in names]
+
+
+def load_lines():
+    return bench.gate_loads(cases("aladroop_slice_00.sp", "aladroop_slice_01.sp", "aladroop_slice_02.sp",
+                                  "loads_core.sp"), "aladroop_slice_01")
+
+
+def multiplier(line):
+    return int(re.search(r"\bm=(\d+)", line).group(1))
+
+
+def test_gate_loads_count_the_other_slices():
+    lines = load_lines()
+    rail = [line for line in lines if line.split()[2] == "rail" and "sg13_lv_nmos" in line]
+    cset = [line for line in lines if line.split()[2] == "set"]
+    cascodes = [line for line in lines if line.split()[2] == "vb"]
+    assert [multiplier(line) for line in rail] == [5]
+    assert [multiplier(line) for line in cset] == [2]
+    assert [multiplier(line) for line in cascodes] == [4]
+    assert "ng=2" in cascodes[0]
+
+
+def test_gate_loads_tie_inner_nets_to_the_body():
+    lines = load_lines()
+    precharge = [line for line in lines if "sg13_lv_pmos" in line]
+    footer = [line for line in lines if line.split()[2] == "ck" and "sg13_lv_nmos" in line]
+    assert precharge[0].split()[1:5] == ["vdd", "ck", "vdd", "vdd"] and multiplier(precharge[0]) == 2
+    assert footer[0].split()[1:5] == ["vss", "ck", "vss", "vss"] and multiplier(footer[0]) == 2
+
+
+def test_gate_loads_keep_capacitors_between_lines():
+    lines = load_lines()
+    assert sum(1 for line in lines if line.startswith("cload") and line.split()[1:3] == ["rail", "vss"]) == 2
+    assert sum(1 for line in lines if "cap_cmim" in line and line.split()[1:3] == ["rail", "ck"]) == 2
+
+
+def test_gate_loads_refuse_a_channel_on_a_line():
+    texts = cases("aladroop_slice_00.sp", "aladroop_slice_01.sp", "loads_core.sp")
+    texts[0] = texts[0].replace("xmil0 bankl rail tail", "xmil0 rail set tail")
+    with pytest.raises(ValueError, match="channel"):
+        bench.gate_loads(texts, "aladroop_slice_01")
+
+
+def test_gate_loads_copy_a_mos_capacitor_between_lines():
+    texts = cases("aladroop_slice_00.sp", "aladroop_slice_01.sp", "aladroop_slice_02.sp", "loads_core.sp")
+    texts = [text.replace("xcn rail ck cap_cmim w=3u l=3u", "xmn ck rail ck vss sg13_lv_nmos w=1.5u l=3.4u")
+             for text in texts]
+    lines = bench.gate_loads(texts, "aladroop_slice_01")
+    moscap = [line for line in lines if line.split()[1:5] == ["ck", "rail", "ck", "vss"]]
+    assert len(moscap) == 1 and multiplier(moscap[0]) == 2
+
+
+def test_gate_loads_refuse_an_unknown_subcircuit():
+    texts = cases("aladroop_slice_00.sp", "aladroop_slice_01.sp")
+    with pytest.raises(ValueError, match="tcore"):
+        bench.gate_loads(texts, "aladroop_slice_01")
+
+
+def test_gate_loads_need_the_measured_slice():
+    with pytest.raises(ValueError, match="must all be given"):
+        bench.gate_loads(cases("aladroop_slice_00.sp", "loads_core.sp"), "aladroop_slice_01")
+
+
+def test_bench_loads_match_the_generated_slices():
+    text = bench.bench_subckt()
+    rail_loads = sum(multiplier(line) for line in text.splitlines()
+                     if line.startswith("xload") and line.split()[2] == "rail")
+    gates = 0
+    for n in range(15):
+        if n == bench.COMPARATOR:
+            continue
+        body = (ROOT / "cells" / f"aladroop_slice_{n:02d}.sp").read_text()
+        gates += len(re.findall(r"^x\w+ \w+ rail \w+ \w+ sg13_lv_nmos", body, flags=re.M))
+    assert gates > 0 and rail_loads == gates
+    assert text.count("aladroop_slice_01") == 1
+    assert not re.search(r"aladroop_slice_(0[02-9]|1\d)\b", text)
