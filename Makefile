@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/aladroop.toml
+SLICE := signoff/aladroop_slice_01.toml
 
-.PHONY: all setup netlists layout tables ramp thresholds elements referral crossings plots test pytest signoff clean
+.PHONY: all setup netlists layout picture tables ramp thresholds elements referral crossings plots test pytest signoff clean
 
 all: netlists
 
@@ -14,6 +15,10 @@ netlists:
 # drawn slice 01, written to build/gds (never committed)
 layout:
 	$(PYTHON) layout/slice01.py
+
+# doc/slice01_layout.png from the drawn slice; klayout comes with PYTHON_EXE
+picture: layout
+	$(PYTHON_EXE) layout/picture.py
 
 tables:
 	$(PYTHON) -m aladroop.tables --out doc/device_tables.md
@@ -44,10 +49,12 @@ pytest: setup
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(SLICE)
 
 test: setup netlists layout pytest
 	@echo 'open items (signoff/pending):'
 	@cat signoff/pending
+	signoff run $(SLICE)
 	signoff run $(CONFIG)
 
 clean:

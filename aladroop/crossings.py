@@ -33,7 +33,7 @@ CROSSINGS = {
 # block, bench, how it runs, the figures it prints
 BENCHES = [
     ("slice", "offset threshold, nominal sample", "slice", ["threshold_mv"]),
-    ("slice", "benches/slice_decision.sp", "deck", ["time_ns"]),
+    ("slice", "python3 -m aladroop.slice_decision", "command", ["time_ns"]),
     ("clock buffer and bias", "benches/bias.sp", "deck", ["vb_settle_ns", "vb_mv"]),
     ("whole quantizer", "python3 -m aladroop.toggle", "command", ["cycles"]),
 ]

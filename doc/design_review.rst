@@ -8,7 +8,10 @@ quantizer and were reviewed in the same way, and finding 13 from its threshold s
 Figures in findings 1 to 10 and 4.1 to 4.4 are the review's hand estimates, not simulated.
 Those in findings 11 to 13 come from development runs of 2026-12-24 on the schematic, whose
 folders were not kept, and the measured figures quoted in the fix column come from the
-clean-clone CI run of 2026-12-25 on the schematic unless they name another run.
+clean-clone CI run of 2026-12-25 on the schematic unless they name another run. Findings 2,
+3, 4.3, 9 and 12 concern the static comparator of the first circuit, which was replaced by a
+dynamic one (see "Static comparator replaced by a dynamic one"); they are kept as reviewed.
+The second review, of the dynamic form, follows the first table.
 
 .. list-table::
    :header-rows: 1
@@ -69,14 +72,14 @@ clean-clone CI run of 2026-12-25 on the schematic unless they name another run.
      - Kickback is differential and code-dependent.
      - medium
      - Superseded by case 4.2 and finding 11.
-     - thresholds benches print kick_rail_mv and kick_ref_mv at release
+     - thresholds benches print each line's mean deviation and line_difference_mv
    * - 9
      - Vds1 and the branch current move about 3 to 1 across corners, and the NMOS reset switch
        is barely on at slow_cold.
      - medium
      - The ramp bench prints Vds1, branch current and the lowest element's Vds/Vdsat. The
        switch is 16 um wide in two mirrored halves.
-     - ramp (vds1_mv, branch_ua, vds_over_vdsat), decision (equalization_mv)
+     - ramp (bank_vds_mv, reset_current_ua), decision (equalization_mv)
    * - 10
      - Padding the encoder's majority with 0 turns code 1 into 0, and with 1 turns 14 into 15.
      - low
@@ -134,6 +137,68 @@ clean-clone CI run of 2026-12-25 on the schematic unless they name another run.
        24 mV step at the next release. Descending and ascending passes read thresholds 5 to
        7.5 mV apart, which looked like hysteresis of the comparator.
      - medium
-     - Each level is held for one settling cycle and read in the next. The bench prints
-       kick_rail_mv, the worst deviation of rail - set from its level at release.
+     - Each level is held for one settling cycle and read in the next.
      - thresholds benches
+
+Second review: the dynamic comparator
+-------------------------------------
+
+The dynamic form was reviewed once before it was built, by a reader who saw only the
+specification, its limits, the revised plan and the figures of the comparator forms tried
+after the first circuit. Figures in the failing-case column are that review's hand
+estimates. The fix column names what was built, and the figures quoted there come from the
+runs that the notes and the README name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R2.1
+     - A reset switch that discharges the nodes below the latch NMOS to vss, or a bypass still
+       on after the falling edge, opens a path from the precharge through the latch NMOS to
+       vss for the whole low phase, about 75 uA a branch, 1.35 mW at tt.
+     - high
+     - The reset switch only joins the two bank drains and has no path to vss. The bypass
+       gate ckd is a NOR of ckb and its delayed copy, so it falls with the undelayed edge,
+       one stage after the clock pin, as the precharge gate does.
+     - ramp (reset_current_ua, every corner), power at tt
+   * - R2.2
+     - Every edge kicks rail and set alike, while refp, refn and setref, decoupled by
+       35.7 fF a gate, dip about a quarter as much. Through the element curvature the
+       thresholds move by 4.7 to 9.3 mV at the range ends.
+     - high
+     - Neutralizers to ck on rail and set in every slice (18 fF of cap_cmim each), and
+       smaller elements with a lower bank level, which halve the swing of the element
+       sources. The remaining spread between corners, and the attempts that bound it, are in
+       "Kick of the footer edge on the gate lines".
+     - thresholds benches (line deviations, line_difference_mv, error_mv), every corner
+   * - R2.3
+     - The power budget did not close: clock gates of about 65 fF a slice and bank drains of
+       about 0.53 pF with 1u/0.9u elements came to at least 3.85 mW.
+     - high
+     - Elements of 0.5u/2u, the replica bank at about 0.2 of the overdrive, a node list of
+       the slice's energy beside the measured power ("Energy of a slice").
+     - ramp power_mw at tt, doc/energy.rst
+   * - R2.4
+     - With wide elements the bank Vds at slow_cold falls to 0.06 to 0.08 V where the
+       decision forms, which raises the referral of the latch and cascodes, and vb, holding
+       30 cascodes, dips by about 0.16 V at each edge.
+     - high
+     - Part of this stands. A bypass grounds the latch NMOS sources once the decision has
+       started, and vb is held by 10 pF of cap_cmim from a replica on setref, which the range
+       pin does not move. The bank still collapses while the latch regenerates, so the
+       cascodes and latch NMOS dominate the offset (see "Offset of comparator 1").
+     - offset at every corner, make referral, toggle
+   * - R2.5
+     - Eight whole-quantizer threshold searches of 45 CPU minutes each do not fit 200 CPU
+       minutes.
+     - high
+     - A 50 ps maximum time step and a search from below that reads only the ends of the
+       interval found from above ("Threshold search was too slow for the CI budget"), and
+       one transient a Monte Carlo sample in the offset bench.
+     - the table "CI run time" in doc/

@@ -23,7 +23,7 @@ def main():
     view.zoom_fit()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.save_image(str(PNG), 520, 1150)
+    view.save_image(str(PNG), 460, 1150)
     print(f"{PNG.relative_to(ROOT)}: {PNG.stat().st_size // 1024} kB")
 
 

@@ -30,16 +30,14 @@ STUB = 0.21         # metal1 that lands a via1
 TRACK = 0.20
 PITCH = 0.44        # metal2 tracks
 WIDE_PITCH = 1.0    # beside a fast net
-MATRIX_MARGIN = 0.5  # more space around the bank tracks
 SPINE_PITCH = 0.50  # metal3 spines
 GAP = 0.30          # between diffusion islands
 PAD = 0.50          # gate contact centre above the widest diffusion of a row
 ROWS, COLUMNS = 7, 9
 
-CLOCKS = ("ck", "ckb", "ckd")
 AXIS = ("tail",)
 TWIN = ("ck",)
-FAST = {"outl", "outr", "xcore_nl", "xcore_nr", "bankl", "bankr", "tail"}
+FAST = {"outl", "outr", "xcore_nl", "xcore_nr", "bankl", "bankr", "bankl'", "bankr'", "tail"}
 SENSITIVE = ("outl", "xcore_nl", "bankl", "rail")  # outermost first
 ELEMENT = re.compile(r"xm(i|r)(l|r)\d+$")
 
@@ -149,21 +147,6 @@ def single(device, reverse=False):
     return segment(device["kind"], device["w"] / device["ng"], regions, [(device["g"], device["l"])])
 
 
-def pair(left, right):
-    """Two matched devices, A B B A where ng = 2, with every drain region alike on both sides."""
-    if left["ng"] != right["ng"] or left["ng"] > 2:
-        return [fingers(left), fingers(right)]
-    width, gates = left["w"] / left["ng"], [(left["g"], left["l"]), (right["g"], right["l"])]
-    if left["s"] == right["s"]:
-        first = segment(left["kind"], width, [left["d"], left["s"], right["d"]], gates)
-        if left["ng"] == 1:
-            return [first]
-        return [first, segment(left["kind"], width, [right["d"], left["s"], left["d"]], gates[::-1])]
-    if left["ng"] == 1:
-        return [single(left), single(right, reverse=True)]
-    return [single(left), single(right), single(right, reverse=True), single(left, reverse=True)]
-
-
 def contacts(length):
     if length < NARROW:
         return [length / 2]
@@ -189,22 +172,12 @@ def mate(net):
     return None
 
 
-def order(nets):
-    """Clock tracks, then the band mirrored about its middle: left nets, the rest, right nets."""
-    clocks = [net for net in nets if net in CLOCKS]
-    rest = [net for net in nets if net not in CLOCKS]
-    lefts = [net for net in SENSITIVE if net in rest and mate(net) in rest]
-    rights = [mate(net) for net in reversed(lefts)]
-    middle = sorted(net for net in rest if net not in lefts + rights)
-    return clocks + lefts + middle + rights
-
-
-def stack(levels, start, wide=WIDE_PITCH):
+def stack(levels, start):
     """Track heights from start upwards, a level a list of nets that share it; fast nets keep a wide space."""
     heights, y, previous = {}, start, None
     for level in levels:
         if previous is not None:
-            y += wide if FAST & set(level + previous) else PITCH
+            y += WIDE_PITCH if FAST & set(level + previous) else PITCH
         for net in level:
             heights[net] = y
         previous = level
@@ -214,9 +187,9 @@ def stack(levels, start, wide=WIDE_PITCH):
 def mirrored_levels(nets, flip):
     """Levels of a mirrored row: the other nets, then the pairs, most sensitive next to the diffusion.
 
-    On the drain side a pair shares one level, because each member stays on its own half. On the
-    gate side the members cross the axis, so they take two levels, in an order that alternates
-    from row to row.
+    On the drain side (flip None) a pair shares one level, because each member stays on its own
+    half. On the gate side the members cross the axis, so they take two levels, in an order that
+    flip alternates from row to row.
     """
     lefts = [net for net in reversed(SENSITIVE) if net in nets and mate(net) in nets]
     middle = sorted(net for net in nets if net not in lefts and mate(net) not in lefts)
@@ -230,24 +203,39 @@ def reverse(segment):
     return dict(segment, regions=segment["regions"][::-1], gates=segment["gates"][::-1])
 
 
-def row(segments, base, tie, x0=0.0, drains=None, even=False, flip=None, margin=0.0):
+def halved(net, x, centre):
+    """The name of a bank track on one half of the matrix: its own name on its own side, primed on the other."""
+    own = (x < centre) == net.endswith("l")
+    return net if own else net + "'"
+
+
+def row(segments, base, tie, x0=0.0, drains=None, above=(), axis=None, flip=None):
     """Tie strip at base, source and drain tracks, the diffusion, then gate tracks; returns the next base.
 
-    Regions and gates on the tie net reach the strip on Metal1 and take no track. Where even is
-    set, the tracks of a matched pair and the gate tracks span the same length, so that the spines
-    across the row meet each of them alike. A row of the core is mirrored and gives flip.
+    Regions and gates on the tie net reach the strip on Metal1 and take no track, and regions on
+    the nets in above take tracks next to the gate contacts. A row of the matrix gives axis, about
+    which its drain tracks are split into halves (named by halved()), and drains as levels of those
+    halves; each half of a level spans the same length as the other tracks on that half, and every
+    gate track crosses the whole row, so that the spines across the row meet each of them alike. A
+    row of the core is mirrored; flip alternates the order of matched tracks from row to row.
     """
-    nets = list(dict.fromkeys(net for s in segments for net in s["regions"] if net != tie))
+    def name(net, x):
+        return halved(net, x, axis) if axis is not None and net not in above else net
+
+    nets = list(dict.fromkeys(net for s in segments for net in s["regions"] if net != tie and net not in above))
     gate_nets = list(dict.fromkeys(net for s in segments for net, _ in s["gates"] if net != tie))
-    if flip is None:
-        drains = [[net] for net in drains or order(nets)]
-        gate_levels = [[net] for net in order(gate_nets)]
+    if axis is not None:
+        # the input lines go farthest from the tail track, in turns, so that both see it alike
+        inputs = [net for net in ("set", "rail")[::1 - 2 * bool(flip)] if net in gate_nets]
+        others = sorted(net for net in gate_nets if net not in inputs)
+        gate_levels = [[net] for net in list(above) + others + inputs]
     else:
         drains, gate_levels = mirrored_levels(nets, None), mirrored_levels(gate_nets, flip)
-    if sorted(net for level in drains for net in level) != sorted(nets):
-        raise ValueError(f"drain order {drains} does not cover {nets}")
-    drain_y, last = stack(drains, base + 0.55 + margin, WIDE_PITCH + margin)
-    bottom = last + 0.5 + margin
+    listed = {net.rstrip("'") for level in drains for net in level}
+    if listed != set(nets):
+        raise ValueError(f"drain levels {drains} do not cover {nets}")
+    drain_y, last = stack(drains, base + 0.55)
+    bottom = last + 0.5
     pad = bottom + max(s["w"] for s in segments) + PAD
     gate_y, last = stack(gate_levels, pad + 0.5)
 
@@ -274,7 +262,12 @@ def row(segments, base, tie, x0=0.0, drains=None, even=False, flip=None, margin=
             if net == tie:
                 high = pad + 0.13 if dummy_gate else bottom + rows[-1] + CONT / 2 + 0.05
                 box("metal1", centre - STUB / 2, base - 0.13, centre + STUB / 2, high)
+            elif net in above:
+                box("metal1", centre - STUB / 2, bottom + rows[0] - CONT / 2 - 0.05, centre + STUB / 2, gate_y[net] + 0.15)
+                square("via1", centre, gate_y[net], VIA)
+                track(net, gate_y[net], centre)
             else:
+                net = name(net, centre)
                 box("metal1", centre - STUB / 2, drain_y[net] - 0.15, centre + STUB / 2, bottom + rows[-1] + CONT / 2 + 0.05)
                 square("via1", centre, drain_y[net], VIA)
                 track(net, drain_y[net], centre)
@@ -298,16 +291,16 @@ def row(segments, base, tie, x0=0.0, drains=None, even=False, flip=None, margin=
     right = x - GAP
 
     # matched tracks of a row span the same length, and every gate track crosses the whole row
-    if even:
+    if axis is not None:
         gates = [x for net in gate_nets for x in tracks[net][gate_y[net]]]
         for net in gate_nets:
             tracks[net][gate_y[net]] += [min(gates), max(gates)]
-        for net in nets:
-            other = mate(net)
-            if other in nets and net < other:
-                ends = tracks[net][drain_y[net]] + tracks[other][drain_y[other]]
-                for name in (net, other):
-                    tracks[name][drain_y[name]] += [min(ends), max(ends)]
+        for left in (True, False):
+            names = [net for level in drains for net in level if net in tracks and drain_y[net] in tracks[net]
+                     and (net.rstrip("'").endswith("l") != net.endswith("'")) == left]
+            ends = [x for net in names for x in tracks[net][drain_y[net]]]
+            for net in names:
+                tracks[net][drain_y[net]] += [min(ends), max(ends)]
 
     # substrate or well tie along the whole row
     box("activ", x0, base - 0.18, right, base + 0.18)
@@ -387,6 +380,7 @@ def allocate(nets, centre, sides):
         taken.append((net, centre, span))
 
     pairs = [(net, mate(net)) for net in SENSITIVE if net in nets and mate(net) in nets and net != "rail"]
+    pairs += [(mate(net) + "'", net + "'") for net in SENSITIVE if net + "'" in nets]
     pairs += [(net, net) for net in TWIN if net in nets]
     for net, other in pairs:
         span = min(extent(net)[0], extent(other)[0]), max(extent(net)[1], extent(other)[1])
@@ -590,9 +584,9 @@ def main():
     core_top = base
 
     for number, segments in enumerate(rows_matrix):
-        banks = ["bankl", "bankr"] if number % 2 == 0 else ["bankr", "bankl"]
-        base, _ = row(segments, base, "vss", 0.0, drains=[banks[0], "tail", banks[1]], even=True,
-                      margin=MATRIX_MARGIN)
+        levels = [["bankl", "bankr"], ["bankr'", "bankl'"]]
+        base, _ = row(segments, base, "vss", 0.0, drains=levels[::1 - 2 * (number % 2)], above=["tail"],
+                      axis=centre, flip=number % 2 == 1)
 
     # neutralizer capacitors left of the core
     leads = []
@@ -612,6 +606,15 @@ def main():
     sides = {net: -1.0 for net in ("rail", "set", "setref", "refp", "refn", "vss")}
     sides["vdd"] = core_left - 1.0
     spine_x = allocate(needed, centre, sides)
+
+    # the two halves of a bank meet on Metal4 above the core
+    halves = [net for net in sorted(spine_x) if net + "'" in spine_x]
+    for number, net in enumerate(halves):
+        y_strap = max(extent(net)[0], extent(net + "'")[0]) + 0.3 + 0.6 * number
+        ends = spine_x[net] + spine_x[net + "'"]
+        box("metal4", min(ends) - 0.15, y_strap - 0.15, max(ends) + 0.15, y_strap + 0.15)
+        for x in ends:
+            square("via3", x, y_strap, VIA)
 
     for net, y_lead, end in leads:
         x = min(spine_x[net], key=lambda x: abs(x - end))

@@ -4,23 +4,70 @@ Drawn slice 01
 layout/slice01.py draws aladroop_slice_01 with gdstk from the instance lines of the slice,
 aladroop_core and aladroop_srlatch, so every width, length, finger count and net comes from
 the schematic. It writes build/gds/aladroop_slice_01.gds, which is never committed.
-layout/picture.py renders doc/slice01_layout.png from that file with the kit's layer colours.
+layout/picture.py renders doc/slice01_layout.png from that file with the kit's layer colours
+(``make picture``).
 
 .. image:: ../slice01_layout.png
 
 Floorplan
 ---------
 
-Every device sits in a horizontal row. A row holds a substrate or well tie along its whole
-length, the source and drain tracks on Metal2, the diffusion islands with vertical gates, and
-the gate tracks on Metal2, one track a net. Source, drain and gate contacts reach their
-tracks on Metal1 stubs. Nets that appear in more than one track run on vertical Metal3
-spines right of the core rows, and the ports are labelled on those spines. NMOS rows lie
-below, PMOS rows share one NWell above them.
+The triode matrix sits on top and the core block below it, centred on the matrix axis, with
+the neutralizer capacitors to the left of the core. Every device sits in a horizontal row. A
+row holds a substrate or well tie along its length, the source and drain tracks on Metal2
+below the diffusion, the diffusion islands with vertical gates, and the gate tracks on Metal2
+above. Contacts reach their tracks on Metal1 stubs, and contacts on the row's supply go
+straight to its tie, so supplies take no track. A track spans only its own contacts and, where
+the net leaves the row, its Metal3 spine. Spines are placed next to the contacts they serve,
+and the ports are labelled on them.
 
-Each finger is drawn with the width w/ng of the schematic, because the models' current per
-um depends on the finger width. Diffusion under 0.3 um wide widens to a contact pad at each
-source and drain.
+The core rows, from the bottom, are listed below. Each row is mirrored about the axis: the
+left device of a pair is drawn as it is, the right one mirrored, and devices between outl and
+outr (or nl and nr, bankl and bankr) sit on the axis with their left net on the left. The
+pmos rows share one NWell between the nmos rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tie
+     - pairs, outside in
+     - on the axis
+   * - output latch n
+     - vss
+     -
+     - xmbn, xmdn, xmkn, xmhn
+   * - output latch p
+     - vdd
+     -
+     - xmbp, xmdp, xmkp, xmhp
+   * - precharge
+     - vdd
+     - xmpl, xmpr
+     - xmeo
+   * - latch p
+     - vdd
+     - xmsp and xmrp, xm5l and xm5r
+     - xmeq
+   * - latch n
+     - vss
+     - xmsn and xmrn, xm4l and xm4r
+     -
+   * - bypass and footer
+     - vss
+     - xmnrail and xmnset (when the schematic has them), xm8l and xm8r
+     - xm7
+   * - cascodes
+     - vss
+     - xm3l, xm3r
+     - xm6
+
+The fast nets (outl, outr, nl, nr, both banks, tail) keep 0.8 um of space to the next track
+on either side and 0.8 um between spines. On the drain side of a core row the two members of
+a pair share one track height, because each stays on its own half. On the gate side they
+cross the axis, so they take two heights, and their order alternates between the latch rows
+so that both see the same stub lengths. tail runs on the axis. ck has two spines, mirrored
+about the axis, so that it meets both halves of the core alike.
 
 Triode matrix
 -------------
@@ -33,33 +80,22 @@ odd group takes a triple of cells that sums to the centre and another takes its 
 image; the rest are mirror pairs, swapped while that reduces neighbours from the same bank
 along a row. The 63 cells hold 7 filler dummies, which the centroid arithmetic forces (an odd
 number of cells, one of them not at a row end). Dummies and fillers have gate, source and
-drain on vss, so that LVS drops them.
+drain on vss through Metal1 to the row's tie, so that LVS drops them.
 
-Matched devices
----------------
-
-Pairs are found by their l and r names. A pair with a common source and ng = 2 is drawn as
-A B and B A on two islands, so that both drains are alike; a pair without one is drawn as
-four single-finger islands A B B A. Devices without a partner are placed plainly in rows no
-wider than the matrix.
-
-Track order
------------
-
-The extracted slice decided the same way at 40 mV of overdrive in both directions while the
-tracks were ordered by first use, with 7.8 fF from q to outr and 27 fF from tail to bankr
-against 4.4 fF to bankl. Tracks are therefore ordered as a mirror image about the middle of
-each band: supply, the left net of each pair, supply, the unpaired nets, supply, the right
-nets in reverse order, supply. Clock tracks come first behind their own supply track. This
-brings outl and outr within 2 fF of each other, at the price of about 145 fF on each output
-and a taller slice.
+The element sources go up to a tail track next to the gate contacts, so that no source stub
+runs beside a drain stub of the neighbouring island. The bank tracks lie below the
+diffusion. Each row is split at the axis into halves, and a half holds bankl and bankr on two
+heights, in the opposite order to the other half and to the row below. A bank thus has one
+spine for its own half of every row and another for the far half, mirrored about the axis, and
+the two are joined on Metal4 above the core. The input lines of a row lie farthest from the
+tail track, in turns from row to row, and every gate track crosses the whole row, so that the
+spines over the matrix meet all of them alike.
 
 Capacitors
 ----------
 
-Each cap_cmim is drawn on MIM over its Metal5 bottom plate, right of the spines. The top
-plate leaves on TopMetal1 to a Metal5 island beside the plate, and both plates reach their
-spines on Metal4.
+Each cap_cmim is drawn on MIM over its Metal5 bottom plate. The top plate leaves on TopMetal1
+to a Metal5 island beside the plate, and both plates reach their spines on Metal4.
 
 Rules
 -----
@@ -74,7 +110,29 @@ lies between them.
 Results
 -------
 
-All figures come from the GDS drawn from the cells in the working tree at the end of this work.
+All figures come from the GDS drawn from the cells in the working tree at the end of this
+work, checked and extracted by ``signoff run signoff/aladroop_slice_01.toml``. Wiring
+capacitance is the sum of the extracted capacitors on a net (coupling to every other net and
+to the substrate), read from build/signoff/aladroop_slice_01/netlists/aladroop_slice_01.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted wiring
+     - limit
+   * - outl, outr
+     - 8.85, 8.87 fF
+     - 15 fF
+   * - nl, nr
+     - 7.76, 7.77 fF
+     - 10 fF
+   * - bankl, bankr
+     - 34.35, 33.98 fF
+     - 40 fF
+   * - tail
+     - 32.62 fF
+     - 40 fF
 
 .. list-table::
    :header-rows: 1
@@ -83,19 +141,53 @@ All figures come from the GDS drawn from the cells in the working tree at the en
      - result
    * - DRC, kit deck
      - 0 errors
-   * - LVS, cells without their wire estimates
+   * - LVS
      - match
-   * - LVS, cells as committed
-     - refused, the schematic holds wire-estimate capacitors
+   * - planted fault (an element gate on refn)
+     - caught by LVS
    * - lu_b_farthest_um
-     - 7.45
+     - 4.82
    * - wide_metal_violations
      - 0
    * - area
-     - 6231 um2 (47.7 by 130.6 um)
+     - 3580 um2 (36.3 by 98.7 um)
 
-The slice_decision bench gave no value at any corner, extracted or schematic, with those
-cells, because comparator 1 did not follow the alternating 12 mV steps (the schematic
-decided the same way at 40 mV too). With an earlier state of the core, before its output
-equalizer and bypass, the schematic gave 0.670 ns at tt, while the extracted slice lagged
-one cycle behind its input at 40 mV, with outputs precharged only to about 0.95 V.
+Decision time
+-------------
+
+The bench slice_decision (aladroop/slice_decision.py) first finds the threshold of comparator
+1 at the corner with the slice-alone bisection, then runs one transient with two lead cycles
+12 mV below it, a full-scale cycle above and below (the ends of the fine range, moved out to
+48 mV past the threshold where it lies near or beyond them) and four cycles 12 mV above and
+below it in turn. It gives the slower of the rising and falling delays from clk to q, both at
+vdd/2, and fails when q does not follow a cycle.
+
+The same run gave no decision time at any corner on the extracted slice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - threshold
+     - outcome
+   * - tt
+     - +319.8 mV
+     - q stays low in the first cycle 12 mV above, after the full-scale cycle below
+   * - slow_cold
+     - none
+     - q undecided (0.30 V) at a read time of the bisection
+   * - slow_hot
+     - +287.8 mV
+     - q stays low in the first cycle 12 mV above
+   * - fast_hot
+     - above +344 mV
+     - outside the bisection's bracket
+
+The schematic of the same cells (``signoff sim signoff/aladroop_slice_01.toml slice_decision
+--schematic``) gave thresholds of +179.9, +169.4, +163.3 and +188.5 mV at tt, slow_cold,
+slow_hot and fast_hot, and failed in the same cycle at every corner, so the slice keeps more
+than 12 mV of memory of a full-scale cycle with or without its wiring. The extracted
+threshold at tt lies 140 mV above the schematic's. Without any wiring capacitance the
+extracted netlist gives +180.7 mV, and without only the capacitors on outl and outr (8.9 fF
+each, matched within 0.1 fF) it gives +197 mV, so the shift follows from the load on the latch
+outputs rather than from an imbalance between the halves.

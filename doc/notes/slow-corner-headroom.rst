@@ -7,8 +7,8 @@ tt. The input bank gm falls to 23 uS, and the two halves of the reset switch giv
 0.35 mS against 1.42 mS of latch gm, so the shorted latch is not stable and starts to decide
 while the banks are still settling. The ramp at slow_cold shows 13 codes.
 
-This is still open and is listed in signoff/pending. The Vds1, gm and switch figures come
-from `make gm` (python3 -m aladroop.offset_gm, run on 2026-12-24, schematic, tt and
-slow_cold), and the 16 mV and 13 codes from the ramp bench at slow_cold in the clean-clone CI
-run of 2026-12-25 (schematic). Ways to mend it include a wider switch, whose capacitance slows the decision at tt,
-and narrower elements that leave more of the supply to Vds1.
+The static form was replaced by a dynamic comparator for this reason (see "Static comparator
+replaced by a dynamic one"). The Vds1, gm and switch figures come from a reset-phase
+operating-point script of the static form, removed with it (run on 2026-12-24, schematic, tt
+and slow_cold), and the 16 mV and 13 codes from the ramp bench at slow_cold in the clean-clone CI
+run of 2026-12-25 (schematic).

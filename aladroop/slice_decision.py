@@ -1,0 +1,168 @@
+"""Decision time of comparator 1 alone, 12 mV above and below its own threshold at the corner."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .levels import InvalidLevel, bit
+from .quantizer import PERIOD, ROOT, SAMPLE_DELAY, SPAN, VSET, clock, corner, edge, pwl, sources, staircase
+from .search import BracketError
+from .slice import COMPARATOR, bench_subckt, measure
+from .spice import SimulationError, run
+
+OVERDRIVE = 0.012
+LEADS = 2
+STEPS = 4
+OWN_CELLS = ["aladroop_clkbuf", "aladroop_refsel", "aladroop_bias"]
+
+
+class DecisionError(Exception):
+    pass
+
+
+def levels(threshold, overdrive=OVERDRIVE, full_scale=SPAN["fine"]):
+    """rail - set of every cycle: two lead cycles below, full scale above and below, a settling
+    cycle below, then the steps.
+
+    A threshold near or beyond an end of the fine range moves that full-scale level out to four
+    overdrives past it, so that the full-scale cycle still lies on its own side.
+    """
+    if not math.isfinite(threshold):
+        raise DecisionError(f"threshold {threshold} is not a level")
+    high = max(full_scale, threshold + 4 * overdrive)
+    low = min(-full_scale, threshold - 4 * overdrive)
+    steps = [threshold + overdrive if k % 2 == 0 else threshold - overdrive for k in range(STEPS)]
+    # the settling cycle, because a full-scale step leaves more than the overdrive on rail
+    # one cycle later
+    return [threshold - overdrive] * LEADS + [high, low, threshold - overdrive] + steps
+
+
+def expected(cycles):
+    return [int(level > threshold) for level, threshold in cycles]
+
+
+def crossing(time, wave, level, start, stop, rising):
+    """First time in (start, stop) at which wave passes level in the given direction, by linear interpolation."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2 or not np.all(np.isfinite(wave)):
+        raise DecisionError("the wave is empty, uneven or not finite")
+    above = wave > level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    for k in change:
+        if above[k + 1] != rising:
+            continue
+        t = time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
+        if start < t < stop:
+            return float(t)
+    return None
+
+
+def delays(time, clk, q, vdd, bits):
+    """Clock edge to output for every step whose bit differs from the one before, by direction.
+
+    The lead cycles only settle the slice; from the full-scale cycles on, q must follow every bit.
+    """
+    middle = vdd / 2
+    found = {"rise": [], "fall": []}
+    for cycle in range(LEADS, len(bits)):
+        try:
+            level = bit(float(np.interp(edge(cycle) + SAMPLE_DELAY, time, q)), vdd)
+        except InvalidLevel as error:
+            raise DecisionError(f"cycle {cycle}: q is undecided, {error}") from None
+        if level != bits[cycle]:
+            raise DecisionError(f"cycle {cycle}: q reads {level}, the input asks for {bits[cycle]}")
+        if bits[cycle] == bits[cycle - 1] or cycle < LEADS + 3:
+            continue
+        start = edge(cycle) - PERIOD / 2
+        clock_time = crossing(time, clk, middle, start, start + PERIOD, True)
+        if clock_time is None:
+            raise DecisionError(f"cycle {cycle}: clk does not rise through {middle:.3f} V")
+        rising = bool(bits[cycle])
+        output_time = crossing(time, q, middle, clock_time, edge(cycle) + SAMPLE_DELAY, rising)
+        if output_time is None:
+            raise DecisionError(f"cycle {cycle}: q does not {'rise' if rising else 'fall'} after the clock")
+        found["rise" if rising else "fall"].append(output_time - clock_time)
+    if not found["rise"] or not found["fall"]:
+        raise DecisionError("both directions must be timed at least once")
+    return found
+
+
+def worse(found):
+    """The slower direction and its time."""
+    rise, fall = max(found["rise"]), max(found["fall"])
+    return ("rise", rise) if rise >= fall else ("fall", fall)
+
+
+def netlist(folder, extracted):
+    """The slice's netlist with the cells of its input networks that it does not hold itself."""
+    text = Path(extracted).read_text()
+    held = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    path = Path(folder) / "slice_cells.sp"
+    lines = [f".include {Path(extracted).resolve()}"]
+    lines += [f".include {ROOT / 'cells' / f'{cell}.sp'}" for cell in OWN_CELLS if cell not in held]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def deck(header, cells, vdd, points, tstop, name):
+    return f"""aladroop slice_decision: comparator {COMPARATOR} alone, {1e3 * OVERDRIVE:.0f} mV about its own threshold
+.include {header}
+.include {cells}
+.option num_threads=1
+
+{bench_subckt()}
+* supply and inputs, each through its own source impedance
+{sources(vdd, f"pwl({pwl(points, VSET)})")}
+vrange rangesrc 0 0
+rrange rangesrc range 1k
+{clock(vdd)}
+
+xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk q vdd 0 aladroop_slice_bench
+cload q 0 5f
+
+.control
+set num_threads=1
+save clk q
+tran 10p {tstop:.5e}
+wrdata {name}.dat clk q
+.endc
+.end
+"""
+
+
+def main():
+    settings = corner()
+    label = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    settings["netlist"] = str(netlist(settings["folder"], settings["netlist"]))
+
+    # threshold of this slice at this corner
+    found = measure(settings, "threshold", label=f"slice_decision at {label}")
+    threshold = found.threshold
+    print(f"{label}: threshold {1e3 * threshold:+.3f} mV, hysteresis {1e3 * found.hysteresis:.3f} mV", file=sys.stderr)
+
+    # alternating steps about it
+    cycles = levels(threshold)
+    bits = expected([(level, threshold) for level in cycles])
+    tstop = edge(len(cycles) - 1) + SAMPLE_DELAY + 20e-12
+    text = deck(settings["header"], settings["netlist"], settings["vdd"], staircase(cycles), tstop, "decision")
+    result = run(text, settings["folder"], "decision", tstop, ["clk", "q"])
+    found_delays = delays(result.time, result.waves["clk"], result.waves["q"], settings["vdd"], bits)
+    direction, time = worse(found_delays)
+
+    print(f"{label}: rise {', '.join(f'{1e9 * t:.3f}' for t in found_delays['rise'])} ns, "
+          f"fall {', '.join(f'{1e9 * t:.3f}' for t in found_delays['fall'])} ns, worse {direction}", file=sys.stderr)
+    if not math.isfinite(time) or time <= 0:
+        raise DecisionError(f"decision time {time} s is not a delay")
+    print(f"time_ns = {1e9 * time:.4f}")
+    print(f"threshold_mv = {1e3 * threshold:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, BracketError, DecisionError, InvalidLevel, ValueError, OSError) as error:
+        sys.exit(f"slice_decision: {error}")

@@ -1,0 +1,20 @@
+Slow regeneration at slow_cold
+==============================
+
+At slow_cold the latch PMOS carry under 1 uA/um until their gate drive passes 0.5 V, so the
+outputs of the first dynamic cut fell together to about 0.5 V before they parted, and the
+latch NMOS sources had by then fallen with the bank drains. Regeneration ran at about 70 ps a
+time constant from a differential of 2 mV, and comparator 1 of the slice-alone bench took
+1.13 to 1.17 ns from the clock pin to a rising q, against 1.0 ns. A NOR output latch added
+about 0.2 ns to the rising edge of q through its series PMOS.
+
+Three changes brought it to 0.72 to 0.90 ns in the same bench: the latch PMOS are 6u/0.13u,
+which carries more current than 0.2 um at low gate drive; the output latch drives q from its
+set and reset inverters directly, with a small keeper, so both edges take two stages; and a
+bypass grounds the latch NMOS sources about 0.1 ns into the decision, so that the latch
+regenerates with full gate drive. The clock buffer drives ckd through a NOR of ckb and its
+delayed copy, so ckd rises late and falls with the undelayed edge, before the precharge
+starts.
+
+These figures come from slice-alone development runs of 2026-12-25 on the schematic (the
+bypass clock from an ideal delay), whose folders were not kept.
