@@ -14,7 +14,6 @@ from .ramp_post import FIRST_EDGE, PERIOD  # noqa: E402
 
 LINE = re.compile(r"comparator\s+(\d+): ideal\s+([-+\d.]+) mV, from above\s+([-+\d.]+), from below\s+([-+\d.]+)")
 RANGES = ["fine", "coarse"]
-CORNERS = ["tt", "fast_hot"]
 ALL_CORNERS = ["tt", "slow_cold", "slow_hot", "fast_hot"]
 
 # ramp of the ramp bench: -200 mV to +200 mV in 90 ns after a 5 ns lead
@@ -72,11 +71,20 @@ def main():
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, span in zip(axes, RANGES):
-        for corner, colour in zip(CORNERS, ["tab:blue", "tab:red"]):
-            rows = read(spec / f"thresholds_{span}" / corner / "command.log")
+        drawn = 0
+        for corner, colour in zip(ALL_CORNERS, ["tab:blue", "tab:green", "tab:orange", "tab:red"]):
+            # a corner whose search stopped on a bracket end has no thresholds to draw
+            try:
+                rows = read(spec / f"thresholds_{span}" / corner / "command.log")
+            except SystemExit as missing:
+                print(f"{span} range, {corner} left out: {missing}", file=sys.stderr)
+                continue
+            drawn += 1
             index = [row[0] for row in rows]
             axis.plot(index, [row[2] - row[1] for row in rows], "v-", color=colour, label=f"{corner}, from above")
             axis.plot(index, [row[3] - row[1] for row in rows], "^--", color=colour, label=f"{corner}, from below")
+        if not drawn:
+            raise SystemExit(f"no corner of the {span} range has thresholds")
         for limit in (-6, 6):
             axis.axhline(limit, color="grey", linewidth=0.8)
         axis.set_title(f"{span} range")

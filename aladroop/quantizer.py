@@ -53,12 +53,18 @@ def pwl(points, offset=0.0):
 
 
 def sources(vdd, rail):
-    """Supply, rail, set-point and both reference pairs, each behind its source impedance."""
+    """Supply, rail, set-point and both reference pairs, each behind its source impedance.
+
+    vrail and vset carry the pin capacitance of their sources, because a node with none
+    stopped the fast_hot threshold search with 'timestep too small' at the 50 ps step limit.
+    """
     return f"""vdd vdd 0 {vdd}
 vrailsrc railsrc 0 {rail}
 rrailsrc railsrc vrail 10
+cvrail vrail 0 0.2p
 vsetsrc setsrc 0 {VSET}
 rsetsrc setsrc vset 10
+cvset vset 0 0.2p
 vrefpf refpfsrc 0 {VSET + SPAN['fine']}
 rrefpf refpfsrc vrefp_f 50
 vrefnf refnfsrc 0 {VSET - SPAN['fine']}

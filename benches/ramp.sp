@@ -7,8 +7,10 @@ aladroop ramp: fine range, 400 MS/s, rail swept from -200 mV to +200 mV about th
 vdd vdd 0 {vdd}
 vrailsrc railsrc 0 pwl(0 {vset-span} {tlead} {vset-span} {tlead+tramp} {vset+span})
 rrailsrc railsrc vrail 10
+cvrail vrail 0 0.2p
 vsetsrc setsrc 0 {vset}
 rsetsrc setsrc vset 10
+cvset vset 0 0.2p
 vrefpf refpfsrc 0 {vset+0.168}
 rrefpf refpfsrc vrefp_f 50
 vrefnf refnfsrc 0 {vset-0.168}

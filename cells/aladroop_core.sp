@@ -21,9 +21,9 @@ xm4r outr outl nr vss sg13_lv_nmos w=8u l=0.2u ng=2
 xmeq nl ck nr vdd sg13_lv_pmos w=1u l=0.13u
 
 * bypass
-* grounds the latch sources about 0.1 ns into the decision, once the banks have set the
-* differential, so that the latch regenerates with full gate drive; ckd falls with the
-* undelayed falling edge, so the bypass is open before the precharge starts
+* grounds the latch sources about 0.1 ns into the decision, so that the latch regenerates
+* with full gate drive. ckd falls with the undelayed edge, in the same stage as ck, so the
+* bypass and the precharge overlap by 80 to 120 ps at the falling edge, a few fC a cycle
 xm8l nl ckd vss vss sg13_lv_nmos w=3u l=0.13u
 xm8r nr ckd vss vss sg13_lv_nmos w=3u l=0.13u
 

@@ -9,8 +9,8 @@ Figures in findings 1 to 10 and 4.1 to 4.4 are the review's hand estimates, not 
 Those in findings 11 to 13 come from development runs of 2026-12-24 on the schematic, whose
 folders were not kept, and the measured figures quoted in the fix column come from the
 clean-clone CI run of 2026-12-25 on the schematic unless they name another run. Findings 2,
-3, 4.3, 9 and 12 concern the static comparator of the first circuit, which was replaced by a
-dynamic one (see "Static comparator replaced by a dynamic one"); they are kept as reviewed.
+3, 4.3, 9, 11 and 12 concern the static comparator of the first circuit, which was replaced by
+a dynamic one (see "Static comparator replaced by a dynamic one"); they are kept as reviewed.
 The second review, of the dynamic form, follows the first table.
 
 .. list-table::
@@ -165,7 +165,8 @@ runs that the notes and the README name.
      - high
      - The reset switch only joins the two bank drains and has no path to vss. The bypass
        gate ckd is a NOR of ckb and its delayed copy, so it falls with the undelayed edge,
-       one stage after the clock pin, as the precharge gate does.
+       one stage after the clock pin, as the precharge gate does. They overlap by 80 to
+       120 ps, which passes 1 to 4 fC a slice (case C4 below).
      - ramp (reset_current_ua, every corner), power at tt
    * - R2.2
      - Every edge kicks rail and set alike, while refp, refn and setref, decoupled by
@@ -202,3 +203,84 @@ runs that the notes and the README name.
        interval found from above ("Threshold search was too slow for the CI budget"), and
        one transient a Monte Carlo sample in the offset bench.
      - the table "CI run time" in doc/
+
+Review of the dynamic comparator as built
+-----------------------------------------
+
+After the dynamic comparator was built, one reviewer who saw only the specification and the
+project's own cells, benches and documents worked four cases through it, by reading, by hand
+and with whole-quantizer transients on the schematic of 2026-12-25 (cells as committed in
+40e3303, no mismatch, one run at a time, time steps of at most 20 ps), whose decks were not
+kept. The figures below are that reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Bank Vds at slow_cold while the decision forms: 2 mV at 0.3 ns after the edge, a peak
+       of 69 mV at 0.5 ns, and 17 to 29 mV when the outputs part by 3 mV (57 mV at tt). The
+       element sources float to 0.15 to 0.2 V in reset and the footer pulls them down only
+       during the integration, and the replica, which has no footer, sets 71 mV at slow_cold.
+       A 5 mV gate step on the cascode, latch NMOS, latch PMOS or bypass flips a ±12 mV
+       decision; the linearized referral of the cascode is 45 to 60.
+     - high
+     - None within this topology: the cascode's referral goes as 2(Vov - Vds)/Vds. The
+       offset row stands out of reach with three recorded attempts ("Offset of comparator
+       1"). A form without cascodes and bypass, whose banks feed the latch sources, keeps
+       about 0.3 V more of Vds and is the next circuit to try.
+     - offset at every corner, make referral
+   * - C2
+     - After a decision at +200 mV, comparator 1 decides 1 at T - 12 mV (and at T - 6 mV)
+       at tt, slow_cold and fast_hot. Rail - set is 3.3 to 4.3 mV off at release and the
+       reset switch leaves under 0.2 mV between the bank drains, so about 8 mV stays
+       unexplained; moving the input 1.9 ns instead of 1.5 ns before the edge mends T - 12 mV
+       but not T - 6 mV, so the memory decays with the time since the input moved. The reset
+       nodes are still moving at the rising edge (outl 55 to 170 mV/ns).
+     - medium
+     - Open. The node that holds the history is not isolated; a longer reset or less
+       capacitance on rail are the candidates. The decision bench reads its ±12 mV cycles
+       after a settling cycle that follows the full-scale cycles.
+     - decision (full-scale cycles, a settling cycle, then ±12 mV)
+   * - C3
+     - After -200 mV, T + 12 mV decides 0, because rail (200 ohm into 210 gates and 15
+       neutralizers, 0.58 to 0.65 ns) keeps 16 to 23 mV of the step at release.
+     - low
+     - A real rail does not swing 350 mV in one cycle. The benches hold a settling cycle after
+       a full-scale step, and the datasheet gives the rail time constant.
+     - decision, slice_decision
+   * - C4
+     - The bypass and the precharge overlap by 80 ps at tt and slow_cold and 120 ps at
+       fast_hot at the falling edge (1.1 to 3.6 fC a slice), and by 40 ps at the rising edge at
+       fast_hot; the comment on the bypass said that it opened first.
+     - low
+     - The comment now gives the overlap. Under 0.03 mW and no wrong decision. Driving ckd's
+       falling edge from clk, a stage before ck, would remove it.
+     - ramp reset_current_ua, power
+   * - C5
+     - vb settles from power-up in 343 ns (ff, 1.32 V, 0 C) to 845 ns (slow_hot) to 2 mV, and
+       drifts by about 8 mV over the first ten cycles after the operating point in the
+       benches. benches/bias.sp runs 201 ns, too short to show it.
+     - low
+     - Open: the bias bench must run about 1.2 us, and vb's 10 pF against about 60 uA of
+       replica current sets the time. Nothing in the replica can fail to start, because its
+       current comes from elements whose gates are on setref.
+     - make crossings (bias bench), listed in signoff/pending
+   * - C6
+     - Comparator 1 lies about +7 mV off at slow_cold and -9 mV at fast_hot.
+     - medium
+     - The kick of the footer edge, with the attempts in "Kick of the footer edge on the
+       gate lines"; listed in signoff/pending.
+     - thresholds_fine and thresholds_coarse, every corner
+
+The reviewer found no fault in these: the reset switch opens before the footer conducts at tt
+(130 against 190 ps) and slow_cold (153 against 273 ps) and in the same 20 ps step at fast_hot,
+with at most 0.12 mV between the bank drains at release; the cascodes keep 0.30 to 0.32 V of
+Vds at slow_cold; vb lies between 576 and 624 mV over both temperature ends and both process
+extremes; vb dips by 33 to 60 mV a cycle under 15 slices and is back within 4 mV at the next
+rising edge, a dip common to both sides.

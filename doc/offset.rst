@@ -35,9 +35,9 @@ would not have chosen, a read taken at the wrong time, a missing cycle or an out
    * - item
      - value
    * - bracket
-     - ideal +144 mV ± 40 mV, both ends read from both directions first
+     - ideal +144 mV ± 200 mV, both ends read from both directions first
    * - rounds
-     - 8 a direction, a final bracket of 0.31 mV
+     - 10 a direction, a final bracket of 0.39 mV
    * - one trial
      - a lead-in cycle 20 mV beyond the bracket on the side of approach, then the level held
        for two cycles, the second of which is read
@@ -46,18 +46,19 @@ would not have chosen, a read taken at the wrong time, a missing cycle or an out
    * - read
      - q, 2.4 ns after the rising edge
    * - length
-     - 62 cycles (155 ns), step limit 50 ps
+     - 73 cycles (about 183 ns), step limit 50 ps
    * - figure
      - threshold_mv, the mean of the two directions
 
-A sample fails when an end of the bracket reads the wrong way, and the message names the
-sample and the corner. A threshold outside the bracket is never clipped to its end. The
+The bracket is wide because the slice alone, whose lines are not kicked by the other 14
+slices, decides about 36 mV above its ideal threshold at tt, and because the spread of the
+samples is several times the row's limit. A sample fails when an end of the bracket reads the
+wrong way, and the message names the sample and the corner. A threshold outside the bracket is never clipped to its end. The
 rail settles with about 0.65 ns, and the level held for two cycles is within 0.3 mV of its
 value at the read edge for the largest step of a search. A one-cycle lead-in is not settled,
 and the slice decides the rail's direction of travel as much as its level there, so the
 lead-in decisions are printed but not judged. A 50 ps step limit read the same thresholds as
-10 ps and 20 ps within one resolution step (0.31 mV) at tt and slow_cold, at a third of the
-time of 10 ps.
+10 ps and 20 ps within 0.31 mV at tt and slow_cold, at a third of the time of 10 ps.
 
 Design runs outside the row use ``--sweep CORNER`` with a moved or wider bracket, for
 example ``python3 -m aladroop.offset --sweep tt --half-width-mv 200 --rounds 11``, which runs
@@ -287,17 +288,17 @@ includes.
    * - latch NMOS (xm4l)
      - 2
      - 3.08
-     - +5.67
-     - 24.72
-     - +14.07
-     - 61.36
+     - +10.84
+     - 47.27
+     - +10.28
+     - 44.82
    * - latch PMOS (xm5l)
      - 2
-     - 2.46
-     - -1.95
-     - 6.79
-     - -1.80
-     - 6.25
+     - 2.49
+     - -5.72
+     - 20.14
+     - -3.23
+     - 11.39
    * - cascode (xm3l)
      - 2
      - 1.74
@@ -308,84 +309,113 @@ includes.
    * - reset switch (xm6)
      - 1
      - 7.65
-     - +0.00
+     - -0.00
      - 0.00
      - +0.00
      - 0.00
    * - equalizer below the latch (xmeq)
      - 1
      - 6.10
+     - -0.00
+     - 0.00
      - +0.00
      - 0.00
-     - -0.01
-     - 0.06
+   * - output equalizer (xmeo)
+     - 1
+     - 6.10
+     - -0.00
+     - 0.00
+     - +0.00
+     - 0.00
    * - precharge PMOS (xmpl)
      - 2
-     - 4.31
-     - -1.63
-     - 9.95
-     - -8.75
-     - 53.39
+     - 4.98
+     - -1.68
+     - 11.87
+     - -3.62
+     - 25.53
+   * - bypass (xm8l)
+     - 2
+     - 6.24
+     - +16.75
+     - 147.96
+     - +4.17
+     - 36.87
    * - output inverter NMOS (xmsn)
      - 2
-     - 15.30
-     - +0.00
-     - 0.00
-     - -0.18
-     - 3.80
+     - 10.82
+     - -0.01
+     - 0.22
+     - -0.04
+     - 0.67
    * - element, left on rail (xmil00)
      - 14
-     - 3.56
-     - +0.00
-     - 0.00
+     - 3.90
+     - +0.03
+     - 0.43
      - +0.00
      - 0.00
    * - element, left on refn (xmrl13)
      - 1
-     - 3.56
-     - +0.17
-     - 0.59
-     - +0.00
-     - 0.00
+     - 3.90
+     - +0.04
+     - 0.17
+     - +0.01
+     - 0.04
    * - element, left on setref (xmrl00)
      - 13
-     - 3.56
-     - +0.17
-     - 2.13
+     - 3.90
+     - +0.04
+     - 0.55
      - +0.00
-     - 0.00
+     - 0.07
    * - element, right on refp (xmrr00)
      - 11
-     - 3.56
-     - +0.00
-     - 0.00
+     - 3.90
+     - -0.03
+     - 0.44
      - -0.02
-     - 0.23
+     - 0.32
    * - element, right on set (xmir00)
      - 14
-     - 3.56
-     - +0.00
-     - 0.00
+     - 3.90
+     - -0.03
+     - 0.50
      - -0.02
-     - 0.26
+     - 0.36
    * - element, right on setref (xmrr11)
      - 3
-     - 3.56
-     - +0.00
-     - 0.00
-     - -0.02
-     - 0.12
+     - 3.90
+     - -0.04
+     - 0.26
+     - -0.03
+     - 0.20
+   * - nominal threshold +179.94 mV ()
+     - 
+     - 
+     - 
+     - nan (root sum)
+     - 
+     - 
+   * - nominal threshold +169.29 mV ()
+     - 
+     - 
+     - 
+     - 
+     - 
+     - nan (root sum)
 
-The steps were run on 2026-12-25 on commit 8ab8a78's cells (schematic), whose nominal
-threshold was +159.62 mV at tt and +149.86 mV at slow_cold. A cascode step moved the threshold out
-of the ±200 mV bracket at both corners, so its referral is above 20 and its share above
-49 mV. The latch NMOS (5.7 at tt, 14 at slow_cold) and the precharge PMOS (1.6 and 8.8)
-follow. Together they account for more than 55 mV at tt, and they put the decision above
-the banks: one element's step moved the threshold by 0 or by 0.17 of the step, in jumps,
-where a decision set by the bank balance would move it by about 0.07 for each of the 14
-input elements. The comparator study's cascode slice had referrals of 1.4 to 3.6
-for the same devices, which points at the bank drain voltage at the moment the latch
-regenerates (finding R2.4 of the design review) as the first thing to measure on this slice.
+The steps were run on 2026-12-25 with ``make referral`` on the cells of commit f624a46
+(schematic), whose nominal threshold was +179.94 mV at tt and +169.29 mV at slow_cold for the
+slice alone. A cascode step moved the threshold out of the ±200 mV bracket at both corners, so
+its referral is above 20. The bypass (16.8 at tt), the latch NMOS (10.8 and 10.3) and the
+latch PMOS and precharge follow, while one element moves the threshold by 0.00 to 0.04 of its
+step, where a decision set by the bank balance would move it by about 0.07 for each of the
+14 input elements. The decision is therefore set in the stack above the banks. The bank
+drains fall to about 50 mV while the latch regenerates (bank_vds_mv of the ramp bench), and
+the bypass grounds the latch NMOS sources about 0.1 ns into the decision, before the banks
+have set a differential of more than a few millivolts. A later bypass would lower its
+referral at the cost of decision time at the slow corners, which is the next step to try.
 
 Noise
 -----

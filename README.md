@@ -2,9 +2,10 @@
 
 aladroop is a 4-bit, 400 MS/s flash quantizer for on-die supply-droop sensing in IHP SG13G2
 at 1.2 V. Every cycle it compares a supply rail with a set-point and returns a thermometer
-code. It has no resistor ladder: each of its 15 comparators is a dynamic latch whose branch
-currents are steered by banks of 14 triode elements, and a comparator's threshold is set by
-how many of its reference elements are tied to refp, to the set-point or to refn. A range pin
+code. It has no resistor ladder: each of its 15 comparators is a precharged dynamic latch
+whose discharge currents are steered by two banks of 28 triode elements, and a comparator's
+threshold is set by how many of its reference elements are tied to refp, to the set-point
+or to refn. A range pin
 selects a fine range of 24 mV steps (±192 mV) or a coarse range of 32 mV steps (±256 mV).
 
 ```
@@ -13,11 +14,12 @@ selects a fine range of 24 mV steps (±192 mV) or a coarse range of 32 mV steps 
        ──rppd 110──┬───────────────────── setref ────┤
                   11 pF                              │
  vrefp_f ─┐  ┌────────┐ rppd 500 ─┬────── refp ──────┼── 15 x aladroop_slice_NN ──> therm[14:0]
- vrefp_c ─┤  │ refsel │           2 pF               │   (input and reference banks,
- vrefn_f ─┤  │  (TG)  │ rppd 500 ─┬────── refn ──────┤    neutralizers, latch, reset
- vrefn_c ─┘  └────────┘           2 pF               │    switch, header, SR latch)
+ vrefp_c ─┤  │ refsel │           2 pF               │   (banks, footer, cascodes, latch,
+ vrefn_f ─┤  │  (TG)  │ rppd 500 ─┬────── refn ──────┤    precharge, reset switch, bypass,
+ vrefn_c ─┘  └────────┘           2 pF               │    neutralizers, output latch)
  range ────────┘                                     │
- clk ─── clkbuf ─── rst (reset switch), enb (latch supply header) ─┘
+ clk ─── clkbuf ─── ck, ckb, ckd ────────────────────┤
+ aladroop_bias (replica on setref) ─── vb ───────────┘
 ```
 
 ## Results
@@ -75,37 +77,59 @@ until the next decision.
 
 ## Operation
 
-While clk is low the reset switch shorts the latch outputs. For about 0.3 ns after the
-falling edge the header also cuts the latch supply, so the shorted outputs fall together and
-no decision survives into the next cycle. The header then closes and the branch currents
-settle with the outputs shorted, so that the imbalance of the two banks sets a small voltage
-across the switch. The rising edge opens the switch, the latch regenerates, and the SR latch
-takes the result.
+While clk is low no current flows. The latch outputs are precharged to vdd and shorted by a
+PMOS equalizer, the nodes below the latch NMOS are equalized by another PMOS, and the NMOS
+reset switch joins the two bank drains. The footer under the element sources is off, so the
+sources float up to the bank drains, which the cascodes hold near vb minus a threshold.
+
+On the rising edge ck closes the footer and opens the precharge. Each bank draws current
+through its cascode and latch NMOS, and the outputs fall at rates set by the two banks. About
+0.1 ns later ckd closes the bypass, which grounds the latch NMOS sources, so that the latch
+regenerates with full gate drive. The latch outputs drive two small inverters, whose outputs
+pull q up or down, and a weak keeper holds q through the next reset phase. ckd falls with
+the undelayed falling edge, so the bypass is open before the precharge starts.
+
+aladroop_bias sets vb from a replica of a bank and its cascode on setref, with two saturated
+elements feeding six in triode, so the banks sit near 0.2 of the setref overdrive at every
+corner; vb carries 10 pF of cap_cmim. The footer edge kicks every gate line, and a
+neutralizer from each of rail and set to ck in every slice puts most of that charge back,
+because those two lines have no decoupling of their own.
 
 ## Set-up and use
 
-Two commands do all the set-up on a machine that has the tools listed below. The first
-converts a ramp at the typical corner and prints its codes, then bisects the fine-range
-thresholds (about 5 and 45 minutes). The second runs the tests: it regenerates the netlists, runs pytest, prints the
-open items and runs the sign-off.
+The test command, on a machine with the tools listed below, regenerates the netlists, draws
+slice 01, runs pytest, prints the open items and runs the sign-off of both configurations:
 
-    make ramp
     make test
+
+| target | what it does | time on one core |
+|---|---|---|
+| make ramp | converts a ramp at tt and prints codes and power | about 5 minutes |
+| make thresholds | bisects the fine-range thresholds at tt | about 10 minutes |
+| make layout | draws slice 01 into build/gds (never committed) | seconds |
+| make picture | draws doc/slice01_layout.png from that GDS | seconds |
+| make elements | DC solve of the element mismatch of comparator 1 | about 10 minutes |
+| make referral | one-device threshold steps of slice 01 at tt and slow_cold | about 10 minutes |
+| make crossings | the shortest bench of each block at the crossings of the ranges | about 35 minutes |
+| make plots LABEL=... | the datasheet plots from a sign-off run's folder | seconds |
 
 The sign-off command, `signoff`, is a tool that this project needs and does not contain. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
 
-Tools: ngspice 45, the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy and pytest (the
-Makefile installs both from PyPI, and matplotlib for the plots), GNU make and patch (.ci/run installs both from Debian).
+Tools: ngspice 45, the IHP SG13G2 PDK under PDK_ROOT, KLayout's Python module under
+PYTHON_EXE (for the rule script and the layout picture), Python 3.11 with numpy, pytest and
+gdstk (the Makefile installs them from PyPI, and matplotlib for the plots), GNU make and patch
+(.ci/run installs both from Debian).
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a file; cells/make_slices.py types out the 15 slices and the top level |
-| benches/ | plain ngspice decks (ramp, noise) |
-| aladroop/ | Python: threshold search, ramp decoder, command benches, device tables |
-| signoff/ | the sign-off configuration, the copied limits and signoff/pending |
-| tests/ | pytest, own inputs in tests/cases/, the planted fault in tests/faults/ |
-| doc/ | design review, offset note, CI time, device tables, datasheet plots and a note for each design failure |
+| benches/ | plain ngspice decks (ramp, noise, bias) |
+| aladroop/ | Python: threshold searches, slice-alone measurement, command benches, ramp decoder, sweeps, device tables |
+| layout/ | gdstk script of slice 01, the own rule script (LU.b, wide-metal spacing), the layout picture |
+| signoff/ | the models configuration, the analog configuration of slice 01, the copied limits and signoff/pending |
+| tests/ | pytest, own inputs in tests/cases/, the planted faults in tests/faults/ |
+| doc/ | design review, offset, energy, crossings, CI time, device tables, datasheet plots and a note for each design failure |
