@@ -31,15 +31,18 @@ def bench_minutes(spec, bench):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="the spec folder of a sign-off run, e.g. build/signoff/aladroop/spec")
-    parser.add_argument("--label", required=True, help="what run made the folder")
+    parser.add_argument("runs", nargs="+", help="spec folders of sign-off runs, e.g. build/signoff/aladroop/spec")
+    parser.add_argument("--label", required=True, help="what run made the folders")
     args = parser.parse_args()
-    spec = Path(args.run)
-    if not spec.is_dir():
-        sys.exit(f"{spec}: no such folder")
-    benches = sorted(path.name for path in spec.iterdir() if path.is_dir())
-    if not benches:
-        sys.exit(f"{spec}: no bench folders")
+    rows = []
+    for run in args.runs:
+        spec = Path(run)
+        if not spec.is_dir():
+            sys.exit(f"{spec}: no such folder")
+        benches = sorted(path.name for path in spec.iterdir() if path.is_dir())
+        if not benches:
+            sys.exit(f"{spec}: no bench folders")
+        rows += [(spec, bench) for bench in benches]
 
     print("# CI run time")
     print()
@@ -49,7 +52,7 @@ def main():
     print("| bench | " + " | ".join(CORNERS) + " | sum |")
     print("|---|" + "---|" * (len(CORNERS) + 1))
     total = 0.0
-    for bench in benches:
+    for spec, bench in rows:
         cells = bench_minutes(spec, bench)
         text = []
         for corner in CORNERS:

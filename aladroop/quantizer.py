@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 from .levels import bit
-from .spice import run
+from .spice import SimulationError, run
 
 PERIOD = 2.5e-9
 FIRST_EDGE = 1.25e-9
@@ -121,10 +121,22 @@ def simulate(name, levels, span_range, settings, extra_save=(), probes="", range
     text = deck(f"aladroop {name}", staircase(levels), range_points, vdd,
                 settings["header"], settings["netlist"], extra_save, probes, max_step)
     text = text.replace("{TSTOP}", f"{tstop:.5e}").replace("{NAME}", name)
-    result = run(text, settings["folder"], name, tstop, OUTPUTS + list(extra_save))
+    try:
+        result = run(text, settings["folder"], name, tstop, OUTPUTS + list(extra_save))
+    except SimulationError:
+        # the 50 ps step limit can stop a fast_hot run on 'timestep too small' at vrail;
+        # such a run is repeated once with ngspice's own limit, any other failure stands
+        if max_step is None or not stopped_on_timestep(settings["folder"], name):
+            raise
+        return simulate(name, levels, span_range, settings, extra_save, probes, range_points)
     bits = [[bit(result.value(signal, edge(cycle) + SAMPLE_DELAY), vdd) for signal in OUTPUTS]
             for cycle in range(len(levels))]
     return result, bits
+
+
+def stopped_on_timestep(folder, name):
+    log = Path(folder) / f"{name}.log"
+    return log.is_file() and "Timestep too small" in log.read_text(errors="replace")
 
 
 def comparator_bits(bits):

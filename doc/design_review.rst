@@ -166,7 +166,9 @@ runs that the notes and the README name.
      - The reset switch only joins the two bank drains and has no path to vss. The bypass
        gate ckd is a NOR of ckb and its delayed copy, so it falls with the undelayed edge,
        one stage after the clock pin, as the precharge gate does. They overlap by 80 to
-       120 ps, which passes 1 to 4 fC a slice (case C4 below).
+       120 ps, which passes 1 to 4 fC a slice (case C4 below). No path to vss is on in the low
+       phase, but its supply current stays at 1.7 to 2.3 mA to the end, because the floating
+       bank drains and element sources are still recharging (case C2 below).
      - ramp (reset_current_ua, every corner), power at tt
    * - R2.2
      - Every edge kicks rail and set alike, while refp, refn and setref, decoupled by
@@ -241,10 +243,14 @@ kept. The figures below are that reviewer's.
        reset switch leaves under 0.2 mV between the bank drains, so about 8 mV stays
        unexplained; moving the input 1.9 ns instead of 1.5 ns before the edge mends T - 12 mV
        but not T - 6 mV, so the memory decays with the time since the input moved. The reset
-       nodes are still moving at the rising edge (outl 55 to 170 mV/ns).
+       nodes are still moving at the rising edge (outl 55 to 170 mV/ns), and the ramp bench's
+       supply current in the last 0.5 ns of the low phase is 1.7 to 2.3 mA: the bank drains
+       and element sources are still being recharged through the cascodes when the next
+       decision starts, from a level that the last decision set.
      - medium
-     - Open. The node that holds the history is not isolated; a longer reset or less
-       capacitance on rail are the candidates. The decision bench reads its ±12 mV cycles
+     - Open. The likely seat is the unfinished recharge of the bank drains and element
+       sources; holding them at a fixed level in reset, or a stronger recharge path, is the
+       candidate fix. The decision bench reads its ±12 mV cycles
        after a settling cycle that follows the full-scale cycles.
      - decision (full-scale cycles, a settling cycle, then ±12 mV)
    * - C3

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aladroop import ci_time, ramp_post, toggle
+from aladroop import ci_time, quantizer, ramp_post, toggle
+from aladroop.spice import Result
 from aladroop.decision import crossing
 from aladroop.quantizer import (
     EDGE, FIRST_EDGE, LEVEL_DELAY, PERIOD, comparator_bits, edge, pwl, staircase)
@@ -511,3 +512,49 @@ def test_staircase_holds_repeated_levels_without_corners():
         assert interpolate(points, edge(cycle)) == pytest.approx(level, abs=1e-12)
     assert len(staircase([0.1, 0.1, 0.1])) == 2
     assert interpolate(staircase([0.1, 0.1, 0.1]), edge(2)) == pytest.approx(0.1)
+
+
+# retry after a stopped time step
+
+def fake_run(logs, calls):
+    def run(text, folder, name, tstop, signals):
+        calls.append(text)
+        log = logs.pop(0)
+        (folder / f"{name}.log").write_text(log)
+        if log != "fine":
+            raise quantizer.SimulationError(f"{name}: ngspice reported errors")
+        time = np.linspace(0.0, tstop, 2000)
+        return Result(time, {signal: np.zeros_like(time) for signal in signals})
+    return run
+
+
+@pytest.fixture
+def settings(tmp_path):
+    return {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice", "folder": tmp_path}
+
+
+def test_stopped_time_step_is_run_again_without_the_limit(monkeypatch, settings):
+    calls = []
+    logs = ["doAnalyses: TRAN:  Timestep too small; time = 3.4e-08: trouble with node \"vrail\"", "fine"]
+    monkeypatch.setattr(quantizer, "run", fake_run(logs, calls))
+    _, bits = quantizer.simulate("probe", [0.0, 0.01], "fine", settings, max_step=50e-12)
+    assert len(calls) == 2 and len(bits) == 2
+    assert " 0 5e-11" in calls[0] and " 0 5e-11" not in calls[1]
+
+
+@pytest.mark.parametrize("log", ["Error: no such vector v(therm3)", "fine but short"])
+def test_other_failures_are_not_run_again(monkeypatch, settings, log):
+    calls = []
+    monkeypatch.setattr(quantizer, "run", fake_run([log, "fine"], calls))
+    with pytest.raises(quantizer.SimulationError):
+        quantizer.simulate("probe", [0.0, 0.01], "fine", settings, max_step=50e-12)
+    assert len(calls) == 1
+
+
+def test_no_second_run_without_a_limit(monkeypatch, settings):
+    calls = []
+    logs = ["doAnalyses: TRAN:  Timestep too small", "fine"]
+    monkeypatch.setattr(quantizer, "run", fake_run(logs, calls))
+    with pytest.raises(quantizer.SimulationError):
+        quantizer.simulate("probe", [0.0, 0.01], "fine", settings)
+    assert len(calls) == 1
