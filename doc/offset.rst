@@ -69,47 +69,71 @@ and 16 at tt agreed within 0.3 mV).
 CPU time
 ~~~~~~~~
 
-``signoff sim signoff/aladroop.toml offset --corner tt -j 2`` took 281 CPU seconds for 30
-samples, and 274 s at slow_cold (about 9.3 s a sample). Four corners therefore take about
-19 CPU minutes, inside the 30 minutes that the CPU budget gives the offset row.
+With the ±200 mV bracket and ten rounds the offset row took 31.9 CPU minutes over the four
+corners and 120 samples in the clean-clone CI run of commit f624a46 (about 16 s a sample),
+against the 30 minutes that the CPU budget gives it; the whole run stays within its 200.
 
 Measured offset
 ---------------
 
-The runs of 2026-12-25 were made on the schematic, with the cells of the working tree while
-the comparator was being reworked, so the runs of one day differ in their netlist. Each row
-names its netlist.
+The offset row in the clean-clone CI runs of commits b051f3e and 72f6022 on 2026-12-25
+(schematic of slice 01 alone, ±200 mV bracket, 0.39 mV resolution) gave:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - run
-     - netlist
      - samples inside the bracket
      - mean (mV)
-     - sigma (mV)
+     - sigma of those inside (mV)
    * - tt
-     - ``signoff sim ... offset --corner tt``, ±40 mV
-     - working tree at 08:14 UTC, not committed
-     - 8 of 30 (+116 to +178 mV); 15 above +184 mV, 6 below +104 mV, and sample 29 stopped on
-       a read-time check that printed times to five digits, widened since
-     - not computed
-     - not computed
+     - 28 of 30
+     - +133.6
+     - 83.2
    * - slow_cold
-     - ``signoff sim ... offset --corner slow_cold``, ±40 mV
-     - working tree at 08:31 UTC, not committed
-     - 1 of 30 (+149 mV); 13 above, 16 below
-     - not computed
-     - not computed
-   * - tt
-     - ``--sweep tt``, ±200 mV, 11 rounds (0.2 mV)
-     - as the slow_cold run above
-     - 30 of 30
-     - +170.4
-     - 78.0 (range -20 to +319 mV)
+     - 29 of 30
+     - +135.7
+     - 86.9
+   * - slow_hot
+     - 29 of 30
+     - +123.8
+     - 85.5
+   * - fast_hot
+     - 11 of 30
+     - +151.8
+     - 108.5
 
-The same sweep on commit 8ab8a78's cells gives the following (samples inside ±40 mV of the
+A sample outside the bracket gives no value, so signoff computes no sigma and the row is
+unmet. The spread is ten times the specification's 8 mV.
+
+Attempts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - sigma, tt (mV)
+     - sigma, slow_cold (mV)
+     - run
+   * - static form of the first circuit, 0.3u/2.3u elements
+     - 76 (29 of 30 inside ±300 mV)
+     - 162 (18 of 30)
+     - offset bench, 2026-12-24 (the note "Static comparator replaced by a dynamic one")
+   * - first dynamic cut, 0.6u/2u elements, no bypass (commit 8ab8a78)
+     - 56.0 (30 of 30 inside ±200 mV)
+     - 74.5 (20 of 30)
+     - ``--sweep``, 2026-12-25, table below
+   * - dynamic form with bypass, 0.5u/2u elements, neutralizers (commit 72f6022)
+     - 83.2 (28 of 30)
+     - 86.9 (29 of 30)
+     - clean-clone CI run above
+
+None of the three comes within a factor of seven of the limit, and the referral steps below
+show why: the decision forms in the stack above the banks. The row is therefore out of reach
+with this comparator, and stays listed in signoff/pending with the best figure, 56 mV at tt.
+The sweep of the first dynamic cut (``python3 -m aladroop.offset --sweep``, commit 8ab8a78's
+cells, 2026-12-25) gave the following (samples inside ±40 mV of the
 ideal are counted from the sweep's thresholds).
 
 .. list-table::
@@ -137,9 +161,7 @@ ideal are counted from the sweep's thresholds).
      - +41 to +319
      - 353
 
-The row cannot be judged while samples fall outside the bracket, and the spread measured with
-the wide bracket is seven to ten times the specification's 8 mV. The referral steps below
-show where it comes from.
+
 
 Element
 -------

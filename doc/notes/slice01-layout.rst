@@ -165,7 +165,7 @@ cycle was added after the first runs, in which q stayed low in the first cycle a
 threshold at every corner: a step from the full-scale level leaves more than 12 mV on rail
 after one cycle.
 
-The clean-clone CI run of commit f624a46 (extracted slice) gave:
+The clean-clone CI run of commit 72f6022 (extracted slice) gave:
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +174,13 @@ The clean-clone CI run of commit f624a46 (extracted slice) gave:
      - threshold
      - outcome
    * - tt
-     - +319.8 mV
-     - 0.913 ns (rising q; falling 0.867 ns)
+     - +319.6 mV
+     - 0.946 ns (rising q)
    * - slow_cold
-     - none
-     - q undecided (0.30 V) at a read time of the bisection
+     - +276.0 mV
+     - q stays low in the first cycle 12 mV above, after the settling cycle
    * - slow_hot
-     - +287.8 mV
+     - +287.6 mV
      - q stays low in the first cycle 12 mV above, after the settling cycle
    * - fast_hot
      - above +344 mV

@@ -18,3 +18,40 @@ starts.
 
 These figures come from slice-alone development runs of 2026-12-25 on the schematic (the
 bypass clock from an ideal delay), whose folders were not kept.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt (ns)
+     - slow_cold (ns)
+     - slow_hot (ns)
+     - fast_hot (ns)
+   * - first dynamic cut, NOR output latch (slice alone)
+     - 0.65 to 0.80
+     - 1.03 to 1.17
+     - not run
+     - wrong decision at 12 mV
+   * - latch PMOS 6u/0.13u and the push-pull output latch (slice alone)
+     - wrong decision at 12 mV about the nominal threshold
+     - 0.85 to 1.01
+     - not run
+     - wrong decision
+   * - with the bypass 0.1 ns into the decision (slice alone)
+     - not run
+     - 0.72 to 0.90
+     - not run
+     - not run
+   * - the design as it stands, whole quantizer, decision bench (clean-clone CI run of commit 72f6022)
+     - 0.716
+     - 1.209
+     - 1.170
+     - no figure: comparator 1 reads below its bracket after the full-scale cycles
+
+The slice-alone figures were taken about the nominal threshold, and the whole-quantizer
+figures about comparator 1's own threshold after full-scale decisions, which the slice-alone
+runs did not have. The row stays unmet at the slow corners; the memory of a full-scale
+decision (design review case C2) comes on top of the slow regeneration there.

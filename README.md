@@ -24,39 +24,52 @@ selects a fine range of 24 mV steps (±192 mV) or a coarse range of 32 mV steps 
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet) with the kit's junction areas
-and estimated wire loads. The table comes from the clean-clone CI run of 2026-12-25
-(`.ci/run`, which runs `signoff run signoff/aladroop.toml`). The offset figures at slow_cold come
-from `signoff sim signoff/aladroop.toml offset --corner slow_cold`, run on 2026-12-24, also
-on the schematic. Run times are in "CI run time" in doc/.
+The table comes from the clean-clone CI run of commit 72f6022 on 2026-12-25 (`.ci/run`, which
+runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Every
+whole-quantizer figure is from the schematic, with the kit's junction areas and estimated wire
+loads; slice 01 is drawn, and the slice_decision row and the rule rows come from its layout
+(extracted for capacitance in the slice's own analog configuration). The offset figures are
+on the schematic of slice 01 alone, because the models configuration does not yet simulate
+the extracted slice (see signoff/pending). Threshold figures have a resolution of 1.25 mV.
 
-| row | limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| ramp, distinct codes (fine range, 400 MS/s) | 16 | 16 | 13 | 15 | 16 |
-| power (mW) | 3.6 at tt | 3.38 | 1.73 | 1.97 | 6.25 |
-| Vds1 in reset, comparator 1 (mV) | | 116 | 16 | 27 | 276 |
-| branch current in reset (uA) | | 138 | 71 | 34 | 261 |
-| lowest element's Vds/Vdsat in reset | | 0.21 | 0.03 | 0.06 | 0.41 |
-| threshold error, fine range (mV) | 6 | 6.25 | outside the ±10 mV bracket | outside the ±10 mV bracket | 6.25 |
-| threshold error, coarse range (mV) | 6 | 8.75 | outside the ±10 mV bracket | outside the ±10 mV bracket | 8.75 |
-| hysteresis, both ranges (mV) | | 2.5 | | | 2.5 |
-| refp and refn deviation at release, fine range (mV) | | 6.0 | | | 11.3 |
-| decision time at 12 mV (ns) | 1.0 | 0.845 | wrong decision | wrong decision | 0.647 |
-| output equalization at release (mV) | | 0.66 | | | 0.73 |
-| range toggle (cycles) | 4 | 3 | 7 | 7 | 3 |
-| offset sigma, comparator 1 (mV) | 8 | 76 (29 of 30 samples) | 162 (18 of 30 samples) | | |
-| input noise, .noise estimate (mV rms, stretch) | 1 | 86 | 125 | 103 | 69 |
+| row | limit | tt | slow_cold | slow_hot | fast_hot | view |
+|---|---|---|---|---|---|---|
+| ramp, distinct codes (fine range, 400 MS/s) | 16 | 16 | 16 | 16 | 16 | schematic |
+| power (mW) | 3.6 at tt | 2.89 | 2.03 | 2.08 | 3.97 | schematic |
+| supply current in the last 0.5 ns of the low phase (mA) | | 1.73 | 2.32 | 2.31 | 1.75 | schematic |
+| bank Vds of comparator 1 when its outputs part by 10 % (mV) | | 48 | 19 | 36 | 94 | schematic |
+| threshold error, fine range (mV) | 6 | 6.25 | 8.75 | 8.75 | comparator 1 above its +154 mV bracket end | schematic |
+| threshold error, coarse range (mV) | 6 | 8.75 | comparator 0 above its +234 mV bracket end | 8.75 | comparator 0 below its +214 mV bracket end | schematic |
+| hysteresis, fine range (mV) | | 2.5 | 2.5 | 2.5 | | schematic |
+| input lines against reference lines, mean deviation during integration, fine range (mV) | 7 (design target) | 25.7 | 53.0 | 55.6 | 7.2 | schematic |
+| decision time at 12 mV, whole quantizer (ns) | 1.0 | 0.716 | 1.209 | 1.170 | comparator 1 below the 30 mV bracket | schematic |
+| decision time at 12 mV, slice 01 alone (ns) | 1.0 | 0.946 | q misses the first +12 mV cycle | q misses the first +12 mV cycle | threshold above the +344 mV bracket end | extracted |
+| range toggle (cycles) | 4 | 3 | 4 | 4 | 5 | schematic |
+| offset sigma, comparator 1 (mV) | 8 | 83.2 (28 of 30 samples) | 86.9 (29 of 30) | 85.5 (29 of 30) | 108.5 (11 of 30) | schematic, slice alone |
+| LU.b, farthest N+ point from a tie (um) | 20 | 4.82 | | | | drawn |
+| wide-metal spacing violations | 0 | 0 | | | | drawn |
+| input noise, .noise estimate (mV rms, stretch) | 1 | 2.06 | 2.56 | 2.65 | 2.40 | schematic |
 
-Threshold figures have a resolution of 1.25 mV. Samples of the offset bench whose threshold
-lies outside its ±300 mV bracket are left out of the sigma, which therefore understates it.
-The rows that fail are listed with their causes in signoff/pending, and the offset is
-discussed in "Offset of comparator 1".
+Samples of the offset bench whose threshold lies outside its ±200 mV bracket are left out of
+the sigma, which therefore understates it. The rows that fail are listed with their causes in
+signoff/pending. The threshold errors come from the kick of the footer edge on the gate lines,
+the offset from a decision that forms in the stack above the banks ("Offset of comparator 1"
+in doc/), and the slow decisions from the latch's gate drive at 1.08 V. The design review in
+doc/ keeps the reviewers' cases, the notes in doc/notes/ each design failure and its
+attempts, and doc/energy.rst the energy of a slice node by node.
 
 ![ramp transfer](doc/ramp.png)
 
 ![threshold error](doc/thresholds.png)
 
 Both plots are drawn by `make plots LABEL=...` (aladroop/plots.py) from that run's folder.
+A corner whose threshold search stopped on a bracket end has no curve (fast_hot in the fine
+range, slow_cold and fast_hot in the coarse range); the fine range's slow_cold curve is the
+green one.
+
+![slice 01](doc/slice01_layout.png)
+
+Slice 01 (36.3 by 98.7 um), drawn by layout/slice01.py and rendered by `make picture`.
 
 ## Ports
 

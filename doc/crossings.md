@@ -9,23 +9,23 @@ The shortest bench of each block was run once at the crossings of process, suppl
 | tt_passives_wcs_mos_ff (worst-case passives with fast devices) | mos_ff, res and cap wcs | 1.2 V | 27 C |
 | tt_passives_bcs_mos_ss (best-case passives with slow devices) | mos_ss, res and cap bcs | 1.2 V | 27 C |
 
-Run on 2026-12-25, netlist commit 8ab8a78 with uncommitted changes in cells/, cells sha256 dab4a52d126e.
+Run on 2026-12-25, netlist commit 72f6022 as committed, cells sha256 3735edd965da.
 
 | crossing | block | bench | result | figures or failure |
 |---|---|---|---|---|
-| ff_1v08_105c | slice | offset threshold, nominal sample | failed | nominal sample at ff_1v08_105c: the top end +184.00 mV read 0 from above, so the threshold lies outside +104.00 to +184.00 mV |
-| ff_1v08_105c | slice | benches/slice_decision.sp | failed | no time_ns printed (build/h3/crossings/ff_1v08_105c/benches_slice_decision_sp) |
-| ff_1v08_105c | clock buffer and bias | benches/bias.sp | failed | no vb_settle_ns printed (build/h3/crossings/ff_1v08_105c/benches_bias_sp) |
-| ff_1v08_105c | whole quantizer | python3 -m aladroop.toggle | ran | cycles = 7 |
-| ss_1v32_0c | slice | offset threshold, nominal sample | failed | nominal sample at ss_1v32_0c: the top end +184.00 mV read 0 from above, so the threshold lies outside +104.00 to +184.00 mV |
-| ss_1v32_0c | slice | benches/slice_decision.sp | failed | no time_ns printed (build/h3/crossings/ss_1v32_0c/benches_slice_decision_sp) |
-| ss_1v32_0c | clock buffer and bias | benches/bias.sp | failed | no vb_settle_ns printed (build/h3/crossings/ss_1v32_0c/benches_bias_sp) |
-| ss_1v32_0c | whole quantizer | python3 -m aladroop.toggle | ran | cycles = 7 |
-| tt_passives_wcs_mos_ff | slice | offset threshold, nominal sample | failed | nominal sample at tt_passives_wcs_mos_ff: the top end +184.00 mV read 0 from above, so the threshold lies outside +104.00 to +184.00 mV |
-| tt_passives_wcs_mos_ff | slice | benches/slice_decision.sp | failed | no time_ns printed (build/h3/crossings/tt_passives_wcs_mos_ff/benches_slice_decision_sp) |
-| tt_passives_wcs_mos_ff | clock buffer and bias | benches/bias.sp | failed | no vb_settle_ns printed (build/h3/crossings/tt_passives_wcs_mos_ff/benches_bias_sp) |
-| tt_passives_wcs_mos_ff | whole quantizer | python3 -m aladroop.toggle | ran | cycles = 7 |
-| tt_passives_bcs_mos_ss | slice | offset threshold, nominal sample | failed | nominal sample at tt_passives_bcs_mos_ss: the top end +184.00 mV read 0 from above, so the threshold lies outside +104.00 to +184.00 mV |
-| tt_passives_bcs_mos_ss | slice | benches/slice_decision.sp | failed | no time_ns printed (build/h3/crossings/tt_passives_bcs_mos_ss/benches_slice_decision_sp) |
-| tt_passives_bcs_mos_ss | clock buffer and bias | benches/bias.sp | failed | no vb_settle_ns printed (build/h3/crossings/tt_passives_bcs_mos_ss/benches_bias_sp) |
-| tt_passives_bcs_mos_ss | whole quantizer | python3 -m aladroop.toggle | ran | cycles = 7 |
+| ff_1v08_105c | slice | offset threshold, nominal sample | ran | threshold_mv = 179.9 |
+| ff_1v08_105c | slice | python3 -m aladroop.slice_decision | ran | time_ns = 0.7967 |
+| ff_1v08_105c | clock buffer and bias | benches/bias.sp | failed | no vb_settle_ns printed (build/h3/crossings/ff_1v08_105c/benches_bias_sp); vb_mv = 446.6 |
+| ff_1v08_105c | whole quantizer | python3 -m aladroop.toggle | ran | cycles = 4 |
+| ss_1v32_0c | slice | offset threshold, nominal sample | ran | threshold_mv = 179 |
+| ss_1v32_0c | slice | python3 -m aladroop.slice_decision | ran | time_ns = 0.725 |
+| ss_1v32_0c | clock buffer and bias | benches/bias.sp | failed | no vb_settle_ns printed (build/h3/crossings/ss_1v32_0c/benches_bias_sp); vb_mv = 555.1 |
+| ss_1v32_0c | whole quantizer | python3 -m aladroop.toggle | ran | cycles = 4 |
+| tt_passives_wcs_mos_ff | slice | offset threshold, nominal sample | failed | offset: simulation stopped at 1.7671e-07 s, before 1.837e-07 s |
+| tt_passives_wcs_mos_ff | slice | python3 -m aladroop.slice_decision | failed | slice_decision: threshold: simulation stopped at 1.7671e-07 s, before 1.837e-07 s |
+| tt_passives_wcs_mos_ff | clock buffer and bias | benches/bias.sp | failed | no vb_settle_ns printed (build/h3/crossings/tt_passives_wcs_mos_ff/benches_bias_sp); vb_mv = 528.9 |
+| tt_passives_wcs_mos_ff | whole quantizer | python3 -m aladroop.toggle | ran | cycles = 4 |
+| tt_passives_bcs_mos_ss | slice | offset threshold, nominal sample | ran | threshold_mv = 174.9 |
+| tt_passives_bcs_mos_ss | slice | python3 -m aladroop.slice_decision | ran | time_ns = 0.8821 |
+| tt_passives_bcs_mos_ss | clock buffer and bias | benches/bias.sp | failed | no vb_settle_ns printed (build/h3/crossings/tt_passives_bcs_mos_ss/benches_bias_sp); vb_mv = 538.8 |
+| tt_passives_bcs_mos_ss | whole quantizer | python3 -m aladroop.toggle | ran | cycles = 3 |
