@@ -84,7 +84,8 @@ def narrow(bracket, trial, decision):
         bracket[0] = trial
 
 
-def search(simulate, centers, half_width, rounds):
+def brackets(centers, half_width, rounds):
+    """Bracket ends of every comparator and the lead-in levels a full bracket beyond the outermost."""
     count = len(centers)
     if count == 0:
         raise ValueError("no comparators")
@@ -99,11 +100,12 @@ def search(simulate, centers, half_width, rounds):
 
     bottom = [c - w for c, w in zip(centers, half_width)]
     top = [c + w for c, w in zip(centers, half_width)]
-
-    # lead-in levels a full bracket beyond the outermost ends
     margin = 2 * max(half_width)
-    high = max(top) + margin
-    low = min(bottom) - margin
+    return count, bottom, top, max(top) + margin, min(bottom) - margin
+
+
+def search(simulate, centers, half_width, rounds):
+    count, bottom, top, high, low = brackets(centers, half_width, rounds)
 
     # bracket ends
     above, below = Schedule(high, low, top, bottom).run(simulate)
@@ -188,23 +190,7 @@ def seeded_search(simulate, centers, half_width, rounds):
     interval further in the direction its decisions point. Where that fails too, it is
     bisected again from below over its whole bracket, after a check of that bracket's ends.
     """
-    count = len(centers)
-    if count == 0:
-        raise ValueError("no comparators")
-    if any(b >= a for a, b in zip(centers, centers[1:])):
-        raise ValueError("centers must descend, comparator 0 highest")
-    if isinstance(half_width, numbers.Real):
-        half_width = [half_width] * count
-    if len(half_width) != count or min(half_width) <= 0:
-        raise ValueError("one positive half width per comparator")
-    if rounds < 1:
-        raise ValueError("at least one bisection round")
-
-    bottom = [c - w for c, w in zip(centers, half_width)]
-    top = [c + w for c, w in zip(centers, half_width)]
-    margin = 2 * max(half_width)
-    high = max(top) + margin
-    low = min(bottom) - margin
+    count, bottom, top, high, low = brackets(centers, half_width, rounds)
 
     # bracket ends from above
     probes = [(k, level) for k in range(count) for level in (top[k], bottom[k])]
