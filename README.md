@@ -90,17 +90,21 @@ until the next decision.
 
 ## Operation
 
-While clk is low no current flows. The latch outputs are precharged to vdd and shorted by a
-PMOS equalizer, the nodes below the latch NMOS are equalized by another PMOS, and the NMOS
+While clk is low no path to vss is on. The latch outputs are precharged to vdd and shorted by
+a PMOS equalizer, the nodes below the latch NMOS are equalized by another PMOS, and the NMOS
 reset switch joins the two bank drains. The footer under the element sources is off, so the
-sources float up to the bank drains, which the cascodes hold near vb minus a threshold.
+sources float up to the bank drains, which the cascodes hold near vb minus a threshold. That
+recharge runs through the latch NMOS and cascodes and is not finished at the next rising edge
+(1.7 to 2.3 mA in the last 0.5 ns of the low phase), which is the likely seat of the memory
+after a full-scale decision in the design review.
 
 On the rising edge ck closes the footer and opens the precharge. Each bank draws current
 through its cascode and latch NMOS, and the outputs fall at rates set by the two banks. About
 0.1 ns later ckd closes the bypass, which grounds the latch NMOS sources, so that the latch
 regenerates with full gate drive. The latch outputs drive two small inverters, whose outputs
 pull q up or down, and a weak keeper holds q through the next reset phase. ckd falls with
-the undelayed falling edge, so the bypass is open before the precharge starts.
+the undelayed falling edge in the same stage as ck, so the bypass and the precharge overlap by
+80 to 120 ps, a few fC a cycle.
 
 aladroop_bias sets vb from a replica of a bank and its cascode on setref, with two saturated
 elements feeding six in triode, so the banks sit near 0.2 of the setref overdrive at every
