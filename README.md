@@ -125,9 +125,9 @@ slice 01, runs pytest, prints the open items and runs the sign-off of both confi
 | make thresholds | bisects the fine-range thresholds at tt | about 10 minutes |
 | make layout | draws slice 01 into build/gds (never committed) | seconds |
 | make picture | draws doc/slice01_layout.png from that GDS | seconds |
-| make elements | DC solve of the element mismatch of comparator 1 | about 10 minutes |
-| make referral | one-device threshold steps of slice 01 at tt and slow_cold | about 10 minutes |
-| make crossings | the shortest bench of each block at the crossings of the ranges | about 35 minutes |
+| make elements | DC solve of the element mismatch of comparator 1 | not timed |
+| make referral | one-device threshold steps of slice 01 at tt and slow_cold | about 10 minutes (5 on two cores) |
+| make crossings | the shortest bench of each block at the crossings of the ranges | about 35 minutes (30 on two cores) |
 | make plots LABEL=... | the datasheet plots from a sign-off run's folder | seconds |
 
 The sign-off command, `signoff`, is a tool that this project needs and does not contain. Its
