@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/aladroop.toml
 SLICE := signoff/aladroop_slice_01.toml
 
-.PHONY: all setup netlists layout picture tables ramp thresholds elements referral crossings plots test pytest signoff clean
+.PHONY: all setup netlists layout picture tables ramp thresholds bias elements referral crossings plots test pytest signoff clean
 
 all: netlists
 
@@ -23,13 +23,17 @@ picture: layout
 tables:
 	$(PYTHON) -m aladroop.tables --out doc/device_tables.md
 
-ramp: setup netlists
+ramp: setup netlists layout
 	signoff sim $(CONFIG) ramp --corner tt
 
-thresholds: setup netlists
+thresholds: setup netlists layout
 	signoff sim $(CONFIG) thresholds_fine --corner tt
 
 # longer sweeps, run outside CI; their results are recorded in doc/
+# no row uses the bias bench, so signoff run leaves it out and it runs here
+bias: setup netlists layout
+	for corner in tt slow_cold slow_hot fast_hot; do signoff sim $(CONFIG) bias --corner $$corner --out build/bias/$$corner || exit 1; done
+
 elements:
 	$(PYTHON) -m aladroop.elements
 

@@ -9,13 +9,14 @@ from pathlib import Path
 
 from . import kit
 from .levels import bit
-from .quantizer import ROOT, SAMPLE_DELAY, SPAN, VSET, clock, edge, sources
+from .quantizer import ROOT, SAMPLE_DELAY, SPAN, VSET, clock, edge, sources, stopped_on_timestep
 from .search import BracketError
 from .spice import SimulationError, run
 
 COMPARATOR = 1
 OUTPUT = "q"
 SUPPLIES = ("vdd", "vss")
+CLOCKS = ("ck", "ckb", "ckd")
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 CAPACITOR = "cap_cmim"
 
@@ -31,6 +32,9 @@ READ_LATE = 50e-12
 # a 50 ps step limit read the same thresholds as 10 ps within one resolution step, at a
 # third of the time, which keeps 30 samples at four corners within the offset bench's budget
 TSTEP = "50p"
+# worst-case passives with fast devices stopped a run on 'timestep too small' at vrail; such a
+# run is repeated once at 20 ps, which finished there, while 100 ps misread the bracket ends
+RETRY_TSTEP = "20p"
 
 
 def ideal(span_range="fine"):
@@ -97,6 +101,18 @@ def devices(name, cells, mapping, path=""):
             raise ValueError(f"{name}: {instance} uses {model}, which is neither a cell nor a kit device")
 
 
+def quiet_clocks(nets):
+    """Nets of a load between a gate line and a clock, with the clock end on vss.
+
+    A neutralizer of another slice answers that slice's kick, which this bench does not have,
+    so driven from the clock it would put back fourteen kicks that never came.
+    """
+    nets = tuple(nets)
+    if any(net in CLOCKS for net in nets) and any(net not in CLOCKS and net not in SUPPLIES for net in nets):
+        return tuple("vss" if net in CLOCKS else net for net in nets)
+    return nets
+
+
 def gate_loads(texts, exclude):
     """Instance lines that load every line as the gates of the slices other than exclude do."""
     cells = {}
@@ -120,12 +136,12 @@ def gate_loads(texts, exclude):
             if kind == "c" or model == CAPACITOR:
                 if any(net is None for net in nets[:2]):
                     raise ValueError(f"{name}.{path}: a capacitor from a line to an inner net is not a gate load")
-                groups[kind, tuple(nets[:2]), model, tuple(params)] += 1
+                groups[kind, quiet_clocks(nets[:2]), model, tuple(params)] += 1
                 continue
             drain, gate, source, body = nets
             if all(net in lines or net in SUPPLIES for net in nets):
                 # a device between lines alone, such as a mos capacitor, is copied as it is
-                groups["x", tuple(nets), model, tuple(params)] += 1
+                groups["x", quiet_clocks(nets), model, tuple(params)] += 1
                 continue
             if gate not in lines or drain in lines or source in lines or body in lines:
                 raise ValueError(f"{name}.{path}: its channel or body is on a line, which is not a gate load")
@@ -387,13 +403,19 @@ def measure(settings, name, span_range="fine", rounds=ROUNDS, half_width=HALF_WI
     vdd = settings["vdd"]
     center = ideal(span_range) if center is None else center
     label = label or name
-    lines, tstop = control(center, half_width, rounds, vdd)
     start = center + half_width + MARGIN
-    text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, extra, probes)
-    text = text.replace("{NAME}", name)
     search = Path(settings["folder"]) / f"{name}.search"
-    search.unlink(missing_ok=True)
-    run(text, settings["folder"], name, tstop, ["q", *probes])
+    for tstep in (TSTEP, RETRY_TSTEP):
+        lines, tstop = control(center, half_width, rounds, vdd, tstep)
+        text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, extra, probes)
+        text = text.replace("{NAME}", name)
+        search.unlink(missing_ok=True)
+        try:
+            run(text, settings["folder"], name, tstop, ["q", *probes])
+            break
+        except SimulationError:
+            if tstep == RETRY_TSTEP or not stopped_on_timestep(settings["folder"], name):
+                raise
     if not search.is_file():
         raise SimulationError(f"{label}: the run wrote no {search.name}")
     return judge(search.read_text(), center, half_width, rounds, vdd, label)

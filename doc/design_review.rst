@@ -273,10 +273,14 @@ kept. The figures below are that reviewer's.
        drifts by about 8 mV over the first ten cycles after the operating point in the
        benches. benches/bias.sp runs 201 ns, too short to show it.
      - low
-     - Open: the bias bench must run about 1.2 us, and vb's 10 pF against about 60 uA of
-       replica current sets the time. Nothing in the replica can fail to start, because its
-       current comes from elements whose gates are on setref.
-     - make crossings (bias bench), listed in signoff/pending
+     - The mirror has five output legs, each with its own replica cascode and six-element
+       bank, so vb keeps its level (634.1 against 634.2 mV at tt, 630.1 against 630.2 mV at
+       slow_cold) and charges five times faster, for 0.167 mW more at tt. In the bias bench,
+       now 251 ns long, vb settles in 98.7 ns at tt, 116 ns at slow_cold, 171 ns at slow_hot
+       and 109 ns at fast_hot (schematic, "Start-up of the replica bias"). Nothing in the
+       replica can fail to start, because its current comes from elements whose gates are on
+       setref.
+     - bias at every corner (signoff sim), make crossings
    * - C6
      - Comparator 1 lies about +7 mV off at slow_cold and -9 mV at fast_hot.
      - medium

@@ -189,13 +189,17 @@ def mirrored_levels(nets, flip):
 
     On the drain side (flip None) a pair shares one level, because each member stays on its own
     half. On the gate side the members cross the axis, so they take two levels, in an order that
-    flip alternates from row to row.
+    flip alternates from row to row. A lone pair on the gate side lies between two tracks of each
+    other net (the upper one named with a trailing ^), so that each member has one of them beside
+    it and both cross the same stubs.
     """
     lefts = [net for net in reversed(SENSITIVE) if net in nets and mate(net) in nets]
     middle = sorted(net for net in nets if net not in lefts and mate(net) not in lefts)
     if flip is None:
         return [[net] for net in middle] + [[net, mate(net)] for net in lefts]
     pairs = [level for net in reversed(lefts) for level in ([[mate(net)], [net]] if flip else [[net], [mate(net)]])]
+    if len(lefts) == 1 and middle:
+        return [[net] for net in middle] + pairs + [[net + "^"] for net in middle]
     return pairs + [[net] for net in middle]
 
 
@@ -280,9 +284,15 @@ def row(segments, base, tie, x0=0.0, drains=None, above=(), axis=None, flip=None
             box("poly", middle - half, pad - 0.15, middle + half, pad + 0.15)
             square("cont", middle, pad, CONT)
             if not dummy_gate:
-                box("metal1", middle - STUB / 2, pad - 0.13, middle + STUB / 2, gate_y[net_gate] + 0.15)
-                square("via1", middle, gate_y[net_gate], VIA)
-                track(net_gate, gate_y[net_gate], middle)
+                heights = [gate_y[key] for key in (net_gate, net_gate + "^") if key in gate_y]
+                # both members of a core pair reach the outer track, so that their stubs match in
+                # length and cross the same tracks
+                partner = mate(net_gate) if axis is None else None
+                reach = max(heights + [gate_y[partner]] if partner in gate_y else heights)
+                box("metal1", middle - STUB / 2, pad - 0.13, middle + STUB / 2, reach + 0.15)
+                for y in heights:
+                    square("via1", middle, y, VIA)
+                    track(net_gate, y, middle)
             left += length
         if dummy_gate:
             box("metal1", centres[0] - STUB / 2, pad - 0.13, centres[-1] + STUB / 2, pad + 0.13)

@@ -188,7 +188,12 @@ def test_gate_loads_tie_inner_nets_to_the_body():
 def test_gate_loads_keep_capacitors_between_lines():
     lines = load_lines()
     assert sum(1 for line in lines if line.startswith("cload") and line.split()[1:3] == ["rail", "vss"]) == 2
-    assert sum(1 for line in lines if "cap_cmim" in line and line.split()[1:3] == ["rail", "ck"]) == 2
+
+
+def test_neutralizers_of_the_other_slices_load_the_line_but_leave_the_clock():
+    lines = load_lines()
+    assert sum(1 for line in lines if "cap_cmim" in line and line.split()[1:3] == ["rail", "vss"]) == 2
+    assert not any("cap_cmim" in line and "ck" in line.split()[1:3] for line in lines)
 
 
 def test_gate_loads_refuse_a_channel_on_a_line():
@@ -203,7 +208,7 @@ def test_gate_loads_copy_a_mos_capacitor_between_lines():
     texts = [text.replace("xcn rail ck cap_cmim w=3u l=3u", "xmn ck rail ck vss sg13_lv_nmos w=1.5u l=3.4u")
              for text in texts]
     lines = bench.gate_loads(texts, "aladroop_slice_01")
-    moscap = [line for line in lines if line.split()[1:5] == ["ck", "rail", "ck", "vss"]]
+    moscap = [line for line in lines if line.split()[1:5] == ["vss", "rail", "vss", "vss"] and "l=3.4u" in line]
     assert len(moscap) == 1 and multiplier(moscap[0]) == 2
 
 
@@ -231,3 +236,51 @@ def test_bench_loads_match_the_generated_slices():
     assert gates > 0 and rail_loads == gates
     assert text.count("aladroop_slice_01") == 1
     assert not re.search(r"aladroop_slice_(0[02-9]|1\d)\b", text)
+
+
+# retry after a stopped time step
+
+def fake_measure_run(logs, calls, search):
+    def fake(text, folder, name, tstop, signals):
+        calls.append(text)
+        log = logs.pop(0)
+        (Path(folder) / f"{name}.log").write_text(log)
+        if log != "fine":
+            raise SimulationError(f"{name}: ngspice reported errors")
+        (Path(folder) / f"{name}.search").write_text(search)
+    return fake
+
+
+def measure_settings(tmp_path):
+    return {"vdd": VDD, "header": "header.spice", "netlist": "cells.spice", "folder": tmp_path}
+
+
+def test_stopped_time_step_is_run_again_at_the_shorter_step(monkeypatch, tmp_path):
+    calls = []
+    logs = ["doAnalyses: TRAN:  Timestep too small; time = 1.77e-07: trouble with node \"vrail\"", "fine"]
+    monkeypatch.setattr(bench, "run", fake_measure_run(logs, calls, fake_search(0.150, 0.152)))
+    monkeypatch.setattr(bench, "bench_subckt", lambda: "")
+    found = bench.measure(measure_settings(tmp_path), "probe", center=CENTER)
+    assert len(calls) == 2
+    assert f"tran {bench.TSTEP} " in calls[0] and f"tran {bench.RETRY_TSTEP} " in calls[1]
+    assert found.above == pytest.approx(0.150, abs=bench.resolution())
+
+
+@pytest.mark.parametrize("first", ["Error: no such vector v(q)", "fine but short"])
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path, first):
+    calls = []
+    monkeypatch.setattr(bench, "run", fake_measure_run([first, "fine"], calls, fake_search(0.150, 0.152)))
+    monkeypatch.setattr(bench, "bench_subckt", lambda: "")
+    with pytest.raises(SimulationError):
+        bench.measure(measure_settings(tmp_path), "probe", center=CENTER)
+    assert len(calls) == 1
+
+
+def test_second_stopped_run_fails(monkeypatch, tmp_path):
+    calls = []
+    logs = ["doAnalyses: TRAN:  Timestep too small"] * 2
+    monkeypatch.setattr(bench, "run", fake_measure_run(logs, calls, fake_search(0.150, 0.152)))
+    monkeypatch.setattr(bench, "bench_subckt", lambda: "")
+    with pytest.raises(SimulationError):
+        bench.measure(measure_settings(tmp_path), "probe", center=CENTER)
+    assert len(calls) == 2

@@ -65,9 +65,13 @@ pmos rows share one NWell between the nmos rows.
 The fast nets (outl, outr, nl, nr, both banks, tail) keep 0.8 um of space to the next track
 on either side and 0.8 um between spines. On the drain side of a core row the two members of
 a pair share one track height, because each stays on its own half. On the gate side they
-cross the axis, so they take two heights, and their order alternates between the latch rows
-so that both see the same stub lengths. tail runs on the axis. ck has two spines, mirrored
-about the axis, so that it meets both halves of the core alike.
+cross the axis, so they take two heights, and their order alternates between the latch rows.
+The gate stubs of both members run up to the outer of the two heights, so that they have the
+same length and cross the same tracks. Where a row has one such pair and other gate nets (ck
+of xmeq in the pmos latch row), each other net gets a track below the pair and another above
+it, joined by the stub, so that each member has one clock track beside it. tail runs on the
+axis. ck has two spines, mirrored about the axis, so that it meets both halves of the core
+alike.
 
 Triode matrix
 -------------
@@ -122,10 +126,10 @@ to the substrate), read from build/signoff/aladroop_slice_01/netlists/aladroop_s
      - extracted wiring
      - limit
    * - outl, outr
-     - 8.85, 8.87 fF
+     - 9.61, 9.76 fF
      - 15 fF
    * - nl, nr
-     - 7.76, 7.77 fF
+     - 7.89, 7.90 fF
      - 10 fF
    * - bankl, bankr
      - 34.35, 33.98 fF
@@ -150,7 +154,7 @@ to the substrate), read from build/signoff/aladroop_slice_01/netlists/aladroop_s
    * - wide_metal_violations
      - 0
    * - area
-     - 3580 um2 (36.3 by 98.7 um)
+     - 3617 um2 (36.3 by 99.7 um)
 
 Decision time
 -------------
@@ -189,8 +193,139 @@ The clean-clone CI run of commit 72f6022 (extracted slice) gave:
 The schematic of the same cells (``signoff sim signoff/aladroop_slice_01.toml slice_decision
 --schematic``, before the settling cycle) gave thresholds of +179.9, +169.4, +163.3 and
 +188.5 mV at tt, slow_cold, slow_hot and fast_hot. The extracted threshold at tt lies 140 mV
-above the schematic's. Without any wiring capacitance the extracted netlist gives +180.7 mV,
-and without only the capacitors on outl and outr (8.9 fF each, matched within 0.1 fF) it gives
-+197 mV, so the shift follows from the load on the latch outputs rather than from an imbalance
-between the halves. The decision of this comparator is set in the stack above the banks (see
-"Offset of comparator 1"), so any load that changes the timing of the latch moves it.
+above the schematic's. The cause was an unequal coupling from ck to the two latch outputs, and
+the layout now gives the schematic's threshold within 1 mV (see "Clock coupling of the latch
+outputs").
+
+Clock coupling of the latch outputs
+-----------------------------------
+
+In the layout of commit 72f6022, ck coupled 0.641 fF to outl and 0.396 fF to outr. The ck
+track of xmeq's gate lay 1 um above the outl gate track of the pmos latch row and 2 um from the
+outr track, and the outl gate stubs ran 1 um further up towards it than the outr stubs. The
+clock edges thus kick outl harder than outr, and the comparator reads the difference as an
+input of about 140 mV. The threshold does not follow a symmetric load on the outputs.
+
+The cause was found with the slice-alone bisection of aladroop/slice.py at tt (the offset
+bench's ±200 mV bracket about +144 mV and ten rounds, cells of commit 97a76f9). The extracted
+netlist of the old layout was edited one group of capacitors at a time, and capacitors were
+added to the schematic of slice 01, which carries no wire estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - threshold at tt
+   * - schematic
+     - +179.9 mV
+   * - schematic, 2, 5 or 9 fF from each output to vss
+     - +179.7, +179.5, +179.4 mV
+   * - schematic, 0.52 or 0.80 fF from ck to each output
+     - +179.7 mV
+   * - schematic, 2.45 fF from outl to outr
+     - +179.5 mV
+   * - schematic, 0.641 fF from ck to outl and 0.396 fF to outr
+     - +322.9 mV
+   * - extracted, as drawn
+     - +319.6 mV
+   * - extracted, no wiring capacitance
+     - +180.7 mV
+   * - extracted, without the capacitors on outl and outr
+     - +196.5 mV
+   * - extracted, with only the capacitors on outl and outr
+     - +287.2 mV
+   * - extracted, without ck to outl and outr
+     - +165.3 mV
+   * - extracted, ck to outl and outr both 0.519 fF
+     - +166.7 mV
+   * - extracted, without any capacitor on ck
+     - +167.8 mV
+   * - extracted, without outl to outr
+     - +324.7 mV
+   * - extracted, without the outputs to nl and nr
+     - +315.3 mV
+   * - extracted, without the outputs to vdd and vss
+     - +384.0 mV (bracket moved to +300 mV)
+   * - extracted, without the outputs to the output latch's nets
+     - +317.6 mV
+   * - extracted, without any capacitor on nl and nr
+     - +311.4 mV
+   * - extracted, without any capacitor on the banks and tail
+     - +296.7 mV
+   * - extracted, without any capacitor on ckb and ckd
+     - +301.2 mV
+   * - extracted, without the capacitors among the input and reference lines, vb and the
+       supplies
+     - +319.4 mV
+   * - extracted, without the output latch's inner nets, except to the outputs
+     - +317.6 mV
+
+The threshold moves by about 0.55 mV for each aF of difference between the two ck couplings,
+and removing the outputs' other capacitance makes the same difference count for more. The
+layout was then changed one step at a time, each step extracted with ``signoff extract`` and
+bisected as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - ck to outl, outr
+     - threshold at tt
+   * - ck track above the outl and outr gate tracks (commit 72f6022)
+     - 0.641, 0.396 fF
+     - +319.6 mV
+   * - ck track between the outl and outr gate tracks
+     - 0.663, 0.605 fF
+     - +247.3 mV
+   * - one ck track below the pair and one above it
+     - 0.790, 0.751 fF
+     - +195.8 mV
+   * - the same netlist with both couplings set to 0.770 fF
+     - 0.770, 0.770 fF
+     - +174.1 mV
+   * - the same netlist with the two couplings swapped
+     - 0.751, 0.790 fF
+     - +153.2 mV
+   * - two ck tracks, and the stubs of both members up to the outer track (as drawn now)
+     - 0.780, 0.790 fF
+     - +180.5 mV
+
+With the final layout, ``signoff run signoff/aladroop_slice_01.toml`` gave DRC 0, LVS match,
+the planted element fault caught by LVS, and the thresholds and decision below. Its cells held
+the bias block and the reference selector as changed after commit 97a76f9. The slice-alone
+bisection on the cells of commit 97a76f9 gave the same extracted thresholds at tt, slow_cold
+and slow_hot within 0.01 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted threshold (signoff run)
+     - schematic threshold (commit 97a76f9)
+     - slice_decision
+   * - tt
+     - +180.5 mV
+     - +179.9 mV
+     - 0.880 ns (rising q)
+   * - slow_cold
+     - +164.7 mV
+     - +169.4 mV
+     - q stays low in the first cycle 12 mV above, after the settling cycle
+   * - slow_hot
+     - +156.9 mV
+     - +163.3 mV
+     - q stays low in the first cycle 12 mV above, after the settling cycle
+   * - fast_hot
+     - +93.2 mV
+     - +188.5 mV, from +87.6 mV (above) and +289.5 mV (below)
+     - q stays low in the full-scale cycle above
+
+At fast_hot the two directions of the schematic's bisection on the cells of commit 97a76f9
+differ by 202 mV. The extracted bisection on those cells stopped with 'timestep too small' at
+vrail with a 50 ps step limit, and gave +192.2 mV from both directions with 20 ps. With the
+run's cells the schematic gives +93.0 mV there (+87.6 mV from above and +98.5 mV from below),
+against +93.2 mV extracted.
+
+Slice 01 is now simulated from its extracted layout in the models configuration. With the
+same cells as the signoff run above, ``signoff sim signoff/aladroop.toml ramp --corner tt``
+gave 16 codes, none missing, and 3.13 mW.
