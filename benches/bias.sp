@@ -50,11 +50,11 @@ cl14 therm14 0 5f
 .control
 set num_threads=1
 save v(xdut.vb) v(clk)
-tran 50p 251.2n
+tran 50p 1201.2n
 * a uniform 50 ps grid, on which sample k sits at index 224 + 50 k (11.2 ns + 2.5 ns k)
 linearize v(xdut.vb)
 let vb = v(xdut.vb)
-let cycles = 96
+let cycles = 476
 let last = 224 + 50 * (cycles - 1)
 let vb_end = vb[last]
 let settle = time[224]

@@ -108,7 +108,9 @@ the undelayed falling edge in the same stage as ck, so the bypass and the precha
 
 aladroop_bias sets vb from a replica of a bank and its cascode on setref, with two saturated
 elements feeding six in triode, so the banks sit near 0.2 of the setref overdrive at every
-corner; vb carries 10 pF of cap_cmim. The footer edge kicks every gate line, and a
+corner. vb carries 10 pF of cap_cmim, which the replica charges slowly from power-up, so the
+quantizer needs about 1 us after the supply settles before its thresholds hold (`make bias`,
+see "Start-up of the replica bias" in doc/notes). The footer edge kicks every gate line, and a
 neutralizer from each of rail and set to ck in every slice puts most of that charge back,
 because those two lines have no decoupling of their own.
 
@@ -124,6 +126,7 @@ slice 01, runs pytest, prints the open items and runs the sign-off of both confi
 | make ramp | converts a ramp at tt and prints codes and power | about 5 minutes |
 | make thresholds | bisects the fine-range thresholds at tt | about 10 minutes |
 | make layout | draws slice 01 into build/gds (never committed) | seconds |
+| make bias | vb from power-up at the four corners; no row uses this bench, so the sign-off leaves it out | BIASTIME |
 | make picture | draws doc/slice01_layout.png from that GDS | seconds |
 | make elements | DC solve of the element mismatch of comparator 1 | not timed |
 | make referral | one-device threshold steps of slice 01 at tt and slow_cold | about 10 minutes (5 on two cores) |
