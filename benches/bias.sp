@@ -4,12 +4,16 @@ aladroop bias: vb from power-up with the clock running, the whole quantizer as i
 .param vset=0.95 tramp=5n
 
 * supply and inputs, each through its own source impedance
+* vrail and vset carry the pin capacitance of their sources, because a node with none stopped
+* the run at fast_hot with 'timestep too small' at vrail
 * the supply ramps from zero, and the clock starts two cycles after the ramp
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vrailsrc railsrc 0 {vset}
 rrailsrc railsrc vrail 10
+cvrail vrail 0 0.2p
 vsetsrc setsrc 0 {vset}
 rsetsrc setsrc vset 10
+cvset vset 0 0.2p
 vrefpf refpfsrc 0 {vset+0.168}
 rrefpf refpfsrc vrefp_f 50
 vrefnf refnfsrc 0 {vset-0.168}
