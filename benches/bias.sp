@@ -4,8 +4,6 @@ aladroop bias: vb from power-up with the clock running, the whole quantizer as i
 .param vset=0.95 tramp=5n
 
 * supply and inputs, each through its own source impedance
-* vrail and vset carry the pin capacitance of their sources, because a node with none stopped
-* the run at fast_hot with 'timestep too small' at vrail
 * the supply ramps from zero, and the clock starts two cycles after the ramp
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vrailsrc railsrc 0 {vset}
@@ -54,7 +52,9 @@ cl14 therm14 0 5f
 .control
 set num_threads=1
 save v(xdut.vb) v(clk)
-tran 50p 1201.2n
+* a 20 ps step limit, because 50 ps stopped the run at fast_hot on 'timestep too small' at
+* vrail, with or without gear integration; linearize keeps the 50 ps grid
+tran 50p 1201.2n 0 20p
 * a uniform 50 ps grid, on which sample k sits at index 224 + 50 k (11.2 ns + 2.5 ns k)
 linearize v(xdut.vb)
 let vb = v(xdut.vb)
