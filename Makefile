@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/aladroop.toml
 SLICE := signoff/aladroop_slice_01.toml
 
-.PHONY: all setup netlists layout picture tables ramp thresholds bias elements referral crossings plots test pytest signoff clean
+.PHONY: all setup netlists layout picture tables ramp thresholds bias elements referral crossings plots encoder flow datasheet extract curves-decision curves-power test pytest signoff clean
 
 all: netlists
 
@@ -29,6 +29,13 @@ ramp: setup netlists layout
 thresholds: setup netlists layout
 	signoff sim $(CONFIG) thresholds_fine --corner tt
 
+# encoder bench in Icarus, and the encoder through OpenROAD-flow-scripts (run folder build/flow)
+encoder:
+	signoff sim $(CONFIG) encoder
+
+flow:
+	signoff sim $(CONFIG) flow
+
 # longer sweeps, run outside CI; their results are recorded in doc/
 # no row uses the bias bench, so signoff run leaves it out and it runs here
 bias: setup netlists layout
@@ -47,6 +54,20 @@ crossings:
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) -m aladroop.plots build/signoff/aladroop/spec --label "$(LABEL)"
+
+# datasheet rows from a sign-off run of both configurations; LABEL names that run
+datasheet:
+	$(PYTHON) -m aladroop.datasheet build/signoff --label "$(LABEL)" --out doc/datasheet.md
+
+# datasheet curves, run outside CI and recorded in doc/curves; slice 01 is extracted by signoff sim
+extract: setup netlists layout
+	signoff sim $(SLICE) slice_decision --corner tt --out build/datasheet/extract
+
+curves-decision: extract
+	$(PYTHON) -m aladroop.sweeps decision
+
+curves-power: extract
+	$(PYTHON) -m aladroop.sweeps power
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests; status=$$?; if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status

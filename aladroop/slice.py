@@ -37,8 +37,8 @@ TSTEP = "50p"
 RETRY_TSTEP = "20p"
 
 
-def ideal(span_range="fine"):
-    return (14 - 2 * COMPARATOR) / 14 * SPAN[span_range]
+def ideal(span_range="fine", comparator=COMPARATOR):
+    return (14 - 2 * comparator) / 14 * SPAN[span_range]
 
 
 # netlist reading
@@ -253,8 +253,11 @@ class Brackets:
         return (self.low[direction] + self.high[direction]) / 2
 
 
-def control(center, half_width, rounds, vdd, tstep=None):
-    """ngspice commands that step rail - set from the decisions as the transient runs."""
+def control(center, half_width, rounds, vdd, tstep=None, tail=()):
+    """ngspice commands that step rail - set from the decisions as the transient runs.
+
+    tail holds (time, commands) events after the last read, for a run that goes on.
+    """
     trials = plan(rounds)
     middle = vdd / 2
     events = []
@@ -276,6 +279,7 @@ def control(center, half_width, rounds, vdd, tstep=None):
         if trial.kind == "mid":
             update = [f"if qv > {middle:.6f}", f"let hi{d} = t{d}", "else", f"let lo{d} = t{d}", "end"]
         events.append((edge(second) + SAMPLE_DELAY, read(second) + update))
+    events += list(tail)
     events.sort(key=lambda event: event[0])
     tstop = events[-1][0] + READ_LATE
 
@@ -301,15 +305,15 @@ def read(cycle):
             f"echo slice_read {cycle} $&now $&qv >> {{NAME}}.search"]
 
 
-def deck(header, netlist, vdd, span_range, start, control_lines, extra="", probes=()):
+def deck(header, netlist, vdd, span_range, start, control_lines, extra="", probes=(), comparator=COMPARATOR):
     range_level = vdd if span_range == "coarse" else 0
     body = "\n".join(control_lines)
-    return f"""aladroop slice-alone threshold of comparator {COMPARATOR}
+    return f"""aladroop slice-alone threshold of comparator {comparator}
 .include {header}
 .include {netlist}
 .option num_threads=1
 
-{bench_subckt()}
+{bench_subckt() if comparator == COMPARATOR else bench_subckt(comparator)}
 * supply and inputs, each through its own source impedance
 {sources(vdd, f"{VSET + start:.6f}")}
 vrange rangesrc 0 {range_level}
@@ -398,26 +402,32 @@ def judge(log, center, half_width, rounds, vdd, label):
 
 
 def measure(settings, name, span_range="fine", rounds=ROUNDS, half_width=HALF_WIDTH, center=None, label=None,
-            extra="", probes=()):
-    """Threshold of comparator 1 from above and below, in one transient."""
+            extra="", probes=(), comparator=COMPARATOR, tail=(), keep=None):
+    """Threshold of one comparator, by default comparator 1, from above and below, in one transient.
+
+    keep, a list, receives the run's result, for the waves of the probes.
+    """
     vdd = settings["vdd"]
-    center = ideal(span_range) if center is None else center
+    center = ideal(span_range, comparator) if center is None else center
     label = label or name
     start = center + half_width + MARGIN
     search = Path(settings["folder"]) / f"{name}.search"
     for tstep in (TSTEP, RETRY_TSTEP):
-        lines, tstop = control(center, half_width, rounds, vdd, tstep)
-        text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, extra, probes)
+        lines, tstop = control(center, half_width, rounds, vdd, tstep, tail)
+        text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, extra, probes,
+                    comparator)
         text = text.replace("{NAME}", name)
         search.unlink(missing_ok=True)
         try:
-            run(text, settings["folder"], name, tstop, ["q", *probes])
+            result = run(text, settings["folder"], name, tstop, ["q", *probes])
             break
         except SimulationError:
             if tstep == RETRY_TSTEP or not stopped_on_timestep(settings["folder"], name):
                 raise
     if not search.is_file():
         raise SimulationError(f"{label}: the run wrote no {search.name}")
+    if keep is not None:
+        keep.append(result)
     return judge(search.read_text(), center, half_width, rounds, vdd, label)
 
 

@@ -1,11 +1,16 @@
 """Thresholds of all 15 comparators on the whole quantizer, bisected from above and from below."""
 
 import argparse
+import math
+import os
 import sys
+from pathlib import Path
 
+from . import model
 from .levels import InvalidLevel
 from .quantizer import SPAN, VSET, comparator_bits, corner, edge, simulate
 from .search import BracketError, seeded_search, worst
+from .slice_decision import DecisionError
 from .spice import SimulationError
 from .waves import crossing, window_mean
 
@@ -15,6 +20,13 @@ INTEGRATION = 0.4e-9
 INPUT_LINES = ["rail", "set"]
 REFERENCE_LINES = ["setref", "refp", "refn"]
 LINES = INPUT_LINES + REFERENCE_LINES
+MODEL_HALF_WIDTH = 0.100
+MODEL_ROUNDS = 17
+# 127 cycles in 1024 samples keeps the record coherent, and 7/8 of the span is near full scale
+SINE_SAMPLES = 1024
+SINE_CYCLES = 127
+SINE_AMPLITUDE = 8 / 7 * 0.95
+LEAD = 2
 
 
 def ideal(span):
@@ -68,6 +80,7 @@ def main():
     parser.add_argument("--range", choices=SPAN, required=True)
     parser.add_argument("--rounds", type=int, default=3)
     parser.add_argument("--half-width", type=float, default=0.010)
+    parser.add_argument("--no-model", action="store_true")
     args = parser.parse_args()
     settings = corner()
     vdd = settings["vdd"]
@@ -109,9 +122,56 @@ def main():
     for n, t in enumerate(thresholds):
         print(f"threshold_{n:02d}_mv = {1e3 * (t.above + t.below) / 2:.3f}")
 
+    if not args.no_model:
+        model_figures(settings, args.range, [(t.above, t.below) for t in thresholds])
+
+
+def model_figures(settings, span_range, transistors):
+    """Fits the model from the block runs, searches its thresholds in Icarus and prints its figures."""
+    # the block runs read this module's line deviations
+    from . import blocks
+
+    slices, times = blocks.run_blocks(settings, span_range)
+    shifts = model.kick_shifts([(run.kick_one, run.kick_zero) for run in slices], blocks.slice_sensitivities())
+    fitted = model.fit([run.above for run in slices], [run.below for run in slices], shifts, times,
+                       blocks.OVERDRIVES)
+    folder = Path(settings["folder"]).resolve() / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    label = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    parameters = folder / "model_params.txt"
+    parameters.write_text(model.parameter_text(fitted, span_range, label))
+
+    executable = model.compile_model(folder)
+    runs = []
+
+    def simulate_model(levels):
+        runs.append(len(runs))
+        return model.simulate(executable, parameters, levels, span_range, folder, f"search_{len(runs)}")
+
+    found = model.bisect_model(simulate_model, ideal(SPAN[span_range]), MODEL_HALF_WIDTH, MODEL_ROUNDS)
+    for n, ((above, below), (t_above, t_below), shift) in enumerate(zip(found, transistors, shifts)):
+        print(f"comparator {n:2d}: model from above {1e3 * above:+8.2f} mV, from below {1e3 * below:+8.2f}, "
+              f"transistors {1e3 * t_above:+8.2f}, {1e3 * t_below:+8.2f}, kick of the other slices "
+              f"{1e3 * shift:+.2f} mV", file=sys.stderr)
+    print(f"model_decision_ns = {1e9 * fitted['decision']:.4f}")
+    print(f"model_regeneration_ns = {1e9 * fitted['regeneration']:.4f}")
+    print(f"model_error_mv = {1e3 * abs(model.model_error(found, transistors)):.3f}")
+
+    if span_range == "fine":
+        levels = model.sine_levels(SINE_SAMPLES, SINE_CYCLES, SINE_AMPLITUDE * SPAN["fine"])
+        bits = model.simulate(executable, parameters, [0.0] * LEAD + levels, span_range, folder, "sine")[LEAD:]
+        codes = [sum(row) for row in bits]
+        value, power = model.sndr(codes, SINE_CYCLES)
+        spectrum = Path(settings["folder"]) / "model_spectrum.csv"
+        full = (SINE_SAMPLES / 2 * 7.5) ** 2
+        rows = [f"{k},{k / SINE_SAMPLES * 400:.4f},{10 * math.log10(max(p, 1e-30) / full):.3f}"
+                for k, p in enumerate(power)]
+        spectrum.write_text("bin,frequency_mhz,power_dbfs\n" + "\n".join(rows) + "\n")
+        print(f"model_sndr_db = {value:.3f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, BracketError, InvalidLevel) as error:
+    except (SimulationError, BracketError, InvalidLevel, model.ModelError, DecisionError, ValueError) as error:
         sys.exit(f"thresholds: {error}")

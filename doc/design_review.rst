@@ -273,14 +273,15 @@ kept. The figures below are that reviewer's.
        drifts by about 8 mV over the first ten cycles after the operating point in the
        benches. benches/bias.sp runs 201 ns, too short to show it.
      - low
-     - The mirror has five output legs, each with its own replica cascode and six-element
-       bank, so vb keeps its level (634.1 against 634.2 mV at tt, 630.1 against 630.2 mV at
-       slow_cold) and charges five times faster, for 0.167 mW more at tt. In the bias bench,
-       now 251 ns long, vb settles in 98.7 ns at tt, 116 ns at slow_cold, 171 ns at slow_hot
-       and 109 ns at fast_hot (schematic, "Start-up of the replica bias"). Nothing in the
-       replica can fail to start, because its current comes from elements whose gates are on
-       setref.
-     - bias at every corner (signoff sim), make crossings
+     - A mirror with five output legs settled vb in 99 to 171 ns, but it moved comparator 0
+       out of its bracket at the slow corners and the range toggle to 7 cycles at fast_hot
+       in the clean-clone CI run of commit 9b13c8b, so the replica keeps its single leg
+       ("Start-up of the replica bias"). The bias bench runs 1.2 us and shows vb settled at
+       every corner: 488.7 ns at tt, 571.2 ns at slow_cold, 846.2 ns at slow_hot and 531.2 ns
+       at fast_hot (``make bias`` on commit 5140f9f, slice 01 extracted). The quantizer's start-up time is given in the README.
+       Nothing in the replica can fail to start, because its current comes from elements
+       whose gates are on setref.
+     - make bias (every corner), make crossings
    * - C6
      - Comparator 1 lies about +7 mV off at slow_cold and -9 mV at fast_hot.
      - medium
@@ -294,3 +295,61 @@ with at most 0.12 mV between the bank drains at release; the cascodes keep 0.30 
 Vds at slow_cold; vb lies between 576 and 624 mV over both temperature ends and both process
 extremes; vb dips by 33 to 60 mV a cycle under 15 slices and is back within 4 mV at the next
 rising edge, a dip common to both sides.
+
+Review of the model and the encoder
+-----------------------------------
+
+The model and the encoder were read against the specification and the architecture, and each
+case below was worked through with the test or run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - A bubble at a range end: a lone 0 at therm[0] under a 1 at therm[1], or a lone 1 at
+       therm[14] over a 0 at therm[13]. Padding the majority the wrong way at the bottom turns
+       code 1 into code 0.
+     - high
+     - The majority is padded with 1 below therm[0] and 0 above therm[14]. The testbench
+       forces single bubbles at bits 0, 1, 13 and 14 and runs codes 0, 1, 14 and 15.
+     - encoder (failures), and the planted fault that pads the bottom with 0 (250 failures
+       in a run on a patched copy)
+   * - L2
+     - Reset released against the first clock edges leaves an output register unknown.
+     - high
+     - Asynchronous active-low reset on every register, which sets code 0 and out_of_range.
+       The reset test releases rst_n at 0.5, 1.25, 1.251, 2.5, 3.75 and 3.76 ns against
+       edges at 1.25 and 3.75 ns and reads every output bit each 10 ps to 25 ns.
+     - encoder (unknown_outputs)
+   * - L3
+     - The fastest decision (large overdrive at fast_hot) changes therm soon after the edge
+       that samples it, a hold race at the encoder's input register.
+     - medium
+     - The SDC gives therm an input delay of 0.1 to 1.0 ns after the clock pin, from the
+       100 ps that the output latch must hold and the 1.0 ns decision limit, and the flow
+       repairs hold at the fast corner.
+     - flow (hold_slack_fast_ns)
+   * - M1
+     - The model's decision time near the metastability window: at the slow corners the
+       clock-to-q time of the slice (1.39 ns at slow_cold) is longer than the clock's high
+       phase, so a rule that drops a decision past the falling edge would never decide
+       there.
+     - high
+     - decision_ns holds the output latch too, so a decision is dropped, and the bit keeps
+       its value, only when it would land after the next rising edge. The decision law is
+       fitted at 48 and 24 mV and carried to 12 mV, because the slice misses 12 mV after
+       full-scale cycles at slow_hot (case C2).
+     - pytest of the model (a decision past the high phase lands, one past the next edge
+       does not, a slow regeneration at 0.1 mV keeps the bit)
+   * - M2
+     - The other slices' kick moves the whole-quantizer thresholds at the range ends by up
+       to 31 mV from the slice-alone ones, which the model's kick term does not capture.
+     - high
+     - Open: see "Model thresholds at the range ends"; the model rows stay unmet.
+     - thresholds_fine and thresholds_coarse (model_error_mv)

@@ -17,7 +17,8 @@ selector, the clock buffer, the bias block and the wire estimates are exactly th
 quantizer. The gate loads are counted from the generated slices: each kit device of another
 slice whose gate is on a line is repeated there with m= set to its count, and its inner nets
 are tied to its body, which keeps the gate capacitance of an on channel. Capacitors and MOS
-capacitors between lines are copied as they are. A device with its channel between a line
+capacitors between lines are copied as they are, except that a neutralizer's clock end goes
+to vss, because only the slice under test kicks the lines. A device with its channel between a line
 and an inner net cannot be reduced to a gate load, so the bench stops on it. The output
 carries 5 fF.
 
@@ -76,8 +77,35 @@ against the 30 minutes that the CPU budget gives it; the whole run stays within 
 Measured offset
 ---------------
 
-The offset row in the clean-clone CI runs of commits b051f3e and 72f6022 on 2026-12-25
-(schematic of slice 01 alone, ±200 mV bracket, 0.39 mV resolution) gave:
+The offset row in the clean-clone CI run of commit 5140f9f on 2026-12-25 (slice 01 extracted,
+±200 mV bracket, 0.39 mV resolution) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples inside the bracket
+     - mean (mV)
+     - sigma of those inside (mV)
+   * - tt
+     - 30 of 30
+     - +160.7
+     - 79.6
+   * - slow_cold
+     - 30 of 30
+     - +155.4
+     - 73.7
+   * - slow_hot
+     - 30 of 30
+     - +152.2
+     - 75.6
+   * - fast_hot
+     - 19 of 30
+     - +131.4
+     - 106.1
+
+The earlier clean-clone CI runs of commits b051f3e and 72f6022 (schematic of slice 01, the
+other slices' neutralizers still driven from ck in the bench) gave:
 
 .. list-table::
    :header-rows: 1

@@ -35,4 +35,26 @@ Outcome
 The replica keeps its single leg, and the start-up time stays what it was. The bias bench
 now runs 1.2 us, so that it shows vb settled with quiet cycles left at every corner. No
 row of the specification holds the start-up time, so ``signoff run`` leaves the bench out,
-and ``make bias`` runs it at the four corners. The settling times are given in the README.
+and ``make bias`` runs it at the four corners. On commit 5140f9f (slice 01 extracted) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vb (mV)
+     - settled to 2 mV (ns)
+   * - tt
+     - 634.2
+     - 488.7
+   * - slow_cold
+     - 630.2
+     - 571.2
+   * - slow_hot
+     - 589.0
+     - 846.2
+   * - fast_hot
+     - 616.3
+     - 531.2
+
+Each corner took about 27 minutes of one core, with a 20 ps step limit, since 50 ps stopped
+the fast_hot run on 'timestep too small' at vrail.

@@ -46,6 +46,15 @@ not kept.
      - 4
      - 4
      - 4
+   * - the same, with slice 01 extracted (clean-clone CI run of commit 5140f9f)
+     - 3 cycles
+     - 4
+     - 4
+     - 4
+
+With the five-leg replica bias of "Start-up of the replica bias" the toggle took 7 cycles at
+fast_hot (clean-clone CI run of commit 9b13c8b), where comparator 14 drifted across -156 mV
+over the cycles after the change, and that bias was not kept.
 
 The row is met at every corner with the wider gates, but with no cycle to spare at three
 corners. What is left is set by the end comparators' threshold errors, which put them within

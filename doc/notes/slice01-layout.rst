@@ -327,5 +327,36 @@ run's cells the schematic gives +93.0 mV there (+87.6 mV from above and +98.5 mV
 against +93.2 mV extracted.
 
 Slice 01 is now simulated from its extracted layout in the models configuration. With the
-same cells as the signoff run above, ``signoff sim signoff/aladroop.toml ramp --corner tt``
-gave 16 codes, none missing, and 3.13 mW.
+same cells as the signoff run above (the five-leg replica bias, see "Start-up of the replica
+bias"), ``signoff sim signoff/aladroop.toml ramp --corner tt`` gave 16 codes, none missing,
+and 3.13 mW.
+
+In the clean-clone CI run
+-------------------------
+
+The clean-clone CI run of commit 5140f9f has the one-leg replica bias, and the slice-alone
+bench keeps the other slices' neutralizers as load with their clock ends on vss (see "Offset
+bench kept an old set-point reference network"), which moves comparator 1's slice-alone
+threshold down by about 19 mV at tt. Its slice_decision rows, on the extracted slice:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - threshold
+     - outcome
+   * - tt
+     - +161.0 mV
+     - 0.804 ns
+   * - slow_cold
+     - +150.1 mV
+     - 1.389 ns
+   * - slow_hot
+     - +146.0 mV (hysteresis 4.3 mV)
+     - q stays low in the first cycle 12 mV above, after the settling cycle
+   * - fast_hot
+     - +125.1 mV
+     - q stays low in the full-scale cycle above
+
+The same run gave 16 codes at every corner and 2.91 mW at tt for the whole quantizer with the
+extracted slice.

@@ -22,54 +22,56 @@ selects a fine range of 24 mV steps (±192 mV) or a coarse range of 32 mV steps 
  aladroop_bias (replica on setref) ─── vb ───────────┘
 ```
 
+The datasheet (doc/datasheet.md) gives the ports, operating conditions, timing, every row of
+the specification with its figure and view at each corner, and the main curves.
+
 ## Results
 
-The table comes from the clean-clone CI run of commit 72f6022 on 2026-12-25 (`.ci/run`, which
-runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Every
-whole-quantizer figure is from the schematic, with the kit's junction areas and estimated wire
-loads; slice 01 is drawn, and the slice_decision row and the rule rows come from its layout
-(extracted for capacitance in the slice's own analog configuration). The offset figures are
-on the schematic of slice 01 alone, because the models configuration does not yet simulate
-the extracted slice (see signoff/pending). Threshold figures have a resolution of 1.25 mV.
+The table comes from the clean-clone CI run of commit 5140f9f on 2026-12-25 (`.ci/run`, which
+runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Slice 01 is
+drawn, and every bench that contains it simulates its layout, extracted for capacitance; the
+other 14 slices and the blocks around them are schematics with the kit's junction areas and
+estimated wire loads. Threshold figures have a resolution of 1.25 mV, offsets of 0.39 mV.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | view |
 |---|---|---|---|---|---|---|
-| ramp, distinct codes (fine range, 400 MS/s) | 16 | 16 | 16 | 16 | 16 | schematic |
-| power (mW) | 3.6 at tt | 2.89 | 2.03 | 2.08 | 3.97 | schematic |
-| supply current in the last 0.5 ns of the low phase (mA) | | 1.73 | 2.32 | 2.31 | 1.75 | schematic |
-| bank Vds of comparator 1 when its outputs part by 10 % (mV) | | 48 | 19 | 36 | 94 | schematic |
-| threshold error, fine range (mV) | 6 | 6.25 | 8.75 | 8.75 | comparator 1 above its +154 mV bracket end | schematic |
-| threshold error, coarse range (mV) | 6 | 8.75 | comparator 0 above its +234 mV bracket end | 8.75 | comparator 0 below its +214 mV bracket end | schematic |
-| hysteresis, fine range (mV) | | 2.5 | 2.5 | 2.5 | | schematic |
-| input lines against reference lines, mean deviation during integration, fine range (mV) | 7 (design target) | 25.7 | 53.0 | 55.6 | 7.2 | schematic |
-| decision time at 12 mV, whole quantizer (ns) | 1.0 | 0.716 | 1.209 | 1.170 | comparator 1 below the 30 mV bracket | schematic |
-| decision time at 12 mV, slice 01 alone (ns) | 1.0 | 0.946 | q misses the first +12 mV cycle | q misses the first +12 mV cycle | threshold above the +344 mV bracket end | extracted |
-| range toggle (cycles) | 4 | 3 | 4 | 4 | 5 | schematic |
-| offset sigma, comparator 1 (mV) | 8 | 83.2 (28 of 30 samples) | 86.9 (29 of 30) | 85.5 (29 of 30) | 108.5 (11 of 30) | schematic, slice alone |
+| ramp, distinct codes (fine range, 400 MS/s) | 16 | 16 | 16 | 16 | 16 | schematic, slice 01 extracted |
+| power (mW) | 3.6 at tt | 2.91 | 2.05 | 2.09 | 4.00 | schematic, slice 01 extracted |
+| supply current in the last 0.5 ns of the low phase (mA) | | 1.76 | 2.35 | 2.34 | 1.76 | schematic, slice 01 extracted |
+| bank Vds of comparator 1 when its outputs part by 10 % (mV) | | 46 | 17 | 33 | 91 | extracted |
+| threshold error, fine range (mV) | 6 | 6.25 | comparator 0 above its +178 mV bracket end | 8.75 | comparator 14 above its -158 mV bracket end | schematic, slice 01 extracted |
+| threshold error, coarse range (mV) | 6 | 8.75 | comparator 0 above its +234 mV bracket end | 8.75 | comparator 0 above its +234 mV bracket end | schematic, slice 01 extracted |
+| hysteresis, fine range (mV) | | 2.5 | | 2.5 | | schematic, slice 01 extracted |
+| input lines against reference lines, mean deviation during integration, fine range (mV) | 7 (design target) | 26.2 | 52.7 | 55.4 | 9.1 | schematic, slice 01 extracted |
+| decision time at 12 mV, whole quantizer (ns) | 1.0 | 0.830 | 1.427 | 1.368 | comparator 1 below the 30 mV bracket | extracted |
+| decision time at 12 mV, slice 01 alone (ns) | 1.0 | 0.804 | 1.389 | q misses the first +12 mV cycle | q misses the full-scale cycle above | extracted |
+| range toggle (cycles) | 4 | 3 | 4 | 4 | 4 | schematic, slice 01 extracted |
+| offset sigma, comparator 1 (mV) | 8 | 79.6 | 73.7 | 75.6 | 106.1 (19 of 30 samples) | extracted |
 | LU.b, farthest N+ point from a tie (um) | 20 | 4.82 | | | | drawn |
 | wide-metal spacing violations | 0 | 0 | | | | drawn |
-| input noise, .noise estimate (mV rms, stretch) | 1 | 2.06 | 2.56 | 2.65 | 2.40 | schematic |
+| input noise, .noise estimate (mV rms, stretch) | 1 | 2.09 | 2.60 | 2.72 | 2.45 | extracted |
 
 Samples of the offset bench whose threshold lies outside its ±200 mV bracket are left out of
-the sigma, which therefore understates it. The rows that fail are listed with their causes in
-signoff/pending. The threshold errors come from the kick of the footer edge on the gate lines,
-the offset from a decision that forms in the stack above the banks ("Offset of comparator 1"
-in doc/), and the slow decisions from the latch's gate drive at 1.08 V. The design review in
-doc/ keeps the reviewers' cases, the notes in doc/notes/ each design failure and its
-attempts, and doc/energy.rst the energy of a slice node by node.
+the sigma, which therefore understates it at fast_hot. The rows that fail are listed with
+their causes in signoff/pending. The threshold errors come from the kick of the footer edge
+on the gate lines, the offset from a decision that forms in the stack above the banks
+("Offset of comparator 1" in doc/), and the slow decisions from the latch's gate drive at
+1.08 V. The comparator reads about 0.55 mV of input for every aF of difference between the
+clock's coupling to its two latch outputs ("Drawn slice 01" in doc/notes), which the layout
+now balances. The design review in doc/ keeps the reviewers' cases, the notes in doc/notes/
+each design failure and its attempts, and doc/energy.rst the energy of a slice node by node.
 
 ![ramp transfer](doc/ramp.png)
 
 ![threshold error](doc/thresholds.png)
 
 Both plots are drawn by `make plots LABEL=...` (aladroop/plots.py) from that run's folder.
-A corner whose threshold search stopped on a bracket end has no curve (fast_hot in the fine
-range, slow_cold and fast_hot in the coarse range); the fine range's slow_cold curve is the
-green one.
+A corner whose threshold search stopped on a bracket end has no curve (slow_cold and fast_hot
+in both ranges).
 
 ![slice 01](doc/slice01_layout.png)
 
-Slice 01 (36.3 by 98.7 um), drawn by layout/slice01.py and rendered by `make picture`.
+Slice 01 (36.3 by 99.7 um), drawn by layout/slice01.py and rendered by `make picture`.
 
 ## Ports
 
@@ -109,7 +111,7 @@ the undelayed falling edge in the same stage as ck, so the bypass and the precha
 aladroop_bias sets vb from a replica of a bank and its cascode on setref, with two saturated
 elements feeding six in triode, so the banks sit near 0.2 of the setref overdrive at every
 corner. vb carries 10 pF of cap_cmim, which the replica charges slowly from power-up, so the
-quantizer needs about 1 us after the supply settles before its thresholds hold (`make bias`,
+quantizer needs 0.49 to 0.85 us after the supply settles before vb holds within 2 mV (`make bias`,
 see "Start-up of the replica bias" in doc/notes). The footer edge kicks every gate line, and a
 neutralizer from each of rail and set to ck in every slice puts most of that charge back,
 because those two lines have no decoupling of their own.
@@ -126,19 +128,25 @@ slice 01, runs pytest, prints the open items and runs the sign-off of both confi
 | make ramp | converts a ramp at tt and prints codes and power | about 5 minutes |
 | make thresholds | bisects the fine-range thresholds at tt | about 10 minutes |
 | make layout | draws slice 01 into build/gds (never committed) | seconds |
-| make bias | vb from power-up at the four corners; no row uses this bench, so the sign-off leaves it out | BIASTIME |
+| make bias | vb from power-up at the four corners; no row uses this bench, so the sign-off leaves it out | about 27 minutes a corner |
 | make picture | draws doc/slice01_layout.png from that GDS | seconds |
 | make elements | DC solve of the element mismatch of comparator 1 | not timed |
 | make referral | one-device threshold steps of slice 01 at tt and slow_cold | about 10 minutes (5 on two cores) |
 | make crossings | the shortest bench of each block at the crossings of the ranges | about 35 minutes (30 on two cores) |
 | make plots LABEL=... | the datasheet plots from a sign-off run's folder | seconds |
+| make datasheet LABEL=... | the datasheet's table of rows from a sign-off run's folder | seconds |
+| make encoder | the encoder's testbench and reset test in Icarus | seconds |
+| make flow | the encoder through OpenROAD-flow-scripts, slow and fast corners | about 1 minute on two cores |
+| make curves-decision | decision time of slice 01 alone against overdrive at tt and slow_cold | about 1 minute on two cores |
+| make curves-power | power of the whole quantizer against supply at tt | about 8 minutes on two cores |
 
 The sign-off command, `signoff`, is a tool that this project needs and does not contain. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
 
 Tools: ngspice 45, the IHP SG13G2 PDK under PDK_ROOT, KLayout's Python module under
-PYTHON_EXE (for the rule script and the layout picture), Python 3.11 with numpy, pytest and
+PYTHON_EXE (for the rule script and the layout picture), Icarus Verilog (iverilog and vvp),
+OpenROAD-flow-scripts under FLOW_HOME with its Yosys and OpenROAD, Python 3.11 with numpy, pytest and
 gdstk (the Makefile installs them from PyPI, and matplotlib for the plots), GNU make and patch
 (.ci/run installs both from Debian).
 
@@ -148,8 +156,12 @@ gdstk (the Makefile installs them from PyPI, and matplotlib for the plots), GNU 
 |---|---|
 | cells/ | one SPICE subcircuit a file; cells/make_slices.py types out the 15 slices and the top level |
 | benches/ | plain ngspice decks (ramp, noise, bias) |
-| aladroop/ | Python: threshold searches, slice-alone measurement, command benches, ramp decoder, sweeps, device tables |
+| aladroop/ | Python: threshold searches, slice-alone measurement, block runs and the model's fitter, command benches, ramp decoder, flow report, datasheet table, sweeps, device tables |
+| model/ | the real-number SystemVerilog model and its Icarus testbench |
+| rtl/ | the thermometer-to-binary encoder |
+| tb/ | the encoder's self-checking testbench around the model, its reset test and their script |
+| flow/ | the OpenROAD-flow-scripts run of the encoder: script, configuration, SDC and hooks |
 | layout/ | gdstk script of slice 01, the own rule script (LU.b, wide-metal spacing), the layout picture |
 | signoff/ | the models configuration, the analog configuration of slice 01, the copied limits and signoff/pending |
 | tests/ | pytest, own inputs in tests/cases/, the planted faults in tests/faults/ |
-| doc/ | design review, offset, energy, crossings, CI time, device tables, datasheet plots and a note for each design failure |
+| doc/ | datasheet, design review, offset, energy, crossings, CI time, device tables, plots, curves and a note for each design failure |

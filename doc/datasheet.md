@@ -1,0 +1,206 @@
+# aladroop datasheet
+
+aladroop is a 4-bit flash quantizer for on-die supply-droop sensing in IHP SG13G2 at 1.2 V. At
+every rising edge of clk it compares a supply rail (vrail) with a set-point (vset) and returns a
+15-bit thermometer code, at up to 400 MS/s. Each of its 15 comparators is a precharged dynamic
+latch whose discharge currents are steered by two banks of 28 triode elements, and a comparator's
+threshold is set by how many of its reference elements are tied to refp, to the set-point or to
+refn, so the quantizer has no resistor ladder. A range pin selects a fine range of 24 mV steps
+(±192 mV) or a coarse range of 32 mV steps (±256 mV).
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| vrail | analog in | 0.95 V ± 256 mV | rail under test, through 200 ohm of rppd inside |
+| vset | analog in | 0.95 V | set-point, through 200 ohm of rppd inside |
+| vrefp_f, vrefn_f | analog in | vset ± 168 mV | fine reference pair |
+| vrefp_c, vrefn_c | analog in | vset ± 224 mV | coarse reference pair |
+| range | digital in | CMOS | 0 selects fine, 1 selects coarse |
+| clk | digital in | CMOS, 400 MHz | a rising edge starts a decision |
+| therm0 to therm14 | digital out | CMOS | therm[k] is 1 when vrail - vset is above threshold k |
+| vdd, vss | supply | 1.08 to 1.32 V | one supply for every block |
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply vdd | 1.08 to 1.32 V, 1.2 V nominal |
+| temperature | 0 to 105 C |
+| sample rate | 400 MS/s (clk period 2.5 ns, high for half of it) |
+| set-point vset | 0.95 V |
+| reference pairs | vset ± 168 mV (fine) and vset ± 224 mV (coarse), each pair decoupled inside by 2 pF |
+| start-up | 0.49 to 0.85 us after the supply settles before vb holds within 2 mV |
+
+The cascode gate line vb is held by 10 pF of cap_cmim and charged from power-up by the replica
+bias alone. In the whole quantizer it settles within 2 mV in 488.7 ns at tt, 571.2 ns at
+slow_cold, 846.2 ns at slow_hot and 531.2 ns at fast_hot (`make bias` on commit 5140f9f,
+slice 01 extracted; doc/notes, "Start-up of the replica bias"). Codes taken before then are
+not guaranteed. The replica draws its current from elements whose gates are on setref, so it
+cannot fail to start.
+
+## Transfer function
+
+Comparator n trips at (14 - 2n)/14 of vrefp - vset, which is 168 mV in the fine range and
+224 mV in the coarse range, so comparator 0 has the highest threshold. therm[k]
+comes from comparator 14 - k, and the code is the number of ones. The ideal thresholds are
+therefore -168 + 24 k mV (fine) and -224 + 32 k mV (coarse) for therm[k], and the outer codes 0
+and 15 are open-ended. Comparator 1 (+144 mV fine, +192 mV coarse) drives therm[13] and is the
+slice that is drawn.
+
+## Timing
+
+While clk is low every comparator is reset: the latch outputs are precharged to vdd and the bank
+drains are joined. The rising edge of clk starts the decision, and the result is latched into
+each comparator's SR latch, which drives therm[k]. therm[k] is valid from the end of the
+decision until the end of the next one, so it is read on the next rising edge of clk. The input
+is sampled by the decision itself, so vrail must be settled at the rising edge.
+
+| event | time |
+|---|---|
+| decision starts | rising edge of clk |
+| therm[k] valid | clk rising edge plus the decision time, which the specification limits to 1.0 ns (decision_time row below) |
+| therm[k] held | until the next decision replaces it, a full clock period |
+| range change | codes correct within the cycles of the range_toggle row |
+
+The shortest decision (large overdrive at fast_hot) sets the hold margin of the stage that reads
+therm. The thermometer-to-binary encoder (aladroop_encoder) registers therm on the rising clk
+edge after a decision, corrects single bubbles and returns code[3:0] and out_of_range two clock
+cycles after the decision's own edge. The encoder's figures are in the table below.
+
+## Specification
+
+Each row of the specification is given with its figure at every corner at which it is
+specified. The corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives),
+slow_hot (ss, 1.08 V, 105 C, worst-case passives) and fast_hot (ff, 1.32 V, 105 C, best-case
+passives). The view says what was simulated. "schematic, slice 01 extracted" is the whole
+quantizer from its schematics with the kit's junction areas and estimated wire loads, with slice
+01 taken from its drawn layout, extracted for capacitance. "extracted" is a figure of slice 01
+itself from that extraction, "drawn" is measured on the layout and "model" comes from the
+real-number model. The sign-off column repeats the verdict of the sign-off run, in which every
+open row stands in the list of pending items with its cause.
+
+<!-- specification rows: written by python3 -m aladroop.datasheet -->
+Figures of the clean-clone CI run of commit 5140f9f on 2026-12-25, read from its sign-off folders by `make datasheet`. A corner at which a row is not specified is left empty, and a corner whose bench gave no value shows the bench's own failure line.
+
+| row | limit | unit | tt | slow_cold | slow_hot | fast_hot | view | bench | sign-off |
+|---|---|---|---|---|---|---|---|---|---|
+| ramp_typical: whole quantizer, fine range, 400 MS/s, slow ramp: distinct codes seen, transistors | at least 16 | codes | 16 |  |  |  | schematic, slice 01 extracted | ramp (aladroop) | met |
+| ramp: whole quantizer, fine range, 400 MS/s, slow ramp: all 16 codes, none missing, transistors, every corner | at least 16 | codes | 16 | 16 | 16 | 16 | schematic, slice 01 extracted | ramp (aladroop) | met |
+| threshold_error_fine: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 168 mV, no mismatch, transistors | at most 6 | mV | 6.25 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 8.75 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_fine (aladroop) | open, pending |
+| threshold_error_coarse: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 224 mV, no mismatch, transistors | at most 6 | mV | 8.75 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | 8.75 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_coarse (aladroop) | open, pending |
+| offset_sigma: threshold offset sigma of comparator 1, extracted slice, fixed-seed Monte Carlo at every corner, worst corner, untrimmed | at most 8 | mV | 79.6 | 73.74 | 75.55 | 106.1 over 19 of 30 samples (sample 1: the bottom end -56.00 mV read 1 from below, so the threshold lies outside -56.00 to +344.00 mV) | extracted | offset (aladroop) | open, pending |
+| decision_time: clock edge to latched output at 12 mV overdrive, worse polarity, extracted slice | at most 1 | ns | 0.8299 | 1.427 | 1.368 | lower end 0.114 V reads 1 | extracted | decision (aladroop) | open, pending |
+| range_toggle: clock cycles until the codes are correct after the range pin toggles, input held mid-code, both directions, transistors | at most 4 | cycles | 3 | 4 | 4 | 4 | schematic, slice 01 extracted | toggle (aladroop) | met |
+| power: average supply power of the whole quantizer at 400 MS/s, transistors | at most 3.6 | mW | 2.91 |  |  |  | schematic, slice 01 extracted | ramp (aladroop) | met |
+| model_fine: worst difference between a model threshold and the same threshold on transistors, same corner, fine range | at most 2 | mV | no model_error_mv printed | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | no model_error_mv printed | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | open, pending |
+| model_coarse: worst difference between a model threshold and the same threshold on transistors, same corner, coarse range | at most 2 | mV | no model_error_mv printed | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | no model_error_mv printed | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | model | thresholds_coarse (aladroop) | open, pending |
+| encoder_bench: self-checking bench of the encoder around the quantizer model, Icarus | at most 0 | failures | there is no [[bench]] named encoder yet |  |  |  | RTL | encoder (aladroop) | open, pending |
+| encoder_reset: encoder outputs unknown after reset, Icarus | at most 0 | bits | there is no [[bench]] named encoder yet |  |  |  | RTL | encoder (aladroop) | open, pending |
+| flow_setup_slow: encoder, routed, setup slack at the slow corner with 5% derate | at least 0 | ns | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
+| flow_hold_slow: encoder, routed, hold slack at the slow corner with 5% derate | at least 0 | ns | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
+| flow_setup_fast: encoder, routed, setup slack at the fast corner with 5% derate | at least 0 | ns | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
+| flow_hold_fast: encoder, routed, hold slack at the fast corner with 5% derate | at least 0 | ns | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
+| flow_routing: encoder, detailed-route violations | at most 0 | violations | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
+| rule_lu_b: LU.b: farthest point of an N+ area outside a well from a substrate tie, drawn slice 01 | at most 20 | um | 4.82 |  |  |  | drawn | rules (aladroop) | met |
+| rule_wide_metal: space beside wide lines on Metal1 to Metal5 and TopMetal2, drawn slice 01 | at most 0 | violations | 0 |  |  |  | drawn | rules (aladroop) | met |
+| sndr: fine-range SNDR of the model for a near-full-scale sine | at least 22 | dB | no model_sndr_db printed | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | no model_sndr_db printed | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | stretch |
+| noise: input-referred comparator noise, an estimate from .noise | at most 1 | mV rms | 2.089 | 2.604 | 2.717 | 2.445 | extracted | noise (aladroop) | stretch |
+| slice_decision_time: clock edge to latched output at 12 mV about its own threshold, worse polarity, extracted slice 01 alone with its input networks | at most 1 | ns | 0.8043 | 1.389 | cycle 5: q reads 0, the input asks for 1 | cycle 2: q reads 0, the input asks for 1 | extracted | slice_decision (aladroop_slice_01) | open, pending |
+<!-- end of specification rows -->
+
+Threshold figures have a resolution of 1.25 mV and offsets one of 0.39 mV. A sample of the
+offset bench whose threshold lies outside its ±200 mV bracket gives no value, and the sigma is
+then taken over the other samples, so it understates the spread at that corner. The threshold
+errors come from the kick of the footer edge on the gate lines (doc/notes, "Kick of the footer
+edge on the gate lines"), the offset from a decision that forms in the stack above the banks
+("Offset of comparator 1"), and the slow decisions from the latch's gate drive at 1.08 V (doc/notes,
+"Slow regeneration at slow_cold"). A comparator that has just made a full-scale decision can
+decide the next small input wrongly (design review, case C2), which is what the failure lines
+"q reads 0, the input asks for 1" record.
+
+## Curves
+
+### Transfer
+
+![ramp transfer](ramp.png)
+
+Codes of the whole quantizer on a slow ramp in the fine range at 400 MS/s, each cycle placed at
+the input at its clock edge, with the ideal thresholds in grey.
+
+### Threshold error
+
+![threshold error](thresholds.png)
+
+Threshold error of each comparator, approached from above and from below, in both ranges. A
+corner whose threshold search stopped on a bracket end has no curve.
+
+### Offset
+
+![offset histogram](offset.png)
+
+Thresholds of comparator 1 over the 30 fixed-seed mismatch samples of the offset bench at the
+corner of the greatest sigma, from its per-sample run folders.
+
+### Decision time against overdrive
+
+![decision time](decision.png)
+
+Clock edge to q of slice 01 alone, extracted, in its input networks, for steps of 1, 3, 6, 12,
+24 and 48 mV about its own threshold at tt and slow_cold. Each step follows a full-scale cycle
+above, one below and a settling cycle, as in the decision bench. A cross marks an overdrive at
+which q gave the wrong decision, so it has no time. The figures are in doc/curves/decision_time.csv,
+from `make curves-decision` on commit 5140f9f.
+
+| overdrive (mV) | tt, worse edge (ns) | slow_cold, worse edge (ns) |
+|---|---|---|
+| 1 | q reads 0 in the first cycle above | q reads 0 in the first cycle above |
+| 3 | q reads 0 in the first cycle above | q reads 0 in the first cycle above |
+| 6 | 0.835 | q reads 0 in the first cycle above |
+| 12 | 0.804 | 1.389 |
+| 24 | 0.782 | 1.321 |
+| 48 | 0.762 | 1.271 |
+
+The rising edge of q is the slower at every point. At 12 mV the sweep gives the same times as the
+slice_decision row of the sign-off run, which runs the same bench.
+
+### Power against supply
+
+![power](power.png)
+
+Average supply power of the whole quantizer converting the ramp at 400 MS/s at tt, for supplies
+of 1.08, 1.2 and 1.32 V, with slice 01 extracted. The figures are in doc/curves/power.csv, from
+`make curves-power` on commit 5140f9f.
+
+| supply (V) | power (mW) | codes on the ramp |
+|---|---|---|
+| 1.08 | 2.25 | 16 |
+| 1.20 | 2.91 | 16 |
+| 1.32 | 3.61 | 16 |
+
+Power grows a little faster than the square of the supply.
+The 1.2 V point equals the power row of the sign-off run.
+
+### Model spectrum
+
+The spectrum of the real-number model for a near-full-scale sine in the fine range is drawn from
+the thresholds_fine run at tt once that run writes it. The sign-off run named above has no
+spectrum, so the plot is not in this datasheet yet.
+
+### Layout
+
+![slice 01](slice01_layout.png)
+
+Slice 01 (36.3 by 99.7 um), drawn by layout/slice01.py and rendered by `make picture`.
+
+## Regenerating
+
+| command | writes | time |
+|---|---|---|
+| make datasheet LABEL=... | the specification table above, from build/signoff of a sign-off run of both configurations | seconds |
+| make plots LABEL=... | ramp, thresholds, offset, decision, power and spectrum plots in doc/ | seconds |
+| make curves-decision | doc/curves/decision_time.csv, slice 01 extracted, tt and slow_cold | about 1 minute on two cores |
+| make curves-power | doc/curves/power.csv, whole quantizer at tt, three supplies | about 8 minutes on two cores |
+
+Both sweeps run outside CI, and each file in doc/curves says the command, date and commit that
+made it. A point that failed keeps its failure line in the file.
