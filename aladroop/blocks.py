@@ -142,5 +142,8 @@ def run_blocks(settings, span_range):
         print(f"block slice {n:2d} alone: from above {1e3 * run_of.above:+8.2f} mV, from below "
               f"{1e3 * run_of.below:+8.2f} mV, rail kick {1e3 * run_of.kick_one['rail']:+.2f} / "
               f"{1e3 * run_of.kick_zero['rail']:+.2f} mV", file=sys.stderr)
-    times = decision_times(settings, (slices[1].above + slices[1].below) / 2)
+
+    # the decision run is a fine-range deck, so the coarse bench finds slice 01's fine threshold too
+    fine = slices[1] if span_range == "fine" else slice_alone(settings, 1, "fine")
+    times = decision_times(settings, (fine.above + fine.below) / 2)
     return slices, times

@@ -261,3 +261,17 @@ def test_missing_parameter_file_stops_the_model(tmp_path):
     executable = model.compile_model(tmp_path)
     with pytest.raises(model.ModelError):
         model.simulate(executable, tmp_path / "none.txt", [0.0], "fine", tmp_path, "run")
+
+
+@pytest.mark.parametrize("span_range", ["fine", "coarse"])
+def test_decision_runs_about_the_fine_threshold_in_both_benches(monkeypatch, span_range):
+    def alone(settings, comparator, which):
+        level = {"fine": 0.160 - 0.01 * comparator, "coarse": 0.220 - 0.01 * comparator}[which]
+        return blocks.SliceRun(level, level, {"rail": 0.0}, {"rail": 0.0})
+
+    asked = []
+    monkeypatch.setattr(blocks, "slice_alone", alone)
+    monkeypatch.setattr(blocks, "decision_times", lambda settings, threshold: asked.append(threshold) or [1, 2])
+    blocks.run_blocks({}, span_range)
+    # comparator 1 sits at 0.150 in the fine range and 0.210 in the coarse range
+    assert asked == [pytest.approx(0.150)]

@@ -132,7 +132,7 @@ slice 01, runs pytest, prints the open items and runs the sign-off of both confi
 | make picture | draws doc/slice01_layout.png from that GDS | seconds |
 | make elements | DC solve of the element mismatch of comparator 1 | not timed |
 | make referral | one-device threshold steps of slice 01 at tt and slow_cold | about 10 minutes (5 on two cores) |
-| make crossings | the shortest bench of each block at the crossings of the ranges | about 35 minutes (30 on two cores) |
+| make crossings | the shortest bench of each block at the crossings of the ranges | about 60 minutes on three cores |
 | make plots LABEL=... | the datasheet plots from a sign-off run's folder | seconds |
 | make datasheet LABEL=... | the datasheet's table of rows from a sign-off run's folder | seconds |
 | make encoder | the encoder's testbench and reset test in Icarus | seconds |
