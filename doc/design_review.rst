@@ -318,7 +318,8 @@ case below was worked through with the test or run named beside it.
      - high
      - The majority is padded with 1 below therm[0] and 0 above therm[14]. The testbench
        forces single bubbles at bits 0, 1, 13 and 14 and runs codes 0, 1, 14 and 15.
-     - encoder (failures), and the planted fault that pads the bottom with 0 (250 failures
+     - encoder (failures), and the planted fault that pads the bottom with 0, caught in the
+       clean-clone CI run of commit 68e6ba9 (250 failures
        in a run on a patched copy)
    * - L2
      - Reset released against the first clock edges leaves an output register unknown.

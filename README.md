@@ -27,8 +27,10 @@ the specification with its figure and view at each corner, and the main curves.
 
 ## Results
 
-The table comes from the clean-clone CI run of commit 5140f9f on 2026-12-25 (`.ci/run`, which
-runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Slice 01 is
+The table comes from the clean-clone CI run of commit 68e6ba9 on 2026-12-25 (`.ci/run`, which
+runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml); the
+transistor figures are the same as in the run of commit 5140f9f before the model and the
+encoder were added. Slice 01 is
 drawn, and every bench that contains it simulates its layout, extracted for capacitance; the
 other 14 slices and the blocks around them are schematics with the kit's junction areas and
 estimated wire loads. Threshold figures have a resolution of 1.25 mV, offsets of 0.39 mV.
@@ -50,6 +52,14 @@ estimated wire loads. Threshold figures have a resolution of 1.25 mV, offsets of
 | LU.b, farthest N+ point from a tie (um) | 20 | 4.82 | | | | drawn |
 | wide-metal spacing violations | 0 | 0 | | | | drawn |
 | input noise, .noise estimate (mV rms, stretch) | 1 | 2.09 | 2.60 | 2.72 | 2.45 | extracted |
+| model against transistors, fine range (mV) | 2 | 32.7 | no whole-quantizer thresholds | 12.2 | no whole-quantizer thresholds | model |
+| model against transistors, coarse range (mV) | 2 | 38.3 | no whole-quantizer thresholds | 12.8 | no whole-quantizer thresholds | model |
+| model SNDR, near-full-scale sine, fine range (dB, stretch) | 22 | 22.4 | | 23.2 | | model |
+| encoder testbench failures | 0 | 0 | | | | RTL |
+| encoder outputs unknown after reset (bits) | 0 | 0 | | | | RTL |
+| encoder setup slack, slow and fast corner (ns) | 0 | 0.510 and 1.251 | | | | routed |
+| encoder hold slack, slow and fast corner (ns) | 0 | 0.455 and 0.240 | | | | routed |
+| encoder detailed-route violations | 0 | 0 | | | | routed |
 
 Samples of the offset bench whose threshold lies outside its ±200 mV bracket are left out of
 the sigma, which therefore understates it at fast_hot. The rows that fail are listed with
@@ -58,7 +68,10 @@ on the gate lines, the offset from a decision that forms in the stack above the 
 ("Offset of comparator 1" in doc/), and the slow decisions from the latch's gate drive at
 1.08 V. The comparator reads about 0.55 mV of input for every aF of difference between the
 clock's coupling to its two latch outputs ("Drawn slice 01" in doc/notes), which the layout
-now balances. The design review in doc/ keeps the reviewers' cases, the notes in doc/notes/
+now balances. The real-number model agrees with the transistors within about 2 mV in the
+middle of the range but not at its ends, where the kick of the other slices moves the whole
+quantizer's thresholds ("Model thresholds at the range ends" in doc/notes). The design review
+in doc/ keeps the reviewers' cases, the notes in doc/notes/
 each design failure and its attempts, and doc/energy.rst the energy of a slice node by node.
 
 ![ramp transfer](doc/ramp.png)

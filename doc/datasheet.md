@@ -81,7 +81,7 @@ real-number model. The sign-off column repeats the verdict of the sign-off run, 
 open row stands in the list of pending items with its cause.
 
 <!-- specification rows: written by python3 -m aladroop.datasheet -->
-Figures of the clean-clone CI run of commit 5140f9f on 2026-12-25, read from its sign-off folders by `make datasheet`. A corner at which a row is not specified is left empty, and a corner whose bench gave no value shows the bench's own failure line.
+Figures of the clean-clone CI run of commit 68e6ba9 on 2026-12-25, read from its sign-off folders by `make datasheet`. A corner at which a row is not specified is left empty, and a corner whose bench gave no value shows the bench's own failure line.
 
 | row | limit | unit | tt | slow_cold | slow_hot | fast_hot | view | bench | sign-off |
 |---|---|---|---|---|---|---|---|---|---|
@@ -93,18 +93,18 @@ Figures of the clean-clone CI run of commit 5140f9f on 2026-12-25, read from its
 | decision_time: clock edge to latched output at 12 mV overdrive, worse polarity, extracted slice | at most 1 | ns | 0.8299 | 1.427 | 1.368 | lower end 0.114 V reads 1 | extracted | decision (aladroop) | open, pending |
 | range_toggle: clock cycles until the codes are correct after the range pin toggles, input held mid-code, both directions, transistors | at most 4 | cycles | 3 | 4 | 4 | 4 | schematic, slice 01 extracted | toggle (aladroop) | met |
 | power: average supply power of the whole quantizer at 400 MS/s, transistors | at most 3.6 | mW | 2.91 |  |  |  | schematic, slice 01 extracted | ramp (aladroop) | met |
-| model_fine: worst difference between a model threshold and the same threshold on transistors, same corner, fine range | at most 2 | mV | no model_error_mv printed | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | no model_error_mv printed | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | open, pending |
-| model_coarse: worst difference between a model threshold and the same threshold on transistors, same corner, coarse range | at most 2 | mV | no model_error_mv printed | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | no model_error_mv printed | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | model | thresholds_coarse (aladroop) | open, pending |
-| encoder_bench: self-checking bench of the encoder around the quantizer model, Icarus | at most 0 | failures | there is no [[bench]] named encoder yet |  |  |  | RTL | encoder (aladroop) | open, pending |
-| encoder_reset: encoder outputs unknown after reset, Icarus | at most 0 | bits | there is no [[bench]] named encoder yet |  |  |  | RTL | encoder (aladroop) | open, pending |
-| flow_setup_slow: encoder, routed, setup slack at the slow corner with 5% derate | at least 0 | ns | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
-| flow_hold_slow: encoder, routed, hold slack at the slow corner with 5% derate | at least 0 | ns | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
-| flow_setup_fast: encoder, routed, setup slack at the fast corner with 5% derate | at least 0 | ns | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
-| flow_hold_fast: encoder, routed, hold slack at the fast corner with 5% derate | at least 0 | ns | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
-| flow_routing: encoder, detailed-route violations | at most 0 | violations | there is no [[bench]] named flow yet |  |  |  | routed | flow (aladroop) | open, pending |
+| model_fine: worst difference between a model threshold and the same threshold on transistors, same corner, fine range | at most 2 | mV | 32.69 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 12.18 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | open, pending |
+| model_coarse: worst difference between a model threshold and the same threshold on transistors, same corner, coarse range | at most 2 | mV | 38.28 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | 12.76 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | model | thresholds_coarse (aladroop) | open, pending |
+| encoder_bench: self-checking bench of the encoder around the quantizer model, Icarus | at most 0 | failures | 0 |  |  |  | RTL | encoder (aladroop) | met |
+| encoder_reset: encoder outputs unknown after reset, Icarus | at most 0 | bits | 0 |  |  |  | RTL | encoder (aladroop) | met |
+| flow_setup_slow: encoder, routed, setup slack at the slow corner with 5% derate | at least 0 | ns | 0.5095 |  |  |  | routed | flow (aladroop) | met |
+| flow_hold_slow: encoder, routed, hold slack at the slow corner with 5% derate | at least 0 | ns | 0.4549 |  |  |  | routed | flow (aladroop) | met |
+| flow_setup_fast: encoder, routed, setup slack at the fast corner with 5% derate | at least 0 | ns | 1.251 |  |  |  | routed | flow (aladroop) | met |
+| flow_hold_fast: encoder, routed, hold slack at the fast corner with 5% derate | at least 0 | ns | 0.2395 |  |  |  | routed | flow (aladroop) | met |
+| flow_routing: encoder, detailed-route violations | at most 0 | violations | 0 |  |  |  | routed | flow (aladroop) | met |
 | rule_lu_b: LU.b: farthest point of an N+ area outside a well from a substrate tie, drawn slice 01 | at most 20 | um | 4.82 |  |  |  | drawn | rules (aladroop) | met |
 | rule_wide_metal: space beside wide lines on Metal1 to Metal5 and TopMetal2, drawn slice 01 | at most 0 | violations | 0 |  |  |  | drawn | rules (aladroop) | met |
-| sndr: fine-range SNDR of the model for a near-full-scale sine | at least 22 | dB | no model_sndr_db printed | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | no model_sndr_db printed | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | stretch |
+| sndr: fine-range SNDR of the model for a near-full-scale sine | at least 22 | dB | 22.4 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 23.19 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | stretch |
 | noise: input-referred comparator noise, an estimate from .noise | at most 1 | mV rms | 2.089 | 2.604 | 2.717 | 2.445 | extracted | noise (aladroop) | stretch |
 | slice_decision_time: clock edge to latched output at 12 mV about its own threshold, worse polarity, extracted slice 01 alone with its input networks | at most 1 | ns | 0.8043 | 1.389 | cycle 5: q reads 0, the input asks for 1 | cycle 2: q reads 0, the input asks for 1 | extracted | slice_decision (aladroop_slice_01) | open, pending |
 <!-- end of specification rows -->
@@ -150,7 +150,7 @@ Clock edge to q of slice 01 alone, extracted, in its input networks, for steps o
 24 and 48 mV about its own threshold at tt and slow_cold. Each step follows a full-scale cycle
 above, one below and a settling cycle, as in the decision bench. A cross marks an overdrive at
 which q gave the wrong decision, so it has no time. The figures are in doc/curves/decision_time.csv,
-from `make curves-decision` on commit 5140f9f.
+from `make curves-decision` on commit 5140f9f, whose cells are those of 68e6ba9.
 
 | overdrive (mV) | tt, worse edge (ns) | slow_cold, worse edge (ns) |
 |---|---|---|
@@ -183,9 +183,14 @@ The 1.2 V point equals the power row of the sign-off run.
 
 ### Model spectrum
 
-The spectrum of the real-number model for a near-full-scale sine in the fine range is drawn from
-the thresholds_fine run at tt once that run writes it. The sign-off run named above has no
-spectrum, so the plot is not in this datasheet yet.
+![model spectrum](spectrum.png)
+
+Spectrum of the real-number model's codes for a coherent sine of 1024 samples, 127 cycles, at
+95 % of the fine range's full scale (±192 mV), with the parameters fitted at tt in the thresholds_fine
+bench of the clean-clone CI run of commit 68e6ba9. Its SNDR is 22.4 dB at tt and 23.2 dB at
+slow_hot (the sndr row). The model's thresholds lie up to 32.7 mV from the transistors' at the
+range ends (the model_fine row and "Model thresholds at the range ends" in doc/notes), so
+the spectrum is that of the block runs' thresholds, not of the whole quantizer.
 
 ### Layout
 
