@@ -12,8 +12,6 @@ from .spice import SimulationError, run
 from .thresholds import LINES, line_deviations
 
 COMPARATORS = 15
-# regeneration follows from the two decision times. At 3 mV slice 01 read wrong at tt after
-# the full-scale cycles, which still leave a few mV of memory.
 # after the full-scale cycles the slice misses 12 mV at slow_hot (design review case C2), so the
 # decision law is fitted at 48 and 24 mV and carried to 12 mV by the model's own equation
 OVERDRIVES = (0.048, 0.024)

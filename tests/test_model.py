@@ -218,20 +218,14 @@ def test_model_meets_its_fitted_trips(tmp_path):
         assert b == pytest.approx(above[n] + 0.004, abs=1e-5)
 
 
+# 1.4 ns lands after the falling edge at 1.25 ns but before the next rising edge, 2.6 ns does not
 @needs_icarus
-def test_decision_past_the_next_edge_keeps_the_bit(tmp_path):
-    text = IDEAL.read_text().replace("decision_ns 0.8", "decision_ns 2.6")
+@pytest.mark.parametrize("decision, bit", [("1.4", 1), ("2.6", 0)])
+def test_only_a_decision_past_the_next_edge_keeps_the_bit(tmp_path, decision, bit):
+    text = IDEAL.read_text().replace("decision_ns 0.8", f"decision_ns {decision}")
     executable = model.compile_model(tmp_path)
     bits = model.simulate(executable, parameters(tmp_path, text), [0.2, 0.2], "fine", tmp_path, "run")
-    assert bits == [[0] * 15, [0] * 15]
-
-
-@needs_icarus
-def test_decision_past_the_high_phase_still_lands(tmp_path):
-    text = IDEAL.read_text().replace("decision_ns 0.8", "decision_ns 1.4")
-    executable = model.compile_model(tmp_path)
-    bits = model.simulate(executable, parameters(tmp_path, text), [0.2, 0.2], "fine", tmp_path, "run")
-    assert bits == [[1] * 15, [1] * 15]
+    assert bits == [[bit] * 15, [bit] * 15]
 
 
 @needs_icarus

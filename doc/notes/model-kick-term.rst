@@ -24,3 +24,13 @@ lines, through the element curvature (see "Kick of the footer edge on the gate l
 next attempt is to measure that sensitivity on each slice alone, with rail and set both
 offset by the predicted sum of the other slices' kicks, bisected beside the first pass. It
 roughly doubles the block runs' cost (about 4.5 CPU minutes a range and corner today).
+
+Decision run of the coarse bench
+--------------------------------
+
+The block decision run of slice 01 is a fine-range deck. In the clean-clone CI run of commit
+9bc6d26 the coarse bench gave it slice 01's coarse threshold (+210 mV slice alone at tt), about
+50 mV above the slice's fine threshold, so the slice decided 1 where the run asked for 0
+("cycle 6: q reads 1") and the bench failed at tt and slow_hot after printing its thresholds.
+The coarse bench now finds slice 01's fine threshold alone as well and times the decision
+about it (commit 68e6ba9, in whose CI run both coarse benches printed model_error_mv).
