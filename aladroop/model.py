@@ -29,26 +29,6 @@ def ideal(span_range):
 
 # fit
 
-def kick_shifts(kicks, sensitivity):
-    """Threshold shift of each comparator in the whole quantizer from the kicks of the other slices.
-
-    kicks[m] holds slice m's line deviations while it decides (one, zero); when comparator n
-    decides, every comparator m > n sits below the input and decides 1, every m < n decides 0.
-    """
-    if len(kicks) != COMPARATORS or len(sensitivity) != COMPARATORS:
-        raise ValueError(f"{len(kicks)} kicks and {len(sensitivity)} sensitivities for {COMPARATORS} comparators")
-    shifts = []
-    for n in range(COMPARATORS):
-        total = 0.0
-        for m, (one, zero) in enumerate(kicks):
-            if m == n:
-                continue
-            deviation = one if m > n else zero
-            total += sum(sensitivity[n][line] * deviation[line] for line in sensitivity[n])
-        shifts.append(total)
-    return shifts
-
-
 def fit(above, below, shifts, decision_times, overdrives):
     """Trip levels in V of rail - set, and decision and regeneration times in s."""
     for name, values in (("above", above), ("below", below), ("shift", shifts)):

@@ -163,15 +163,116 @@ def gate_loads(texts, exclude):
     return lines
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def capacitance(text):
+    """A capacitor value as the cells write it, such as 6f or 1.5e-15."""
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise ValueError(f"capacitor value {text!r} is not a number with an optional f, p, n, u or m")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def scaled_copy(name, cells, count):
+    """A subcircuit with every device multiplied count times, named NAME_xCOUNT."""
+    ports, body = cells[name]
+    lines = [f".subckt {name}_x{count} {' '.join(ports)}"]
+    for words in body:
+        params = [word for word in words[1:] if "=" in word]
+        if words[0][0] in "cC":
+            if len(words) != 4 or params:
+                raise ValueError(f"{name}: {words[0]} is not a plain capacitor")
+            lines.append(f"{' '.join(words[:3])} {count * capacitance(words[3]):.6g}")
+            continue
+        if words[0][0] not in "xX" or not (MOS.match(words[-len(params) - 1]) or words[-len(params) - 1] == CAPACITOR):
+            raise ValueError(f"{name}: {words[0]} is not a kit device, which a scaled copy needs")
+        if any(p.lower().startswith("m=") for p in params):
+            raise ValueError(f"{name}: {words[0]} has a multiplier already")
+        lines.append(f"{' '.join(words)} m={count}")
+    lines.append(f".ends {name}_x{count}")
+    return lines
+
+
+def lumped_slices(texts, exclude):
+    """The slices other than exclude as two lumped slices, for the kick of their footer edges.
+
+    The slices above exclude (whose thresholds lie higher, so they decide 0 where it decides)
+    become one slice and those below it another, each with the summed elements and capacitors
+    of its members and a core and output latch scaled by their count, on the same lines and
+    clocks. Every footer edge then kicks the lines, and every neutralizer answers from ck, as in
+    the whole quantizer, while the bench simulates two cores in place of fourteen.
+    Returns the scaled subcircuits and the instance lines.
+    """
+    cells = {}
+    for text in texts:
+        cells.update(subckts(text))
+    slices = sorted(name for name in cells if re.fullmatch(r"aladroop_slice_\d\d", name))
+    if exclude not in slices or len(slices) < 2:
+        raise ValueError(f"{exclude} and the other slices must all be given, found {slices}")
+    position = slices.index(exclude)
+    groups = {"above": slices[:position], "below": slices[position + 1:]}
+
+    definitions, lines = [], []
+    for group, members in groups.items():
+        counted = Counter()
+        for name in members:
+            ports, body = cells[name]
+            outer = [port for port in ports if port != OUTPUT]
+            for words in body:
+                nets = [word for word in words[1:] if "=" not in word]
+                params = tuple(word for word in words[1:] if "=" in word)
+                value = nets.pop()
+                inner = tuple(net if net in outer else f"{group}_{net}" for net in nets)
+                if words[0][0] in "cC":
+                    if len(nets) != 2 or params:
+                        raise ValueError(f"{name}: {words[0]} is not a plain capacitor")
+                    counted["c", inner, value, ()] += 1
+                elif words[0][0] in "xX" and (value in cells or MOS.match(value) or value == CAPACITOR):
+                    counted["x", inner, value, params] += 1
+                else:
+                    raise ValueError(f"{name}: {words[0]} uses {value}, which is neither a cell nor a kit device")
+        for index, ((kind, nets, value, params), count) in enumerate(sorted(counted.items(), key=str)):
+            label = f"{group}{index}"
+            if kind == "c":
+                lines.append(f"c{label} {' '.join(nets)} {count * capacitance(value):.6g}")
+            elif value in cells:
+                if params:
+                    raise ValueError(f"{value}: a cell instance with parameters {params} is not expected")
+                copy = scaled_copy(value, cells, count)
+                if copy[0] not in definitions:
+                    definitions += copy
+                lines.append(f"x{label} {' '.join(nets)} {value}_x{count}")
+            else:
+                if any(p.lower().startswith("m=") for p in params):
+                    raise ValueError(f"{value} {params}: a multiplier in the cells is not expected")
+                lines.append(f"x{label} {' '.join(nets)} {value} {' '.join(params)} m={count}")
+    return definitions, lines
+
+
 # slice-alone bench
 
-def bench_subckt(comparator=COMPARATOR, cells=None):
+OTHERS = ("gates", "lumped")
+
+
+def bench_subckt(comparator=COMPARATOR, cells=None, others="gates"):
+    """The top level with one slice; the others are gate loads, or lumped slices that kick."""
+    if others not in OTHERS:
+        raise ValueError(f"others must be one of {OTHERS}, not {others!r}")
     cells = Path(cells or CELLS)
     top = (cells / "aladroop.sp").read_text()
     name = f"aladroop_slice_{comparator:02d}"
     texts = [(cells / f"aladroop_slice_{n:02d}.sp").read_text() for n in range(15)]
     texts += [(cells / "aladroop_core.sp").read_text(), (cells / "aladroop_srlatch.sp").read_text()]
-    loads = gate_loads(texts, name)
+    if others == "gates":
+        definitions = []
+        loads = ["* gate loads of the other 14 slices, counted from their netlists",
+                 "* inner nets of a load are tied to its body, which keeps an on channel's gate capacitance"]
+        loads += gate_loads(texts, name)
+    else:
+        definitions, lumped = lumped_slices(texts, name)
+        loads = ["* the other 14 slices as two lumped slices, those above this one and those below,",
+                 "* counted from their netlists"] + lumped
 
     lines = []
     inside = False
@@ -187,9 +288,7 @@ def bench_subckt(comparator=COMPARATOR, cells=None):
         if not inside:
             continue
         if words and words[0] == ".ends":
-            lines += ["", "* gate loads of the other 14 slices, counted from their netlists",
-                      "* inner nets of a load are tied to its body, which keeps an on channel's gate capacitance"]
-            lines += loads
+            lines += [""] + loads
             lines.append(".ends aladroop_slice_bench")
             break
         if words and re.fullmatch(r"xslice\d\d", words[0]):
@@ -201,7 +300,7 @@ def bench_subckt(comparator=COMPARATOR, cells=None):
         lines.append(raw)
     if not inside or kept != 1 or lines[-1] != ".ends aladroop_slice_bench":
         raise ValueError(f"cells/aladroop.sp: no top level with exactly one {name} found")
-    return "\n".join(lines) + "\n"
+    return "\n".join(definitions + lines) + "\n"
 
 
 @dataclass(frozen=True)
@@ -305,7 +404,8 @@ def read(cycle):
             f"echo slice_read {cycle} $&now $&qv >> {{NAME}}.search"]
 
 
-def deck(header, netlist, vdd, span_range, start, control_lines, extra="", probes=(), comparator=COMPARATOR):
+def deck(header, netlist, vdd, span_range, start, control_lines, extra="", probes=(), comparator=COMPARATOR,
+         others="gates"):
     range_level = vdd if span_range == "coarse" else 0
     body = "\n".join(control_lines)
     return f"""aladroop slice-alone threshold of comparator {comparator}
@@ -313,7 +413,7 @@ def deck(header, netlist, vdd, span_range, start, control_lines, extra="", probe
 .include {netlist}
 .option num_threads=1
 
-{bench_subckt() if comparator == COMPARATOR else bench_subckt(comparator)}
+{bench_subckt() if (comparator, others) == (COMPARATOR, "gates") else bench_subckt(comparator, others=others)}
 * supply and inputs, each through its own source impedance
 {sources(vdd, f"{VSET + start:.6f}")}
 vrange rangesrc 0 {range_level}
@@ -402,7 +502,7 @@ def judge(log, center, half_width, rounds, vdd, label):
 
 
 def measure(settings, name, span_range="fine", rounds=ROUNDS, half_width=HALF_WIDTH, center=None, label=None,
-            extra="", probes=(), comparator=COMPARATOR, tail=(), keep=None):
+            extra="", probes=(), comparator=COMPARATOR, tail=(), keep=None, others="gates"):
     """Threshold of one comparator, by default comparator 1, from above and below, in one transient.
 
     keep, a list, receives the run's result, for the waves of the probes.
@@ -415,7 +515,7 @@ def measure(settings, name, span_range="fine", rounds=ROUNDS, half_width=HALF_WI
     for tstep in (TSTEP, RETRY_TSTEP):
         lines, tstop = control(center, half_width, rounds, vdd, tstep, tail)
         text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, extra, probes,
-                    comparator)
+                    comparator, others)
         text = text.replace("{NAME}", name)
         search.unlink(missing_ok=True)
         try:

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import model
+from . import blocks, model
 from .levels import InvalidLevel
 from .quantizer import SPAN, VSET, comparator_bits, corner, edge, simulate
 from .search import BracketError, seeded_search, worst
@@ -78,7 +78,9 @@ def print_deviations(runs):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--range", choices=SPAN, required=True)
-    parser.add_argument("--rounds", type=int, default=3)
+    # five rounds of a 10 mV half-width read each threshold to within 0.31 mV, finer than the
+    # model rows' 2 mV needs; three rounds left up to 1.25 mV of the error on the transistor side
+    parser.add_argument("--rounds", type=int, default=5)
     parser.add_argument("--half-width", type=float, default=0.010)
     parser.add_argument("--no-model", action="store_true")
     args = parser.parse_args()
@@ -128,11 +130,8 @@ def main():
 
 def model_figures(settings, span_range, transistors):
     """Fits the model from the block runs, searches its thresholds in Icarus and prints its figures."""
-    # the block runs read this module's line deviations
-    from . import blocks
-
     slices, times = blocks.run_blocks(settings, span_range)
-    shifts = model.kick_shifts([(run.kick_one, run.kick_zero) for run in slices], blocks.slice_sensitivities())
+    shifts = [run.kick for run in slices]
     fitted = model.fit([run.above for run in slices], [run.below for run in slices], shifts, times,
                        blocks.OVERDRIVES)
     folder = Path(settings["folder"]).resolve() / "model"

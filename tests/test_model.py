@@ -6,7 +6,6 @@ import pytest
 
 from aladroop import blocks, model
 from aladroop.search import BracketError
-from aladroop.spice import SimulationError
 
 from pathlib import Path
 
@@ -53,66 +52,20 @@ def test_fit_refuses_a_missing_slice():
         model.fit(flat(0.0)[:14], flat(0.0), flat(0.0), (0.8e-9, 0.9e-9), (0.012, 0.003))
 
 
-def kicks(slice_kicking, one, zero):
-    quiet = {line: 0.0 for line in blocks.LINES}
-    return [({**quiet, "rail": one}, {**quiet, "rail": zero}) if m == slice_kicking else (quiet, quiet)
-            for m in range(15)]
-
-
-def test_kick_of_a_slice_below_the_input_counts_as_deciding_one():
-    sensitivity = [{line: 0.0 for line in blocks.LINES} | {"rail": -1.0}] * 15
-    shifts = model.kick_shifts(kicks(5, 0.004, 0.001), sensitivity)
-    assert shifts[:5] == pytest.approx([-0.004] * 5)
-    assert shifts[5] == 0.0
-    assert shifts[6:] == pytest.approx([-0.001] * 9)
-
-
-def test_kick_shifts_need_every_slice():
-    with pytest.raises(ValueError):
-        model.kick_shifts(kicks(5, 0.004, 0.001)[:14], [{}] * 15)
-
-
-def test_sensitivities_follow_the_gate_counts():
-    counts = blocks.gate_counts((CASES / "model_slice.sp").read_text(), "small_slice")
-    assert counts == {"bankl": {"rail": 2, "setref": 1, "refn": 1}, "bankr": {"set": 2, "refp": 2}}
-    found = blocks.sensitivities(counts)
-    assert found == {"rail": -1.0, "set": 1.0, "setref": -0.5, "refp": 1.0, "refn": -0.5}
-
-
-def test_sensitivities_of_the_generated_slices_give_their_ideal_thresholds():
-    span = 0.168
-    settled = {"rail": 0.0, "set": 0.0, "setref": 0.0, "refp": span, "refn": -span}
-    for n, sensitivity in enumerate(blocks.slice_sensitivities()):
-        threshold = sum(sensitivity[line] * settled[line] for line in settled)
-        assert threshold == pytest.approx(model.ideal("fine")[n], abs=1e-9)
-
-
 # block runs
 
-HOLD_LOG = """slice_level 76 0.1200
-slice_read 77 1.0 1.19
-slice_read 78 1.0 1.19
-"""
+@pytest.mark.parametrize("alone, lumped, kick", [((0.200, 0.198), (0.170, 0.166), -0.031),
+                                                 ((0.170, 0.166), (0.200, 0.198), 0.031)])
+def test_kick_is_the_shift_of_the_mean_trip_level(alone, lumped, kick):
+    assert blocks.SliceRun(*alone, *lumped).kick == pytest.approx(kick)
 
 
-def test_hold_with_the_wrong_decision_fails():
-    with pytest.raises(SimulationError, match="decided 1, not 0"):
-        blocks.held_kicks(None, HOLD_LOG, [77, 78], 0, 0.168, 1.2, "case")
-
-
-def test_missing_hold_read_fails():
-    with pytest.raises(SimulationError, match="no decision"):
-        blocks.held_kicks(None, HOLD_LOG, [77, 78, 79], 1, 0.168, 1.2, "case")
-
-
-def test_missing_hold_level_fails():
-    with pytest.raises(SimulationError, match="no level"):
-        blocks.held_kicks(None, HOLD_LOG.splitlines()[1], [77, 78], 1, 0.168, 1.2, "case")
-
-
-def test_garbled_hold_read_fails():
-    with pytest.raises(SimulationError):
-        blocks.held_kicks(None, HOLD_LOG.replace("1.19", "1.1x9"), [77, 78], 1, 0.168, 1.2, "case")
+def test_fit_keeps_the_slice_own_hysteresis_under_the_kick():
+    runs = [blocks.SliceRun(0.200, 0.198, 0.170, 0.166) for _ in range(15)]
+    fitted = model.fit([r.above for r in runs], [r.below for r in runs], [r.kick for r in runs],
+                       (0.8e-9, 0.9e-9), (0.048, 0.024))
+    assert fitted["above"][0] == pytest.approx(0.169)
+    assert fitted["below"][0] == pytest.approx(0.167)
 
 
 # comparisons
@@ -259,12 +212,18 @@ def test_missing_parameter_file_stops_the_model(tmp_path):
 
 @pytest.mark.parametrize("span_range", ["fine", "coarse"])
 def test_decision_runs_about_the_fine_threshold_in_both_benches(monkeypatch, span_range):
+    def level(comparator, which):
+        return {"fine": 0.160 - 0.01 * comparator, "coarse": 0.220 - 0.01 * comparator}[which]
+
     def alone(settings, comparator, which):
-        level = {"fine": 0.160 - 0.01 * comparator, "coarse": 0.220 - 0.01 * comparator}[which]
-        return blocks.SliceRun(level, level, {"rail": 0.0}, {"rail": 0.0})
+        return blocks.SliceRun(*[level(comparator, which)] * 4)
+
+    def measure(settings, name, which, comparator, label):
+        return blocks.slice_bench.Measured(level(comparator, which), level(comparator, which))
 
     asked = []
     monkeypatch.setattr(blocks, "slice_alone", alone)
+    monkeypatch.setattr(blocks.slice_bench, "measure", measure)
     monkeypatch.setattr(blocks, "decision_times", lambda settings, threshold: asked.append(threshold) or [1, 2])
     blocks.run_blocks({}, span_range)
     # comparator 1 sits at 0.150 in the fine range and 0.210 in the coarse range

@@ -223,6 +223,86 @@ def test_gate_loads_need_the_measured_slice():
         bench.gate_loads(cases("aladroop_slice_00.sp", "loads_core.sp"), "aladroop_slice_01")
 
 
+# the other slices lumped
+
+def lumped(exclude="aladroop_slice_01", texts=None):
+    texts = texts or cases("aladroop_slice_00.sp", "aladroop_slice_01.sp", "aladroop_slice_02.sp", "loads_core.sp")
+    return bench.lumped_slices(texts, exclude)
+
+
+def test_lumped_slices_split_the_others_above_and_below():
+    definitions, lines = lumped()
+    rail = {line.split()[1]: multiplier(line) for line in lines if line.split()[2] == "rail" and "sg13_lv" in line}
+    assert rail == {"above_bankl": 2, "below_bankl": 3}
+    cores = [line.split() for line in lines if line.split()[-1].startswith("tcore")]
+    assert [(words[1], words[-1]) for words in cores] == [("above_outl", "tcore_x1"), ("below_outl", "tcore_x1")]
+
+
+def test_lumped_slices_sum_the_members_of_a_group():
+    definitions, lines = lumped("aladroop_slice_02")
+    rail = [line for line in lines if line.split()[1:3] == ["above_bankl", "rail"]]
+    assert [multiplier(line) for line in rail] == [4]
+    assert not any("below_" in line for line in lines)
+    assert [line for line in lines if line.startswith("c") and line.split()[1] == "rail"] == ["cabove0 rail vss 2e-15"]
+    assert ".subckt tcore_x2 outl outr bankl bankr tail vb ck vdd vss" in definitions
+
+
+def test_lumped_neutralizers_keep_the_clock():
+    definitions, lines = lumped()
+    neutralizers = [line for line in lines if "cap_cmim" in line]
+    assert [line.split()[1:3] for line in neutralizers] == [["rail", "ck"], ["rail", "ck"]]
+
+
+def test_scaled_copy_multiplies_every_device_and_capacitor():
+    definitions, lines = lumped("aladroop_slice_02")
+    body = definitions[1:-1]
+    assert definitions[-1] == ".ends tcore_x2"
+    assert all(multiplier(line) == 2 for line in body if line.startswith("x"))
+    assert "cwt tail vss 1.2e-14" in body
+
+
+def test_lumped_slices_refuse_a_multiplier_in_the_cells():
+    texts = cases("aladroop_slice_00.sp", "aladroop_slice_01.sp", "loads_core.sp")
+    texts[2] = texts[2].replace("w=8u l=0.13u", "w=8u l=0.13u m=2")
+    with pytest.raises(ValueError, match="multiplier"):
+        lumped(texts=texts)
+
+
+def test_lumped_slices_refuse_an_unknown_subcircuit():
+    with pytest.raises(ValueError, match="tcore"):
+        lumped(texts=cases("aladroop_slice_00.sp", "aladroop_slice_01.sp"))
+
+
+def test_lumped_slices_need_the_measured_slice():
+    with pytest.raises(ValueError, match="must all be given"):
+        lumped(texts=cases("aladroop_slice_00.sp", "loads_core.sp"))
+
+
+@pytest.mark.parametrize("value, farad", [("6f", 6e-15), ("1.5e-15", 1.5e-15), ("2p", 2e-12)])
+def test_capacitance_reads_the_cells_values(value, farad):
+    assert bench.capacitance(value) == pytest.approx(farad)
+
+
+def test_capacitance_refuses_a_garbled_value():
+    with pytest.raises(ValueError):
+        bench.capacitance("6fF")
+
+
+def test_bench_lumps_every_element_of_the_generated_slices():
+    text = bench.bench_subckt(0, others="lumped")
+    rail = sum(multiplier(line) for line in text.splitlines()
+               if line.startswith("xbelow") and line.split()[2] == "rail" and "sg13_lv_nmos" in line)
+    assert rail == 14 * 14
+    assert text.count(".subckt aladroop_core_x14 ") == 1
+    assert not any(line.startswith("xabove") for line in text.splitlines())
+    assert not re.search(r"aladroop_slice_(0[1-9]|1\d)\b", text)
+
+
+def test_bench_refuses_an_unknown_kind_of_others():
+    with pytest.raises(ValueError, match="others"):
+        bench.bench_subckt(0, others="ghosts")
+
+
 def test_bench_loads_match_the_generated_slices():
     text = bench.bench_subckt()
     rail_loads = sum(multiplier(line) for line in text.splitlines()

@@ -108,3 +108,15 @@ been tried at the slow and fast corners yet.
 
 The figures come from threshold-bench development runs of 2026-12-25 on one saved copy of
 the schematic netlist, whose folders under build/ are not kept.
+
+Five rounds
+-----------
+
+The bench now runs five rounds (0.31 mV), because with three the transistor side alone could
+hold up to 1.25 mV of the model rows' 2 mV (attempt 3 in "Model thresholds at the range
+ends"). In the development run ``signoff sim signoff/aladroop.toml thresholds_fine --corner
+tt`` of 2026-12-25 (slice 01 extracted) the search took ten transients and 9.5 CPU minutes
+against six and 6.6 at three rounds, because more comparators read alike at both ends of
+their finer interval from below and are read one interval further or searched again. At
+that resolution the fine-range threshold error at tt was 5.31 mV against 6.25 mV read at
+three rounds.
