@@ -350,7 +350,12 @@ case below was worked through with the test or run named beside it.
        does not, a slow regeneration at 0.1 mV keeps the bit)
    * - M2
      - The other slices' kick moves the whole-quantizer thresholds at the range ends by up
-       to 31 mV from the slice-alone ones, which the model's kick term does not capture.
+       to 32 mV from the slice-alone ones, which a term counted from the reference wiring
+       does not capture.
      - high
-     - Open: see "Model thresholds at the range ends"; the model rows stay unmet.
+     - Each slice is run a second time among the other fourteen lumped into two slices,
+       whose footer edges kick the lines as in the whole quantizer, and the shift of its
+       trip level is the model's kick term. Open: the model lies within 2.19 and 2.11 mV of
+       the transistors at tt and 4.8 and 5.2 mV at slow_hot against 2 mV, after three
+       recorded attempts in "Model thresholds at the range ends"; the rows stay unmet.
      - thresholds_fine and thresholds_coarse (model_error_mv)

@@ -228,3 +228,15 @@ def test_decision_runs_about_the_fine_threshold_in_both_benches(monkeypatch, spa
     blocks.run_blocks({}, span_range)
     # comparator 1 sits at 0.150 in the fine range and 0.210 in the coarse range
     assert asked == [pytest.approx(0.150)]
+
+
+def test_a_missing_lumped_run_stops_the_block_runs(monkeypatch):
+    def measure(settings, name, span_range, comparator, label, others="gates"):
+        if others == "lumped" and comparator == 7:
+            raise blocks.slice_bench.SimulationError(f"{name}: the run wrote no {name}.search")
+        return blocks.slice_bench.Measured(0.0, 0.0)
+
+    monkeypatch.setattr(blocks.slice_bench, "measure", measure)
+    monkeypatch.setattr(blocks, "decision_times", lambda settings, threshold: [1, 2])
+    with pytest.raises(blocks.slice_bench.SimulationError, match="slice_fine_07_lumped"):
+        blocks.run_blocks({}, "fine")

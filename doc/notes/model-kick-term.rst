@@ -75,8 +75,13 @@ Attempts
    comparator 2 lies 1.4 and 2.0 mV above the transistors, and the model lies about 1 mV
    above them over most of the range, which neither run explains.
 
-After three recorded attempts the rows stay unmet with these figures. Both range benches of
-the clean-clone CI run named in signoff/pending give the figures at every corner.
+In the clean-clone CI run of commit 399ee93 (attempts 2 and 3 together, slice 01 extracted)
+the model lay within 2.19 mV of the transistors at tt and 4.78 mV at slow_hot in the fine
+range, and within 2.11 and 5.17 mV in the coarse range. At slow_hot the worst is comparator 1
+from above (model +144.53 mV, transistors +149.31 mV), where the slice alone reads 4 mV of
+hysteresis, and the lower half of the model lies about 2 mV above the transistors. At
+slow_cold and fast_hot the whole-quantizer search stops on a bracket end, so the model is not
+compared there. After three recorded attempts the rows stay unmet with these figures.
 
 Decision run of the coarse bench
 --------------------------------

@@ -27,13 +27,11 @@ the specification with its figure and view at each corner, and the main curves.
 
 ## Results
 
-The table comes from the clean-clone CI run of commit 68e6ba9 on 2026-12-25 (`.ci/run`, which
-runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml); the
-transistor figures are the same as in the run of commit 5140f9f before the model and the
-encoder were added. Slice 01 is
+The table comes from the clean-clone CI run of commit 399ee93 on 2026-12-25 (`.ci/run`, which
+runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Slice 01 is
 drawn, and every bench that contains it simulates its layout, extracted for capacitance; the
 other 14 slices and the blocks around them are schematics with the kit's junction areas and
-estimated wire loads. Threshold figures have a resolution of 1.25 mV, offsets of 0.39 mV.
+estimated wire loads. Threshold figures have a resolution of 0.31 mV, offsets of 0.39 mV.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | view |
 |---|---|---|---|---|---|---|
@@ -41,10 +39,10 @@ estimated wire loads. Threshold figures have a resolution of 1.25 mV, offsets of
 | power (mW) | 3.6 at tt | 2.91 | 2.05 | 2.09 | 4.00 | schematic, slice 01 extracted |
 | supply current in the last 0.5 ns of the low phase (mA) | | 1.76 | 2.35 | 2.34 | 1.76 | schematic, slice 01 extracted |
 | bank Vds of comparator 1 when its outputs part by 10 % (mV) | | 46 | 17 | 33 | 91 | extracted |
-| threshold error, fine range (mV) | 6 | 6.25 | comparator 0 above its +178 mV bracket end | 8.75 | comparator 14 above its -158 mV bracket end | schematic, slice 01 extracted |
-| threshold error, coarse range (mV) | 6 | 8.75 | comparator 0 above its +234 mV bracket end | 8.75 | comparator 0 above its +234 mV bracket end | schematic, slice 01 extracted |
-| hysteresis, fine range (mV) | | 2.5 | | 2.5 | | schematic, slice 01 extracted |
-| input lines against reference lines, mean deviation during integration, fine range (mV) | 7 (design target) | 26.2 | 52.7 | 55.4 | 9.1 | schematic, slice 01 extracted |
+| threshold error, fine range (mV) | 6 | 5.31 | comparator 0 above its +178 mV bracket end | 9.69 | comparator 14 above its -158 mV bracket end | schematic, slice 01 extracted |
+| threshold error, coarse range (mV) | 6 | 7.81 | comparator 0 above its +234 mV bracket end | 9.69 | comparator 0 above its +234 mV bracket end | schematic, slice 01 extracted |
+| hysteresis, fine range (mV) | | 0.63 | | 1.25 | | schematic, slice 01 extracted |
+| input lines against reference lines, mean deviation during integration, fine range (mV) | 7 (design target) | 26.4 | 52.7 | 55.5 | 9.1 | schematic, slice 01 extracted |
 | decision time at 12 mV, whole quantizer (ns) | 1.0 | 0.830 | 1.427 | 1.368 | comparator 1 below the 30 mV bracket | extracted |
 | decision time at 12 mV, slice 01 alone (ns) | 1.0 | 0.804 | 1.389 | q misses the first +12 mV cycle | q misses the full-scale cycle above | extracted |
 | range toggle (cycles) | 4 | 3 | 4 | 4 | 4 | schematic, slice 01 extracted |
@@ -52,9 +50,9 @@ estimated wire loads. Threshold figures have a resolution of 1.25 mV, offsets of
 | LU.b, farthest N+ point from a tie (um) | 20 | 4.82 | | | | drawn |
 | wide-metal spacing violations | 0 | 0 | | | | drawn |
 | input noise, .noise estimate (mV rms, stretch) | 1 | 2.09 | 2.60 | 2.72 | 2.45 | extracted |
-| model against transistors, fine range (mV) | 2 | 32.7 | no whole-quantizer thresholds | 12.2 | no whole-quantizer thresholds | model |
-| model against transistors, coarse range (mV) | 2 | 38.3 | no whole-quantizer thresholds | 12.8 | no whole-quantizer thresholds | model |
-| model SNDR, near-full-scale sine, fine range (dB, stretch) | 22 | 22.4 | | 23.2 | | model |
+| model against transistors, fine range (mV) | 2 | 2.19 | no whole-quantizer thresholds | 4.78 | no whole-quantizer thresholds | model |
+| model against transistors, coarse range (mV) | 2 | 2.11 | no whole-quantizer thresholds | 5.17 | no whole-quantizer thresholds | model |
+| model SNDR, near-full-scale sine, fine range (dB, stretch) | 22 | 25.9 | | 25.1 | | model |
 | encoder testbench failures | 0 | 0 | | | | RTL |
 | encoder outputs unknown after reset (bits) | 0 | 0 | | | | RTL |
 | encoder setup slack, slow and fast corner (ns) | 0 | 0.510 and 1.251 | | | | routed |
@@ -68,9 +66,10 @@ on the gate lines, the offset from a decision that forms in the stack above the 
 ("Offset of comparator 1" in doc/), and the slow decisions from the latch's gate drive at
 1.08 V. The comparator reads about 0.55 mV of input for every aF of difference between the
 clock's coupling to its two latch outputs ("Drawn slice 01" in doc/notes), which the layout
-now balances. The real-number model agrees with the transistors within about 2 mV in the
-middle of the range but not at its ends, where the kick of the other slices moves the whole
-quantizer's thresholds ("Model thresholds at the range ends" in doc/notes). The design review
+now balances. The real-number model takes each threshold from its slice alone and adds the
+kick of the other fourteen slices, measured with the slice among them lumped into two slices;
+it lies within 2.19 mV (fine) and 2.11 mV (coarse) of the transistors at tt and within 4.8 and
+5.2 mV at slow_hot, against 2 mV ("Model thresholds at the range ends" in doc/notes). The design review
 in doc/ keeps the reviewers' cases, the notes in doc/notes/
 each design failure and its attempts, and doc/energy.rst the energy of a slice node by node.
 
@@ -139,7 +138,7 @@ slice 01, runs pytest, prints the open items and runs the sign-off of both confi
 | target | what it does | time on one core |
 |---|---|---|
 | make ramp | converts a ramp at tt and prints codes and power | about 5 minutes |
-| make thresholds | bisects the fine-range thresholds at tt | about 10 minutes |
+| make thresholds | bisects the fine-range thresholds at tt at five rounds, then runs the model's block runs, fits the model and compares it | about 20 minutes |
 | make layout | draws slice 01 into build/gds (never committed) | seconds |
 | make bias | vb from power-up at the four corners; no row uses this bench, so the sign-off leaves it out | about 27 minutes a corner |
 | make picture | draws doc/slice01_layout.png from that GDS | seconds |

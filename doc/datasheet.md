@@ -81,20 +81,20 @@ real-number model. The sign-off column repeats the verdict of the sign-off run, 
 open row stands in the list of pending items with its cause.
 
 <!-- specification rows: written by python3 -m aladroop.datasheet -->
-Figures of the clean-clone CI run of commit 68e6ba9 on 2026-12-25, read from its sign-off folders by `make datasheet`. A corner at which a row is not specified is left empty, and a corner whose bench gave no value shows the bench's own failure line.
+Figures of the clean-clone CI run of commit 399ee93 on 2026-12-25, read from its sign-off folders by `make datasheet`. A corner at which a row is not specified is left empty, and a corner whose bench gave no value shows the bench's own failure line.
 
 | row | limit | unit | tt | slow_cold | slow_hot | fast_hot | view | bench | sign-off |
 |---|---|---|---|---|---|---|---|---|---|
 | ramp_typical: whole quantizer, fine range, 400 MS/s, slow ramp: distinct codes seen, transistors | at least 16 | codes | 16 |  |  |  | schematic, slice 01 extracted | ramp (aladroop) | met |
 | ramp: whole quantizer, fine range, 400 MS/s, slow ramp: all 16 codes, none missing, transistors, every corner | at least 16 | codes | 16 | 16 | 16 | 16 | schematic, slice 01 extracted | ramp (aladroop) | met |
-| threshold_error_fine: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 168 mV, no mismatch, transistors | at most 6 | mV | 6.25 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 8.75 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_fine (aladroop) | open, pending |
-| threshold_error_coarse: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 224 mV, no mismatch, transistors | at most 6 | mV | 8.75 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | 8.75 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_coarse (aladroop) | open, pending |
+| threshold_error_fine: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 168 mV, no mismatch, transistors | at most 6 | mV | 5.313 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 9.687 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_fine (aladroop) | open, pending |
+| threshold_error_coarse: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 224 mV, no mismatch, transistors | at most 6 | mV | 7.813 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | 9.687 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_coarse (aladroop) | open, pending |
 | offset_sigma: threshold offset sigma of comparator 1, extracted slice, fixed-seed Monte Carlo at every corner, worst corner, untrimmed | at most 8 | mV | 79.6 | 73.74 | 75.55 | 106.1 over 19 of 30 samples (sample 1: the bottom end -56.00 mV read 1 from below, so the threshold lies outside -56.00 to +344.00 mV) | extracted | offset (aladroop) | open, pending |
 | decision_time: clock edge to latched output at 12 mV overdrive, worse polarity, extracted slice | at most 1 | ns | 0.8299 | 1.427 | 1.368 | lower end 0.114 V reads 1 | extracted | decision (aladroop) | open, pending |
 | range_toggle: clock cycles until the codes are correct after the range pin toggles, input held mid-code, both directions, transistors | at most 4 | cycles | 3 | 4 | 4 | 4 | schematic, slice 01 extracted | toggle (aladroop) | met |
 | power: average supply power of the whole quantizer at 400 MS/s, transistors | at most 3.6 | mW | 2.91 |  |  |  | schematic, slice 01 extracted | ramp (aladroop) | met |
-| model_fine: worst difference between a model threshold and the same threshold on transistors, same corner, fine range | at most 2 | mV | 32.69 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 12.18 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | open, pending |
-| model_coarse: worst difference between a model threshold and the same threshold on transistors, same corner, coarse range | at most 2 | mV | 38.28 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | 12.76 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | model | thresholds_coarse (aladroop) | open, pending |
+| model_fine: worst difference between a model threshold and the same threshold on transistors, same corner, fine range | at most 2 | mV | 2.187 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 4.784 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | open, pending |
+| model_coarse: worst difference between a model threshold and the same threshold on transistors, same corner, coarse range | at most 2 | mV | 2.11 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | 5.174 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | model | thresholds_coarse (aladroop) | open, pending |
 | encoder_bench: self-checking bench of the encoder around the quantizer model, Icarus | at most 0 | failures | 0 |  |  |  | RTL | encoder (aladroop) | met |
 | encoder_reset: encoder outputs unknown after reset, Icarus | at most 0 | bits | 0 |  |  |  | RTL | encoder (aladroop) | met |
 | flow_setup_slow: encoder, routed, setup slack at the slow corner with 5% derate | at least 0 | ns | 0.5095 |  |  |  | routed | flow (aladroop) | met |
@@ -104,12 +104,12 @@ Figures of the clean-clone CI run of commit 68e6ba9 on 2026-12-25, read from its
 | flow_routing: encoder, detailed-route violations | at most 0 | violations | 0 |  |  |  | routed | flow (aladroop) | met |
 | rule_lu_b: LU.b: farthest point of an N+ area outside a well from a substrate tie, drawn slice 01 | at most 20 | um | 4.82 |  |  |  | drawn | rules (aladroop) | met |
 | rule_wide_metal: space beside wide lines on Metal1 to Metal5 and TopMetal2, drawn slice 01 | at most 0 | violations | 0 |  |  |  | drawn | rules (aladroop) | met |
-| sndr: fine-range SNDR of the model for a near-full-scale sine | at least 22 | dB | 22.4 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 23.19 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | stretch |
+| sndr: fine-range SNDR of the model for a near-full-scale sine | at least 22 | dB | 25.9 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 25.07 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | stretch |
 | noise: input-referred comparator noise, an estimate from .noise | at most 1 | mV rms | 2.089 | 2.604 | 2.717 | 2.445 | extracted | noise (aladroop) | stretch |
 | slice_decision_time: clock edge to latched output at 12 mV about its own threshold, worse polarity, extracted slice 01 alone with its input networks | at most 1 | ns | 0.8043 | 1.389 | cycle 5: q reads 0, the input asks for 1 | cycle 2: q reads 0, the input asks for 1 | extracted | slice_decision (aladroop_slice_01) | open, pending |
 <!-- end of specification rows -->
 
-Threshold figures have a resolution of 1.25 mV and offsets one of 0.39 mV. A sample of the
+Threshold figures have a resolution of 0.31 mV and offsets one of 0.39 mV. A sample of the
 offset bench whose threshold lies outside its ±200 mV bracket gives no value, and the sigma is
 then taken over the other samples, so it understates the spread at that corner. The threshold
 errors come from the kick of the footer edge on the gate lines (doc/notes, "Kick of the footer
@@ -187,10 +187,12 @@ The 1.2 V point equals the power row of the sign-off run.
 
 Spectrum of the real-number model's codes for a coherent sine of 1024 samples, 127 cycles, at
 95 % of the fine range's full scale (±192 mV), with the parameters fitted at tt in the thresholds_fine
-bench of the clean-clone CI run of commit 68e6ba9. Its SNDR is 22.4 dB at tt and 23.2 dB at
-slow_hot (the sndr row). The model's thresholds lie up to 32.7 mV from the transistors' at the
-range ends (the model_fine row and "Model thresholds at the range ends" in doc/notes), so
-the spectrum is that of the block runs' thresholds, not of the whole quantizer.
+bench of the clean-clone CI run of commit 399ee93. Its SNDR is 25.9 dB at tt and 25.1 dB at
+slow_hot (the sndr row). The model takes each threshold from the slice alone and a kick term
+from the same slice among the other fourteen lumped into two slices, and lies within 2.19 mV of
+the transistors' thresholds at tt and 4.78 mV at slow_hot in that run (the model_fine row and
+"Model thresholds at the range ends" in doc/notes), so the spectrum is close to, but not the
+same as, that of the whole quantizer.
 
 ### Layout
 
