@@ -101,6 +101,12 @@ def devices(name, cells, mapping, path=""):
             raise ValueError(f"{name}: {instance} uses {model}, which is neither a cell nor a kit device")
 
 
+def refuse_multiplier(what, params):
+    """The benches multiply devices by their counts, so a device of the cells must have no m= of its own."""
+    if any(p.lower().startswith("m=") for p in params):
+        raise ValueError(f"{what} {list(params)}: a multiplier in the cells is not expected")
+
+
 def quiet_clocks(nets):
     """Nets of a load between a gate line and a clock, with the clock end on vss.
 
@@ -157,8 +163,7 @@ def gate_loads(texts, exclude):
         elif model == CAPACITOR:
             lines += [f"xcload{index}_{k} {' '.join(nets)} {model} {' '.join(params)}" for k in range(count)]
         else:
-            if any(p.lower().startswith("m=") for p in params):
-                raise ValueError(f"{model} {params}: a multiplier in the cells is not expected")
+            refuse_multiplier(model, params)
             lines.append(f"xload{index} {' '.join(nets)} {model} {' '.join(params)} m={count}")
     return lines
 
@@ -187,8 +192,7 @@ def scaled_copy(name, cells, count):
             continue
         if words[0][0] not in "xX" or not (MOS.match(words[-len(params) - 1]) or words[-len(params) - 1] == CAPACITOR):
             raise ValueError(f"{name}: {words[0]} is not a kit device, which a scaled copy needs")
-        if any(p.lower().startswith("m=") for p in params):
-            raise ValueError(f"{name}: {words[0]} has a multiplier already")
+        refuse_multiplier(f"{name}: {words[0]}", params)
         lines.append(f"{' '.join(words)} m={count}")
     lines.append(f".ends {name}_x{count}")
     return lines
@@ -244,8 +248,7 @@ def lumped_slices(texts, exclude):
                     definitions += copy
                 lines.append(f"x{label} {' '.join(nets)} {value}_x{count}")
             else:
-                if any(p.lower().startswith("m=") for p in params):
-                    raise ValueError(f"{value} {params}: a multiplier in the cells is not expected")
+                refuse_multiplier(value, params)
                 lines.append(f"x{label} {' '.join(nets)} {value} {' '.join(params)} m={count}")
     return definitions, lines
 
@@ -352,11 +355,8 @@ class Brackets:
         return (self.low[direction] + self.high[direction]) / 2
 
 
-def control(center, half_width, rounds, vdd, tstep=None, tail=()):
-    """ngspice commands that step rail - set from the decisions as the transient runs.
-
-    tail holds (time, commands) events after the last read, for a run that goes on.
-    """
+def control(center, half_width, rounds, vdd, tstep=None):
+    """ngspice commands that step rail - set from the decisions as the transient runs."""
     trials = plan(rounds)
     middle = vdd / 2
     events = []
@@ -378,7 +378,6 @@ def control(center, half_width, rounds, vdd, tstep=None, tail=()):
         if trial.kind == "mid":
             update = [f"if qv > {middle:.6f}", f"let hi{d} = t{d}", "else", f"let lo{d} = t{d}", "end"]
         events.append((edge(second) + SAMPLE_DELAY, read(second) + update))
-    events += list(tail)
     events.sort(key=lambda event: event[0])
     tstop = events[-1][0] + READ_LATE
 
@@ -404,8 +403,7 @@ def read(cycle):
             f"echo slice_read {cycle} $&now $&qv >> {{NAME}}.search"]
 
 
-def deck(header, netlist, vdd, span_range, start, control_lines, extra="", probes=(), comparator=COMPARATOR,
-         others="gates"):
+def deck(header, netlist, vdd, span_range, start, control_lines, comparator=COMPARATOR, others="gates"):
     range_level = vdd if span_range == "coarse" else 0
     body = "\n".join(control_lines)
     return f"""aladroop slice-alone threshold of comparator {comparator}
@@ -413,7 +411,7 @@ def deck(header, netlist, vdd, span_range, start, control_lines, extra="", probe
 .include {netlist}
 .option num_threads=1
 
-{bench_subckt() if (comparator, others) == (COMPARATOR, "gates") else bench_subckt(comparator, others=others)}
+{bench_subckt(comparator, others=others)}
 * supply and inputs, each through its own source impedance
 {sources(vdd, f"{VSET + start:.6f}")}
 vrange rangesrc 0 {range_level}
@@ -422,12 +420,11 @@ rrange rangesrc range 1k
 
 xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk q vdd 0 aladroop_slice_bench
 cload q 0 5f
-{extra}
 .control
 set num_threads=1
-save q {" ".join(probes)}
+save q
 {body}
-wrdata {{NAME}}.dat q {" ".join(probes)}
+wrdata {{NAME}}.dat q
 .endc
 .end
 """
@@ -502,32 +499,26 @@ def judge(log, center, half_width, rounds, vdd, label):
 
 
 def measure(settings, name, span_range="fine", rounds=ROUNDS, half_width=HALF_WIDTH, center=None, label=None,
-            extra="", probes=(), comparator=COMPARATOR, tail=(), keep=None, others="gates"):
-    """Threshold of one comparator, by default comparator 1, from above and below, in one transient.
-
-    keep, a list, receives the run's result, for the waves of the probes.
-    """
+            comparator=COMPARATOR, others="gates"):
+    """Threshold of one comparator, by default comparator 1, from above and below, in one transient."""
     vdd = settings["vdd"]
     center = ideal(span_range, comparator) if center is None else center
     label = label or name
     start = center + half_width + MARGIN
     search = Path(settings["folder"]) / f"{name}.search"
     for tstep in (TSTEP, RETRY_TSTEP):
-        lines, tstop = control(center, half_width, rounds, vdd, tstep, tail)
-        text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, extra, probes,
-                    comparator, others)
+        lines, tstop = control(center, half_width, rounds, vdd, tstep)
+        text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, comparator, others)
         text = text.replace("{NAME}", name)
         search.unlink(missing_ok=True)
         try:
-            result = run(text, settings["folder"], name, tstop, ["q", *probes])
+            run(text, settings["folder"], name, tstop, ["q"])
             break
         except SimulationError:
             if tstep == RETRY_TSTEP or not stopped_on_timestep(settings["folder"], name):
                 raise
     if not search.is_file():
         raise SimulationError(f"{label}: the run wrote no {search.name}")
-    if keep is not None:
-        keep.append(result)
     return judge(search.read_text(), center, half_width, rounds, vdd, label)
 
 

@@ -339,7 +339,7 @@ def test_stopped_time_step_is_run_again_at_the_shorter_step(monkeypatch, tmp_pat
     calls = []
     logs = ["doAnalyses: TRAN:  Timestep too small; time = 1.77e-07: trouble with node \"vrail\"", "fine"]
     monkeypatch.setattr(bench, "run", fake_measure_run(logs, calls, fake_search(0.150, 0.152)))
-    monkeypatch.setattr(bench, "bench_subckt", lambda: "")
+    monkeypatch.setattr(bench, "bench_subckt", lambda *args, **kwargs: "")
     found = bench.measure(measure_settings(tmp_path), "probe", center=CENTER)
     assert len(calls) == 2
     assert f"tran {bench.TSTEP} " in calls[0] and f"tran {bench.RETRY_TSTEP} " in calls[1]
@@ -350,7 +350,7 @@ def test_stopped_time_step_is_run_again_at_the_shorter_step(monkeypatch, tmp_pat
 def test_other_failures_are_not_run_again(monkeypatch, tmp_path, first):
     calls = []
     monkeypatch.setattr(bench, "run", fake_measure_run([first, "fine"], calls, fake_search(0.150, 0.152)))
-    monkeypatch.setattr(bench, "bench_subckt", lambda: "")
+    monkeypatch.setattr(bench, "bench_subckt", lambda *args, **kwargs: "")
     with pytest.raises(SimulationError):
         bench.measure(measure_settings(tmp_path), "probe", center=CENTER)
     assert len(calls) == 1
@@ -360,7 +360,7 @@ def test_second_stopped_run_fails(monkeypatch, tmp_path):
     calls = []
     logs = ["doAnalyses: TRAN:  Timestep too small"] * 2
     monkeypatch.setattr(bench, "run", fake_measure_run(logs, calls, fake_search(0.150, 0.152)))
-    monkeypatch.setattr(bench, "bench_subckt", lambda: "")
+    monkeypatch.setattr(bench, "bench_subckt", lambda *args, **kwargs: "")
     with pytest.raises(SimulationError):
         bench.measure(measure_settings(tmp_path), "probe", center=CENTER)
     assert len(calls) == 2
