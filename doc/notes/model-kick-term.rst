@@ -60,7 +60,7 @@ Attempts
    keeps the slice's own hysteresis. A lumped run costs about as much as a slice alone (17
    against 15 s at tt). In ``signoff sim signoff/aladroop.toml thresholds_fine --corner tt``
    (development run of 2026-12-25, the code of this attempt with the whole-quantizer search
-   at three rounds) the kick terms were -32.2 mV for comparator 0 and -11.3 mV for
+   at three rounds, slice 01 extracted; model figures against that schematic) the kick terms were -32.2 mV for comparator 0 and -11.3 mV for
    comparator 14, and the model came within 2.97 mV of the transistors, from 32.7 mV. The
    worst was comparator 2 from below (model +119.22 mV, transistors +116.25 mV); comparators
    8 to 10 lay 1.4 to 2.2 mV above the transistors.
