@@ -16,7 +16,7 @@ from .spice import SimulationError, run
 COMPARATOR = 1
 OUTPUT = "q"
 SUPPLIES = ("vdd", "vss")
-CLOCKS = ("ck", "ckb", "ckd")
+CLOCKS = ("ck", "ckb")
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 CAPACITOR = "cap_cmim"
 

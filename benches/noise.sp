@@ -3,7 +3,7 @@ aladroop noise: comparator 1 in its integration phase, input-referred, an estima
 .param vset=0.95 threshold=0.144 span=0.168 vtp=0.35
 
 * ngspice has no periodic noise analysis, so the integration phase is linearized: ck high
-* (precharge off, footer on), ckb and ckd low, and the outputs held at vdd - |Vtp|, where
+* (precharge off, footer on), ckb low, and the outputs held at vdd - |Vtp|, where
 * the latch pmos turn on and the decision forms. The hold is bench-only: a 1 H inductor from
 * each output to a source is a short at the operating point and open above about 1 kHz.
 * The input-referred density is integrated up to 2 GHz, the noise bandwidth 1/(2 T) of an
@@ -16,10 +16,9 @@ vrefp refp 0 {vset+span}
 vrefn refn 0 {vset-span}
 vck ck 0 {vdd}
 vckb ckb 0 0
-vckd ckd 0 0
 
 xbias setref vb vdd 0 aladroop_bias
-xdut rail set setref refp refn vb ck ckb ckd q vdd 0 aladroop_slice_01
+xdut rail set setref refp refn vb ck ckb q vdd 0 aladroop_slice_01
 cload q 0 5f
 
 * bench-only operating point of the outputs

@@ -1,35 +1,26 @@
 * aladroop_core: precharged latch over cascoded banks, one comparator
-.subckt aladroop_core outl outr bankl bankr tail vb ck ckb ckd vdd vss
+.subckt aladroop_core outl outr bankl bankr tail vb ck ckb vdd vss
 
 * precharge and output equalizer, on while ck is low
-xmpl outl ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmpr outr ck vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xmpl outl ck vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmpr outr ck vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmeo outl ck outr vdd sg13_lv_pmos w=1u l=0.13u
 
 * latch pmos
-* at slow_cold the pair has only 0.6 V of gate drive when the outputs reach 0.5 V, so it is
-* wide for its capacitance; L of 0.13 um gives more current there than 0.2 um
-xm5l outl outr vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xm5r outr outl vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xm5l outl outr vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2
+xm5r outr outl vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2
 
 * latch nmos
-xm4l outl outr nl vss sg13_lv_nmos w=8u l=0.2u ng=2
-xm4r outr outl nr vss sg13_lv_nmos w=8u l=0.2u ng=2
+xm4l outl outr nl vss sg13_lv_nmos w=14u l=0.2u ng=2
+xm4r outr outl nr vss sg13_lv_nmos w=14u l=0.2u ng=2
 
 * equalizer below the latch
-* a pmos, because body effect cuts an nmos off near the 0.6 V that these nodes reach in reset
+* a pmos, because body effect cuts an nmos off near the 0.8 V that these nodes reach in reset
 xmeq nl ck nr vdd sg13_lv_pmos w=1u l=0.13u
 
-* bypass
-* grounds the latch sources about 0.1 ns into the decision, so that the latch regenerates
-* with full gate drive. ckd falls with the undelayed edge, in the same stage as ck, so the
-* bypass and the precharge overlap by 80 to 120 ps at the falling edge, a few fC a cycle
-xm8l nl ckd vss vss sg13_lv_nmos w=3u l=0.13u
-xm8r nr ckd vss vss sg13_lv_nmos w=3u l=0.13u
-
 * cascodes
-xm3l nl vb bankl vss sg13_lv_nmos w=10u l=0.5u ng=2
-xm3r nr vb bankr vss sg13_lv_nmos w=10u l=0.5u ng=2
+xm3l nl vb bankl vss sg13_lv_nmos w=40u l=0.5u ng=4
+xm3r nr vb bankr vss sg13_lv_nmos w=40u l=0.5u ng=4
 
 * reset switch
 * equalizes the bank drains, which sit near 0.3 V in reset where it has gate drive; it has
@@ -37,5 +28,5 @@ xm3r nr vb bankr vss sg13_lv_nmos w=10u l=0.5u ng=2
 xm6 bankl ckb bankr vss sg13_lv_nmos w=2u l=0.13u
 
 * footer, shared by the element sources of both banks
-xm7 tail ck vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm7 tail ck vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 .ends aladroop_core
