@@ -30,7 +30,6 @@ ROLES = {
     "equalizer below the latch": ("aladroop_core", "xmeq", ["xmeq"]),
     "output equalizer": ("aladroop_core", "xmeo", ["xmeo"]),
     "precharge PMOS": ("aladroop_core", "xmpl", ["xmpl", "xmpr"]),
-    "bypass": ("aladroop_core", "xm8l", ["xm8l", "xm8r"]),
     "output inverter NMOS": ("aladroop_srlatch", "xmsn", ["xmsn", "xmrn"]),
 }
 

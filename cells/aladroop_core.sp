@@ -2,8 +2,9 @@
 .subckt aladroop_core outl outr bankl bankr tail vb ck ckb vdd vss
 
 * precharge and output equalizer, on while ck is low
-xmpl outl ck vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmpr outr ck vdd vdd sg13_lv_pmos w=4u l=0.13u
+* half the study's width, because its gate load is on ck in every slice
+xmpl outl ck vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmpr outr ck vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmeo outl ck outr vdd sg13_lv_pmos w=1u l=0.13u
 
 * latch pmos
@@ -28,5 +29,6 @@ xm3r nr vb bankr vss sg13_lv_nmos w=40u l=0.5u ng=4
 xm6 bankl ckb bankr vss sg13_lv_nmos w=2u l=0.13u
 
 * footer, shared by the element sources of both banks
-xm7 tail ck vss vss sg13_lv_nmos w=20u l=0.13u ng=2
+* half the study's 20u, because with it and the study's precharge the ramp drew 3.82 mW at tt
+xm7 tail ck vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 .ends aladroop_core

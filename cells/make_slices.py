@@ -36,9 +36,8 @@ def slice_text(n):
         f".subckt aladroop_slice_{n:02d} rail set setref refp refn vb ck ckb q vdd vss",
         "",
         "* left input bank",
-        "* 1 um2 of gate a element keeps the kit's 4 nm width error at 0.8 %, while the gate",
-        "* area sets both the kick of the footer edge on every line and the energy of the",
-        "* element sources, which swing about 0.3 V each cycle",
+        "* 0.3u by 2.3u, long for matching at the gate area that the kick and the element",
+        "* source energy allow; the kit's width error still stays near 1 %",
     ]
     lines += [f"xmil{i:02d} bankl rail tail vss {ELEMENT}" for i in range(14)]
     lines += ["", "* left reference bank"]
