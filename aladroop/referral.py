@@ -127,7 +127,11 @@ def stepped_threshold(job, nominal, folder):
     try:
         return threshold(corner, instance, stepped(cell, instance, model, STEP), nominal[corner], HALF_WIDTH, folder)
     except BracketError as error:
-        return str(error)
+        return f"outside the bracket: {error}"
+    except InvalidLevel as error:
+        # near the threshold a slow corner can leave q between levels at the read, and the
+        # row says so instead of ending the whole table
+        return f"undecided at a read: {error}"
 
 
 def main():
@@ -163,7 +167,7 @@ def main():
             role, _, instance, model, area, count = device
             one = sigma["nmos" if "nmos" in model else "pmos"] / math.sqrt(area)
             if isinstance(value, str):
-                print(f"| {corner} | {role} | {instance} | {count} | outside the bracket | {1e3 * one:.2f} | |")
+                print(f"| {corner} | {role} | {instance} | {count} | {value.split(':')[0]} | {1e3 * one:.2f} | |")
                 print(value, file=sys.stderr)
                 total = math.nan
                 continue
