@@ -332,9 +332,9 @@ case below was worked through with the test or run named beside it.
      - The fastest decision (large overdrive at fast_hot) changes therm soon after the edge
        that samples it, a hold race at the encoder's input register.
      - medium
-     - The SDC gives therm an input delay of 0.1 to 1.0 ns after the clock pin, from the
-       100 ps that the output latch must hold and the 1.0 ns decision limit, and the flow
-       repairs hold at the fast corner.
+     - The SDC gives therm an input delay of 0.1 to 1.6 ns after the clock pin, from the
+       100 ps that the output latch must hold and the decision time measured at the slow
+       corners with its margin (finding R3.7), and the flow repairs hold at the fast corner.
      - flow (hold_slack_fast_ns)
    * - M1
      - The model's decision time near the metastability window: at the slow corners the

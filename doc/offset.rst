@@ -137,6 +137,9 @@ unmet. The spread is ten times the specification's 8 mV.
 Attempts
 ~~~~~~~~
 
+The first three attempts did not act on the cause that the referral steps below name, the
+bank Vds while the decision forms. They are kept for the record.
+
 .. list-table::
    :header-rows: 1
 
@@ -151,45 +154,71 @@ Attempts
    * - first dynamic cut, 0.6u/2u elements, no bypass (commit 8ab8a78)
      - 56.0 (30 of 30 inside ±200 mV)
      - 74.5 (20 of 30)
-     - ``--sweep``, 2026-12-25, table below
+     - ``--sweep``, 2026-12-25
    * - dynamic form with bypass, 0.5u/2u elements, neutralizers (commit 72f6022)
      - 83.2 (28 of 30)
      - 86.9 (29 of 30)
-     - clean-clone CI run above
+     - clean-clone CI run of 72f6022
 
-None of the three comes within a factor of seven of the limit, and the referral steps below
-show why: the decision forms in the stack above the banks. The row is therefore out of reach
-with this comparator, and stays listed in signoff/pending with the best figure, 56 mV at tt.
-The sweep of the first dynamic cut (``python3 -m aladroop.offset --sweep``, commit 8ab8a78's
-cells, 2026-12-25) gave the following (samples inside ±40 mV of the
-ideal are counted from the sweep's thresholds).
+The core was then rebuilt without the bypass, at the comparator study's latch and cascode
+sizes and with 0.3u/2.3u elements (commit ec37422), and each of the following attempts set
+the bank Vds while the decision forms through the replica of the bias block, whose bank of
+elements in triode sets vb so that the cascodes hold the bank drains at a chosen fraction of
+the setref overdrive. Each was run with ``python3 -m aladroop.offset --sweep CORNER`` over
+seeds 1 to 30 on the schematic (±200 mV bracket, 0.39 mV), its power with ``signoff sim`` of
+the ramp at tt on the schematic, and its decision time with the decision bench at slow_cold
+on the schematic, all on 2026-12-26. The cells' sha256 stamp that the sweep prints names each
+run's netlists.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - samples inside ±200 mV
-     - inside ±40 mV
-     - mean (mV)
-     - sigma of those inside (mV)
-     - range (mV)
-     - CPU seconds
-   * - tt
-     - 30 of 30
-     - 14 (11 above, 5 below)
-     - +160.8
-     - 56.0
-     - +50 to +257
-     - 472
-   * - slow_cold
-     - 20 of 30 (6 above +344 mV, 4 below -56 mV)
-     - 9 (5 above, 6 below, among those inside ±200 mV)
-     - +143.2
-     - 74.5, an understatement because a third of the samples fall outside
-     - +41 to +319
-     - 353
+   * - attempt
+     - change
+     - sigma, tt (mV)
+     - sigma, slow_cold (mV)
+     - power, tt (mW)
+     - bank Vds at the decision, tt (mV)
+     - decision at slow_cold
+   * - A1 (cells ec37c1c6580d)
+     - replica of 2 saturated and 6 triode elements, cascode 8.57u/0.5u, banks near 0.18 of
+       the overdrive
+     - 26.62 (30 of 30, mean +148.86)
+     - stopped, q undecided at 0.54 V at a read
+     - not measured: comparator 1 did not decide at 86.25 ns in the ramp
+     -
+     -
+   * - A2 (cells 90cef2942c43)
+     - replica 2 : 4, cascode 5.71u/0.5u, near 0.29
+     - 17.38 (30 of 30, mean +150.26)
+     - stopped, q undecided at 0.837 V at a read
+     - 3.381
+     - 123
+     -
+   * - A3 (cells eaf7090393be)
+     - replica 2 : 3, cascode 4.29u/0.5u, near 0.42, footer 20u and precharge 4u as in the
+       study
+     - 14.68 (30 of 30, mean +151.80)
+     - 15.05 (30 of 30, mean +151.33)
+     - 3.82, over the 3.6 mW of the specification
+     - 176
+     - stopped in the bisection, q at 0.48 V at a read
+   * - A4, kept (commit b8dca9f, cells 7e1556c8cfe0)
+     - A3's replica and cascode, footer 10u and precharge 2u
+     - 16.31 (30 of 30, mean +152.99)
+     - 18.52 (30 of 30, mean +153.23)
+     - 3.476
+     - 168
+     - 1.357 ns
 
-
+Each step of the bank Vds lowered the sigma, from 26.6 mV at 0.18 of the overdrive to
+14.7 mV at 0.42, as the referral of the cascode falls with 2(Vov - Vds)/Vds. A3 is the
+lowest, but its footer and precharge take 3.82 mW, so the design keeps A4, the lowest offset
+that holds 3.6 mW at tt. The footer and precharge of half the width cost 1.6 mV at tt and
+3.5 mV at slow_cold. No attempt meets 8 mV. The element solve below gives 6.2 to 7.0 mV for
+the banks alone, so the stack above them would have to add less than about 4 mV in
+quadrature, against the 15 to 17 mV that it still adds at 0.4 of the overdrive. The row
+therefore stays pending with the figure of the extracted slice at its worst corner.
 
 Element
 -------
@@ -319,11 +348,10 @@ Referral of each device
 series with its gate, in a copy of the netlist written to the run folder; an nmos gate is
 lowered and a pmos gate raised) and bisects comparator 1's threshold with 12 rounds in a
 ±200 mV bracket (0.1 mV resolution). The referral is the threshold move over 10 mV. The
-predicted share is the referral times the kit's threshold sigma of that device (3.9 mV um
-for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos over the root of its area, read off the kit's
-mismatch library) times the root of the number of such devices in the comparator. It leaves
-out the current-factor terms (width, length, mobility), which the element solve above
-includes.
+predicted share is the referral times the kit's threshold sigma of that device (read off the
+kit's mismatch library, over the root of its area) times the root of the number of such
+devices in the comparator. It leaves out the current-factor terms (width, length, mobility),
+which the element solve above includes.
 
 .. list-table::
    :header-rows: 1
@@ -337,135 +365,124 @@ includes.
      - share, slow_cold (mV)
    * - latch NMOS (xm4l)
      - 2
-     - 3.08
-     - +10.84
-     - 47.27
-     - +10.28
-     - 44.82
+     - 2.33
+     - +2.82
+     - 9.29
+     - +3.52
+     - 11.60
    * - latch PMOS (xm5l)
      - 2
-     - 2.49
-     - -5.72
-     - 20.14
-     - -3.23
-     - 11.39
+     - 1.42
+     - -1.17
+     - 2.35
+     - -0.88
+     - 1.77
    * - cascode (xm3l)
      - 2
-     - 1.74
-     - above 20
-     - above 49
-     - above 20
-     - above 49
+     - 0.87
+     - +7.08
+     - 8.74
+     - +10.23
+     - 12.62
    * - reset switch (xm6)
      - 1
      - 7.65
-     - -0.00
+     - +0.00
      - 0.00
      - +0.00
      - 0.00
    * - equalizer below the latch (xmeq)
      - 1
      - 6.10
-     - -0.00
-     - 0.00
      - +0.00
      - 0.00
+     - q undecided at a read
+     - 
    * - output equalizer (xmeo)
      - 1
      - 6.10
-     - -0.00
-     - 0.00
      - +0.00
      - 0.00
+     - -0.06
+     - 0.39
    * - precharge PMOS (xmpl)
      - 2
-     - 4.98
-     - -1.68
-     - 11.87
-     - -3.62
-     - 25.53
-   * - bypass (xm8l)
-     - 2
-     - 6.24
-     - +16.75
-     - 147.96
-     - +4.17
-     - 36.87
+     - 4.31
+     - -0.12
+     - 0.72
+     - -0.37
+     - 2.26
    * - output inverter NMOS (xmsn)
      - 2
      - 10.82
      - -0.01
-     - 0.22
-     - -0.04
-     - 0.67
+     - 0.15
+     - q undecided at a read
+     - 
    * - element, left on rail (xmil00)
      - 14
-     - 3.90
-     - +0.03
-     - 0.43
-     - +0.00
-     - 0.00
+     - 4.70
+     - +0.08
+     - 1.46
+     - +0.11
+     - 1.89
    * - element, left on refn (xmrl13)
      - 1
-     - 3.90
-     - +0.04
-     - 0.17
-     - +0.01
-     - 0.04
+     - 4.70
+     - +0.09
+     - 0.41
+     - +0.11
+     - 0.53
    * - element, left on setref (xmrl00)
      - 13
-     - 3.90
-     - +0.04
-     - 0.55
-     - +0.00
-     - 0.07
+     - 4.70
+     - +0.09
+     - 1.49
+     - +0.11
+     - 1.90
    * - element, right on refp (xmrr00)
      - 11
-     - 3.90
-     - -0.03
-     - 0.44
-     - -0.02
-     - 0.32
+     - 4.70
+     - -0.08
+     - 1.22
+     - -0.11
+     - 1.67
    * - element, right on set (xmir00)
      - 14
-     - 3.90
-     - -0.03
-     - 0.50
-     - -0.02
-     - 0.36
+     - 4.70
+     - -0.09
+     - 1.54
+     - -0.11
+     - 1.97
    * - element, right on setref (xmrr11)
      - 3
-     - 3.90
-     - -0.04
-     - 0.26
-     - -0.03
-     - 0.20
-   * - nominal threshold +179.94 mV ()
+     - 4.70
+     - -0.09
+     - 0.71
+     - -0.11
+     - 0.91
+   * - root sum of the shares
      - 
      - 
      - 
-     - nan (root sum)
+     - 13.32
      - 
-     - 
-   * - nominal threshold +169.29 mV ()
-     - 
-     - 
-     - 
-     - 
-     - 
-     - nan (root sum)
+     - not summed, two rows undecided
 
-The steps were run on 2026-12-25 with ``make referral`` on the cells of commit f624a46
-(schematic), whose nominal threshold was +179.94 mV at tt and +169.29 mV at slow_cold for the
-slice alone. A cascode step moved the threshold out of the ±200 mV bracket at both corners, so
-its referral is above 20. The bypass (16.8 at tt), the latch NMOS (10.8 and 10.3) and the
-latch PMOS and precharge follow, while one element moves the threshold by 0.00 to 0.04 of its
-step, where a decision set by the bank balance would move it by about 0.07 for each of the
-14 input elements. The decision is therefore set in the stack above the banks. The bank
-drains fall to about 50 mV while the latch regenerates (bank_vds_mv of the ramp bench), and
-the bypass grounds the latch NMOS sources about 0.1 ns into the decision, before the banks
-have set a differential of more than a few millivolts. A later bypass would lower its
-referral at the cost of decision time at the slow corners, which is the next step to try.
+The table comes from ``python3 -m aladroop.referral --corners tt slow_cold --jobs 2`` on
+2026-12-26 with the kept core (commit b8dca9f, cells sha256 ea0b9fcb367d, schematic), whose
+nominal threshold for the slice alone was +150.93 mV at tt and +149.96 mV at slow_cold. The cascode
+and the latch NMOS set the offset, with 8.7 and 9.3 mV at tt and 12.6 and 11.6 mV at
+slow_cold, while one element now moves the threshold by 0.08 to 0.11 of its step, near the
+1/14 that one of the fourteen elements on the rail would give if the banks alone set the
+decision. In the core with the bypass an element moved it by 0.00 to 0.04, and the cascode
+by over 20 and the latch NMOS by 10.8 times their step. The
+root sum at tt, 13.3 mV, is below the 16.3 mV of the sweep by about the current-factor terms
+that it leaves out. To bring both shares to about 5 mV, the cascode and the latch NMOS would
+need three to four times their gate area, which the power and decision-time rows do not
+leave. At slow_cold the bisection of two stepped devices read q between levels at a read near
+the threshold (0.83 V and 0.43 V at 2.4 ns after the edge), the slow regeneration of that
+corner at under 0.1 mV of input, and those rows give no referral.
 
 Noise
 -----

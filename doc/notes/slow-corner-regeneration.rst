@@ -55,3 +55,61 @@ The slice-alone figures were taken about the nominal threshold, and the whole-qu
 figures about comparator 1's own threshold after full-scale decisions, which the slice-alone
 runs did not have. The row stays unmet at the slow corners; the memory of a full-scale
 decision (design review case C2) comes on top of the slow regeneration there.
+
+Core without bypass
+-------------------
+
+The bypass went with finding R3.1, and the kept core (commit b8dca9f) decides in 0.962 ns at
+tt and 1.357 ns at slow_cold in the decision bench (``signoff sim`` of the decision bench on
+the schematic, 2026-12-26). Its last deck at slow_cold was run again with the clock, the
+phases and comparator 1's inner nodes saved, and the rising decision at 12 mV splits as
+follows, counted from clk at vdd/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - time (ps)
+   * - ckb falls through vdd/2
+     - 71
+   * - ck rises through 0.4 V, where the footer starts to conduct
+     - 169
+   * - the outputs fall together through vdd/2
+     - 800
+   * - the outputs differ by 100 mV
+     - 1009
+   * - q rises through vdd/2
+     - 1357 (1275 for a falling q)
+
+The outputs fall together for about 0.6 ns before they part, because the latch PMOS only
+engage once the outputs have fallen by about abs(Vtp), and all the charge of the outputs,
+the latch sources and the bank drains goes through the elements. The difference then grows
+about 2.5 times every 100 ps, a time constant near 110 ps with both latch devices near their
+thresholds at 1.08 V. The clock is a sixth of the delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt on the kept core, slow_cold
+     - change
+     - rising q (ps)
+     - falling q (ps)
+   * - D1
+     - clock buffer 1.5 times as wide in both stages, ck through vdd/2 at 153 ps
+     - 1310
+     - 1216
+   * - D2
+     - D1 with the footer at 20u, as in the comparator study
+     - 1272
+     - 1175
+   * - D3
+     - D1 with the latch NMOS and PMOS at 0.13u instead of 0.2u
+     - 1329
+     - 1251
+
+These attempts ran the same deck (levels of the bench's run, the whole quantizer on the
+schematic) with one cell edited in the run folder's netlist, on 2026-12-26. None comes within
+0.27 ns of the limit: the drive of the footer path is worth about 50 ps and a footer of twice
+the width about 40 ps more, while the common fall of the outputs and the slow regeneration at
+1.08 V take 0.9 ns. The row stays unmet at the slow corners with the figure of the clean-clone
+CI run.
