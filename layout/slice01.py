@@ -30,6 +30,8 @@ STUB = 0.21         # metal1 that lands a via1
 TRACK = 0.20
 PITCH = 0.44        # metal2 tracks
 WIDE_PITCH = 1.0    # beside a fast net
+MATE_PITCH = 1.5    # between the two members of a pair
+MATE_SPACE = 2.0    # between the spines of the two members of a pair
 SPINE_PITCH = 0.50  # metal3 spines
 GAP = 0.30          # between diffusion islands
 PAD = 0.50          # gate contact centre above the widest diffusion of a row
@@ -37,20 +39,22 @@ ROWS, COLUMNS = 7, 9
 
 AXIS = ("tail",)
 TWIN = ("ck",)
-FAST = {"outl", "outr", "xcore_nl", "xcore_nr", "bankl", "bankr", "bankl'", "bankr'", "tail"}
+FAST = {"outl", "outr", "xcore_nl", "xcore_nr", "bankl", "bankr", "tail"}
 SENSITIVE = ("outl", "xcore_nl", "bankl", "rail")  # outermost first
+LOADS = (("xsr_set", "xsr_reset"),)
 ELEMENT = re.compile(r"xm(i|r)(l|r)\d+$")
 
-# core rows from the bottom: tie, mirrored pairs from the outside in, devices on the axis
+# core rows from the bottom: tie, pairs from the outside in, devices on the axis
 CORE = [
     ("vss", [], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"]),
     ("vdd", [], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"]),
     ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"]),
     ("vdd", [("xsr_xmsp", "xsr_xmrp"), ("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"]),
     ("vss", [("xsr_xmsn", "xsr_xmrn"), ("xcore_xm4l", "xcore_xm4r")], []),
-    ("vss", [("xmnrail", "xmnset"), ("xcore_xm8l", "xcore_xm8r")], ["xcore_xm7"]),
+    ("vss", [], ["xcore_xm7"]),
     ("vss", [("xcore_xm3l", "xcore_xm3r")], ["xcore_xm6"]),
 ]
+LONGEST_FINGER = 10.0
 
 
 # schematic
@@ -172,35 +176,53 @@ def mate(net):
     return None
 
 
+def fast(nets):
+    return any(net.rstrip("'") in FAST for net in nets)
+
+
+def facing(nets, others):
+    """Whether the two lists hold opposite members of one fast pair, whose coupling acts on the difference."""
+    return any(mate(net.rstrip("'")) == other.rstrip("'") for net in nets for other in others
+               if net.rstrip("'") in FAST and net.rstrip("'") != "tail")
+
+
 def stack(levels, start):
     """Track heights from start upwards, a level a list of nets that share it; fast nets keep a wide space."""
     heights, y, previous = {}, start, None
     for level in levels:
         if previous is not None:
-            y += WIDE_PITCH if FAST & set(level + previous) else PITCH
+            y += MATE_PITCH if facing(level, previous) else WIDE_PITCH if fast(level + previous) else PITCH
         for net in level:
             heights[net] = y
         previous = level
     return heights, (y if levels else start - PITCH)
 
 
-def mirrored_levels(nets, flip):
-    """Levels of a mirrored row: the other nets, then the pairs, most sensitive next to the diffusion.
+def paired(net):
+    """Whether a net is one of the matched core nets, whose tracks the core rows split at the axis."""
+    base = net.rstrip("'")
+    return any(base in (own, mate(own)) for own in SENSITIVE if own != "rail")
 
-    On the drain side (flip None) a pair shares one level, because each member stays on its own
-    half. On the gate side the members cross the axis, so they take two levels, in an order that
-    flip alternates from row to row. A lone pair on the gate side lies between two tracks of each
-    other net (the upper one named with a trailing ^), so that each member has one of them beside
-    it and both cross the same stubs.
+
+def core_levels(names, gate_side):
+    """Levels of a core row: each pair's halves share one, and every other net has its own.
+
+    names maps each track name to the halves (True for left) that it serves. A level holds the
+    piece of a net on one half and its mate's mirror image on the other, and so does a level of
+    the output latch's loads where each stays on its own half. The most sensitive pair lies
+    next to the diffusion, and the other nets lie beyond the pairs.
     """
-    lefts = [net for net in reversed(SENSITIVE) if net in nets and mate(net) in nets]
-    middle = sorted(net for net in nets if net not in lefts and mate(net) not in lefts)
-    if flip is None:
-        return [[net] for net in middle] + [[net, mate(net)] for net in lefts]
-    pairs = [level for net in reversed(lefts) for level in ([[mate(net)], [net]] if flip else [[net], [mate(net)]])]
-    if len(lefts) == 1 and middle:
-        return [[net] for net in middle] + pairs + [[net + "^"] for net in middle]
-    return pairs + [[net] for net in middle]
+    levels = []
+    for net in [net for net in SENSITIVE if net != "rail"]:
+        for level in ([net, mate(net)], [mate(net) + "'", net + "'"]):
+            level = [name for name in level if name in names]
+            if level:
+                levels.append(level)
+    others = [name for name in sorted(names) if not paired(name)]
+    shared = [[left, right] for left, right in LOADS
+              if names.get(left) == {True} and names.get(right) == {False}]
+    others = shared + [[name] for name in others if not any(name in level for level in shared)]
+    return levels + others if gate_side else others + levels[::-1]
 
 
 def reverse(segment):
@@ -208,34 +230,60 @@ def reverse(segment):
 
 
 def halved(net, x, centre):
-    """The name of a bank track on one half of the matrix: its own name on its own side, primed on the other."""
+    """The name of a pair net's track on one half of a row: its own name on its own side, primed on the other."""
     own = (x < centre) == net.endswith("l")
     return net if own else net + "'"
 
 
-def row(segments, base, tie, x0=0.0, drains=None, above=(), axis=None, flip=None):
+def places(s, x):
+    """Contact centres of the regions and the spans of the gates of an island that starts at x."""
+    end, inner = sizes(s["w"])
+    regions, gates, left = [], [], x
+    for i in range(len(s["regions"])):
+        size = end if i in (0, len(s["regions"]) - 1) else inner
+        regions.append(left + (0.15 if i == 0 else size - 0.15 if size == end else size / 2))
+        left += size
+        if i < len(s["gates"]):
+            gates.append((left, left + s["gates"][i][1]))
+            left += s["gates"][i][1]
+    return regions, gates
+
+
+def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
     """Tie strip at base, source and drain tracks, the diffusion, then gate tracks; returns the next base.
 
     Regions and gates on the tie net reach the strip on Metal1 and take no track, and regions on
-    the nets in above take tracks next to the gate contacts. A row of the matrix gives axis, about
-    which its drain tracks are split into halves (named by halved()), and drains as levels of those
-    halves; each half of a level spans the same length as the other tracks on that half, and every
-    gate track crosses the whole row, so that the spines across the row meet each of them alike. A
-    row of the core is mirrored; flip alternates the order of matched tracks from row to row.
+    the nets in above take tracks next to the gate contacts. The tracks of pair nets are split
+    at the axis into halves, named by halved(). A row of the matrix gives drains as levels of its
+    bank halves, and flip alternates the order of its input lines; each half of a level spans the same length as the other tracks on that half,
+    and every gate track crosses the whole row, so that the spines across the row meet each of
+    them alike. A row of the core is its own mirror image with left and right nets swapped, and
+    takes its levels from core_levels(), so that its tracks are mirror images too.
     """
-    def name(net, x):
-        return halved(net, x, axis) if axis is not None and net not in above else net
+    matrix = drains is not None
 
-    nets = list(dict.fromkeys(net for s in segments for net in s["regions"] if net != tie and net not in above))
-    gate_nets = list(dict.fromkeys(net for s in segments for net, _ in s["gates"] if net != tie))
-    if axis is not None:
+    def name(net, x):
+        return halved(net, x, axis) if paired(net) and net not in above else net
+
+    starts = [x0 + sum(s["length"] + GAP for s in segments[:i]) for i in range(len(segments))]
+    terminals = [(net, centre, "region") for s, x in zip(segments, starts)
+                 for net, centre in zip(s["regions"], places(s, x)[0])]
+    terminals += [(net, (low + high) / 2, "gate") for s, x in zip(segments, starts)
+                  for (net, _), (low, high) in zip(s["gates"], places(s, x)[1])]
+    nets, gate_nets = {}, {}
+    for net, x, what in terminals:
+        if net == tie or (what == "region" and net in above):
+            continue
+        key = net if matrix and what == "gate" else name(net, x)
+        (nets if what == "region" else gate_nets).setdefault(key, set()).add(x < axis)
+    if matrix:
         # the input lines go farthest from the tail track, in turns, so that both see it alike
-        inputs = [net for net in ("set", "rail")[::1 - 2 * bool(flip)] if net in gate_nets]
+        inputs = [net for net in ("set", "rail")[::1 - 2 * flip] if net in gate_nets]
         others = sorted(net for net in gate_nets if net not in inputs)
         gate_levels = [[net] for net in list(above) + others + inputs]
     else:
-        drains, gate_levels = mirrored_levels(nets, None), mirrored_levels(gate_nets, flip)
-    listed = {net.rstrip("'") for level in drains for net in level}
+        drains, gate_levels = core_levels(nets, False), core_levels(gate_nets, True)
+    listed = {net for level in drains for net in level}
     if listed != set(nets):
         raise ValueError(f"drain levels {drains} do not cover {nets}")
     drain_y, last = stack(drains, base + 0.55)
@@ -243,22 +291,17 @@ def row(segments, base, tie, x0=0.0, drains=None, above=(), axis=None, flip=None
     pad = bottom + max(s["w"] for s in segments) + PAD
     gate_y, last = stack(gate_levels, pad + 0.5)
 
-    x = x0
-    for s in segments:
+    for s, x in zip(segments, starts):
         top = bottom + s["w"]
         box("activ", x, bottom, x + s["length"], top)
         if s["kind"] == "p":
             box("psd", x - 0.2, bottom - 0.3, x + s["length"] + 0.2, top + 0.3)
         rows = contacts(s["w"])
-        end, inner = sizes(s["w"])
         dummy_gate = all(net == tie for net, _ in s["gates"])
         if not dummy_gate and any(net == tie for net, _ in s["gates"]):
             raise ValueError(f"a gate on {tie} beside a live gate is not drawn")
-        centres, left = [], x
-        for i, net in enumerate(s["regions"]):
-            size = end if i in (0, len(s["regions"]) - 1) else inner
-            centre = left + (0.15 if i == 0 else size - 0.15 if size == end else size / 2)
-            centres.append(centre)
+        centres, spans = places(s, x)
+        for net, centre in zip(s["regions"], centres):
             if s["w"] < NARROW:
                 box("activ", centre - 0.15, bottom + s["w"] / 2 - 0.15, centre + 0.15, bottom + s["w"] / 2 + 0.15)
             for y in rows:
@@ -275,33 +318,23 @@ def row(segments, base, tie, x0=0.0, drains=None, above=(), axis=None, flip=None
                 box("metal1", centre - STUB / 2, drain_y[net] - 0.15, centre + STUB / 2, bottom + rows[-1] + CONT / 2 + 0.05)
                 square("via1", centre, drain_y[net], VIA)
                 track(net, drain_y[net], centre)
-            left += size
-            if i == len(s["gates"]):
-                break
-            net_gate, length = s["gates"][i]
-            box("poly", left, bottom - 0.2, left + length, pad)
-            middle, half = left + length / 2, max(length, 0.3) / 2
+        for (net, length), (low, high) in zip(s["gates"], spans):
+            box("poly", low, bottom - 0.2, high, pad)
+            middle, half = (low + high) / 2, max(length, 0.3) / 2
             box("poly", middle - half, pad - 0.15, middle + half, pad + 0.15)
             square("cont", middle, pad, CONT)
             if not dummy_gate:
-                heights = [gate_y[key] for key in (net_gate, net_gate + "^") if key in gate_y]
-                # both members of a core pair reach the outer track, so that their stubs match in
-                # length and cross the same tracks
-                partner = mate(net_gate) if axis is None else None
-                reach = max(heights + [gate_y[partner]] if partner in gate_y else heights)
-                box("metal1", middle - STUB / 2, pad - 0.13, middle + STUB / 2, reach + 0.15)
-                for y in heights:
-                    square("via1", middle, y, VIA)
-                    track(net_gate, y, middle)
-            left += length
+                net = net if matrix else name(net, middle)
+                box("metal1", middle - STUB / 2, pad - 0.13, middle + STUB / 2, gate_y[net] + 0.15)
+                square("via1", middle, gate_y[net], VIA)
+                track(net, gate_y[net], middle)
         if dummy_gate:
             box("metal1", centres[0] - STUB / 2, pad - 0.13, centres[-1] + STUB / 2, pad + 0.13)
-        x += s["length"] + GAP
 
-    right = x - GAP
+    right = starts[-1] + segments[-1]["length"]
 
-    # matched tracks of a row span the same length, and every gate track crosses the whole row
-    if axis is not None:
+    # matched tracks of a matrix row span the same length, and every gate track crosses the whole row
+    if matrix:
         gates = [x for net in gate_nets for x in tracks[net][gate_y[net]]]
         for net in gate_nets:
             tracks[net][gate_y[net]] += [min(gates), max(gates)]
@@ -375,7 +408,7 @@ def allocate(nets, centre, sides):
 
     def free(net, x, span):
         for other, position, (low, high) in taken:
-            space = WIDE_PITCH if FAST & {net, other} else SPINE_PITCH
+            space = MATE_SPACE if facing([net], [other]) else WIDE_PITCH if fast([net, other]) else SPINE_PITCH
             if abs(x - position) < space - 1e-6 and span[1] > low - 0.3 and span[0] < high + 0.3:
                 return False
         return True
@@ -391,6 +424,7 @@ def allocate(nets, centre, sides):
 
     pairs = [(net, mate(net)) for net in SENSITIVE if net in nets and mate(net) in nets and net != "rail"]
     pairs += [(mate(net) + "'", net + "'") for net in SENSITIVE if net + "'" in nets]
+    pairs += [(left, right) for left, right in LOADS if left in nets and right in nets]
     pairs += [(net, net) for net in TWIN if net in nets]
     for net, other in pairs:
         span = min(extent(net)[0], extent(other)[0]), max(extent(net)[1], extent(other)[1])
@@ -523,12 +557,39 @@ def centred(device):
     return reverse(segment) if mate(first) in segment["regions"] and first.endswith("r") else segment
 
 
+def pair(left, right):
+    """The left and right halves of a matched pair, mirror images with left and right nets swapped.
+
+    Single fingers are mirrored. Fingered devices are interdigitated, a finger of one beside a
+    finger of the other in the same direction, with the sources outward on each half, so each
+    device has as many fingers one way as the other. Where ng is a multiple of four, an island
+    holds two fingers about their drain; otherwise it holds one.
+    """
+    if any(left[key] != right[key] for key in ("kind", "w", "l", "ng")):
+        raise ValueError(f"{left['name']} and {right['name']} differ in size")
+    count = left["ng"]
+    if count == 1:
+        return [single(left)], [reverse(single(right))]
+    if count % 2:
+        raise ValueError(f"{left['name']}: {count} fingers cannot be split evenly between the halves")
+    if count % 4 == 0:
+        units = [segment(d["kind"], d["w"] / count, [d["s"], d["d"], d["s"]], [(d["g"], d["l"])] * 2) for d in (left, right)]
+        units *= count // 4
+    else:
+        units = [segment(d["kind"], d["w"] / count, [d["s"], d["d"]], [(d["g"], d["l"])]) for d in (left, right)]
+        units *= count // 2
+    return units, [reverse(unit) for unit in units]
+
+
 def main():
     subcircuits = read_subcircuits(SCHEMATIC)
     devices = flatten(subcircuits, TOP, {port: port for port in subcircuits[TOP]["ports"]})
     by_name = {device["name"]: device for device in devices}
     capacitors = [device for device in devices if device["kind"] == "mim"]
     ports = subcircuits[TOP]["ports"]
+    for device in devices:
+        if device["kind"] != "mim" and device["w"] / device["ng"] > LONGEST_FINGER + 1e-9:
+            raise ValueError(f"{device['name']}: fingers of {device['w'] / device['ng']:g} um, over {LONGEST_FINGER:g} um")
 
     # element roles from instance names and gate nets
     elements = [device for device in devices if ELEMENT.match(device["name"])]
@@ -553,28 +614,24 @@ def main():
     pitch = rows_matrix[0][0]["length"] + GAP
     centre = snap((COLUMNS // 2 + 1) * pitch + rows_matrix[0][0]["length"] / 2)
 
-    # core rows, each mirrored about the axis of the matrix
-    # the floorplan may name devices that the schematic does not hold at present
-    floorplan = []
-    for tie, pairs, middle in CORE:
-        pairs = [two for two in pairs if two[0] in by_name or two[1] in by_name]
-        middle = [name for name in middle if name in by_name]
-        if pairs or middle:
-            floorplan.append((tie, pairs, middle))
-    listed = [name for _, pairs, _ in floorplan for two in pairs for name in two]
-    listed += [name for _, _, middle in floorplan for name in middle]
+    # core rows about the axis of the matrix
+    listed = [name for _, pairs, _ in CORE for two in pairs for name in two]
+    listed += [name for _, _, middle in CORE for name in middle]
     missing = {device["name"] for device in devices} - {device["name"] for device in elements + capacitors}
     missing ^= set(listed)
     if missing or len(listed) != len(set(listed)):
         raise ValueError(f"the core floorplan and the schematic differ in {sorted(missing)}")
     rows_core = []
-    for tie, pairs, middle in floorplan:
-        lefts = [build(by_name[left]) for left, _ in pairs]
-        rights = [reverse(build(by_name[right])) for _, right in pairs]
-        rows_core.append((tie, lefts + [centred(by_name[name]) for name in middle] + rights[::-1]))
+    for tie, pairs, middle in CORE:
+        lefts, rights = [], []
+        for left, right in pairs:
+            halves = pair(by_name[left], by_name[right])
+            lefts += halves[0]
+            rights = halves[1] + rights
+        rows_core.append((tie, lefts + [centred(by_name[name]) for name in middle] + rights))
 
     # core at the bottom, pmos rows in one well between the nmos rows, then the matrix
-    base, well, core_left, rows_core_done = 0.0, None, centre, []
+    base, well, core_left = 0.0, None, centre
     for tie, segments in rows_core:
         if tie == "vdd" and well is None:
             well = [base - 0.2, None]
@@ -584,19 +641,17 @@ def main():
             base += 0.8
         x0 = snap(centre - length_of(segments) / 2)
         core_left = min(core_left, x0)
-        base, right = row(segments, base, tie, x0, flip=len(rows_core_done) % 2 == 1)
-        rows_core_done.append(base)
+        base, right = row(segments, base, tie, centre, x0)
         if tie == "vdd":
             box("nwell", x0 - 0.6, well[0], right + 0.6, base - 0.2)
     if well is None or well[1] is None:
         raise ValueError("the core floorplan needs pmos rows between nmos rows")
     box("nwell", core_left - 0.6, well[0], 2 * centre - core_left + 0.6, well[1])
-    core_top = base
 
     for number, segments in enumerate(rows_matrix):
         levels = [["bankl", "bankr"], ["bankr'", "bankl'"]]
-        base, _ = row(segments, base, "vss", 0.0, drains=levels[::1 - 2 * (number % 2)], above=["tail"],
-                      axis=centre, flip=number % 2 == 1)
+        base, _ = row(segments, base, "vss", centre, drains=levels[::1 - 2 * (number % 2)], above=["tail"],
+                      flip=number % 2 == 1)
 
     # neutralizer capacitors left of the core
     leads = []
@@ -611,34 +666,51 @@ def main():
     # spines
     spread = {net: len(ys) for net, ys in tracks.items()}
     needed = [net for net in list(tracks) + list(ties)
-              if spread.get(net, 0) > 1 or net in ports or net in caps or net in ties]
+              if spread.get(net, 0) > 1 or net in ports or net in caps or net in ties
+              or net.endswith("'") or net + "'" in tracks]
     needed = list(dict.fromkeys(needed))
     sides = {net: -1.0 for net in ("rail", "set", "setref", "refp", "refn", "vss")}
     sides["vdd"] = core_left - 1.0
     spine_x = allocate(needed, centre, sides)
 
-    # the two halves of a bank meet on Metal4 above the core
-    halves = [net for net in sorted(spine_x) if net + "'" in spine_x]
-    for number, net in enumerate(halves):
-        y_strap = max(extent(net)[0], extent(net + "'")[0]) + 0.3 + 0.6 * number
-        ends = spine_x[net] + spine_x[net + "'"]
-        box("metal4", min(ends) - 0.15, y_strap - 0.15, max(ends) + 0.15, y_strap + 0.15)
-        for x in ends:
-            square("via3", x, y_strap, VIA)
-
+    # capacitor leads, then the two halves of each pair net joined on Metal4 where that layer is free
+    metal4 = []
     for net, y_lead, end in leads:
         x = min(spine_x[net], key=lambda x: abs(x - end))
-        box("metal4", min(x, end) - 0.15, y_lead - 0.15, max(x, end) + 0.15, y_lead + 0.15)
+        metal4.append((net, min(x, end) - 0.15, y_lead - 0.15, max(x, end) + 0.15, y_lead + 0.15))
         square("via3", x, y_lead, VIA)
+    lone = [net for net in spine_x if net.endswith("'") and net[:-1] not in spine_x]
+    if lone:
+        raise ValueError(f"far halves without their own half: {lone}")
+    for net in [net for net in sorted(spine_x) if net + "'" in spine_x]:
+        ends = spine_x[net] + spine_x[net + "'"]
+        left, right = min(ends) - 0.15, max(ends) + 0.15
+        low = max(extent(net)[0], extent(net + "'")[0]) + 0.3
+        high = min(extent(net)[1], extent(net + "'")[1]) - 0.3
 
-    # tracks, which must not meet another net's track on the same height
+        def free(y):
+            return all(other == net or x1 < left - 0.3 or x0 > right + 0.3 or y + 0.15 <= y0 - 0.3 or y - 0.15 >= y1 + 0.3
+                       for other, x0, y0, x1, y1 in metal4)
+
+        y = next((y for y in (low + 0.05 * k for k in range(int((high - low) / 0.05) + 1)) if free(y)), None)
+        if y is None:
+            raise ValueError(f"no room on Metal4 to join the halves of {net}")
+        metal4.append((net, left, y - 0.15, right, y + 0.15))
+        for x in ends:
+            square("via3", x, y, VIA)
+    for _, x0, y0, x1, y1 in metal4:
+        box("metal4", x0, y0, x1, y1)
+
+    # tracks, which must not meet another net's track on the same height, short ones stretched outwards
     drawn = {}
     for net, ys in tracks.items():
         for y, xs in ys.items():
             ends = xs + spine_x.get(net, [])
             low, high = min(ends) - 0.15, max(ends) + 0.15
             if high - low < 0.75:
-                low, high = (high - 0.75, high) if net.endswith("l") and mate(net) else (low, low + 0.75)
+                side = low + high - 2 * centre
+                middle = centre if abs(side) < 0.01 else high - 0.375 if side < 0 else low + 0.375
+                low, high = middle - 0.375, middle + 0.375
             for other, start, stop in drawn.get(y, []):
                 if start < high + 0.21 and low < stop + 0.21:
                     raise ValueError(f"tracks of {net} and {other} meet at y = {y:.3f}")
