@@ -345,6 +345,15 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
             for net in names:
                 tracks[net][drain_y[net]] += [min(ends), max(ends)]
 
+    # the two pieces of a core level span mirror images, also where a single-finger pair is not mirrored
+    else:
+        for level, heights in [(level, drain_y) for level in drains] + [(level, gate_y) for level in gate_levels]:
+            if len(level) == 2 and all(heights[net] in tracks.get(net, {}) for net in level):
+                first, second = (tracks[net][heights[net]] for net in level)
+                mirrored = [[2 * axis - x for x in xs] for xs in (second, first)]
+                first += mirrored[0]
+                second += mirrored[1]
+
     # substrate or well tie along the whole row
     box("activ", x0, base - 0.18, right, base + 0.18)
     if tie == "vss":
@@ -542,8 +551,8 @@ def improve(label, pairs):
                     label[b], label[d] = label[d], label[b]
 
 
-def dummy(length, width):
-    return segment("n", width, ["vss", "vss"], [("vss", length)])
+def dummy(length, width, kind="n", tie="vss"):
+    return segment(kind, width, [tie, tie], [(tie, length)])
 
 
 def build(device):
@@ -560,16 +569,17 @@ def centred(device):
 def pair(left, right):
     """The left and right halves of a matched pair, mirror images with left and right nets swapped.
 
-    Single fingers are mirrored. Fingered devices are interdigitated, a finger of one beside a
-    finger of the other in the same direction, with the sources outward on each half, so each
-    device has as many fingers one way as the other. Where ng is a multiple of four, an island
-    holds two fingers about their drain; otherwise it holds one.
+    Single fingers are drawn in the same direction on both halves, not mirrored, because a
+    mirrored pair has its sources on opposite sides. Fingered devices are interdigitated, a
+    finger of one beside a finger of the other in the same direction, with the sources outward
+    on each half, so each device has as many fingers one way as the other. Where ng is a
+    multiple of four, an island holds two fingers about their drain; otherwise it holds one.
     """
     if any(left[key] != right[key] for key in ("kind", "w", "l", "ng")):
         raise ValueError(f"{left['name']} and {right['name']} differ in size")
     count = left["ng"]
     if count == 1:
-        return [single(left)], [reverse(single(right))]
+        return [single(left)], [single(right)]
     if count % 2:
         raise ValueError(f"{left['name']}: {count} fingers cannot be split evenly between the halves")
     if count % 4 == 0:
@@ -628,7 +638,13 @@ def main():
             halves = pair(by_name[left], by_name[right])
             lefts += halves[0]
             rights = halves[1] + rights
-        rows_core.append((tie, lefts + [centred(by_name[name]) for name in middle] + rights))
+        segments = lefts + [centred(by_name[name]) for name in middle] + rights
+
+        # end dummies, so that the outer fingers of the pairs see a neighbour as the inner ones do
+        if pairs:
+            ends = [dummy(unit["gates"][0][1], unit["w"], unit["kind"], tie) for unit in (segments[0], segments[-1])]
+            segments = ends[:1] + segments + ends[1:]
+        rows_core.append((tie, segments))
 
     # core at the bottom, pmos rows in one well between the nmos rows, then the matrix
     base, well, core_left = 0.0, None, centre
