@@ -525,3 +525,43 @@ working tree at 09:25 UTC). ngspice reports ``inoise_total`` as an rms voltage, 
 prints it without a square root; the earlier figures of 69 to 125 mV took the root of an rms
 value. The density falls from about 300 nV/√Hz at 1 MHz to 15 nV/√Hz at 2 GHz at slow_cold.
 The estimate is above the specification's stretch figure of 1 mV.
+
+Extracted and schematic
+-----------------------
+
+The slice of commit 51ddad0 (latch pairs and cascodes interdigitated, single-finger pairs drawn
+in one direction, end dummies on the pair rows) was measured with the offset bench in both
+views on 2026-12-26: ``signoff sim signoff/aladroop.toml offset --corner CORNER --samples 30``
+on the extracted slice, and the same command with ``--schematic``. Both take signoff's draws,
+in which sample N runs the kit's mismatch libraries with ``.option seed=N``, so seeds 1 to 30
+are the same in the two views. The extracted netlist lists its devices in Magic's order and
+has a device for every finger, so a seed falls on other devices there and the samples are not
+paired. Only the sigmas compare, each within about ±13 %. Each cell gives the sigma, then the
+mean and the number of samples inside the ±200 mV bracket.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted slice (mV)
+     - schematic (mV)
+   * - tt
+     - 15.6 (+147.1, 30 of 30)
+     - 16.3 (+153.0, 30 of 30)
+   * - slow_cold
+     - none, 22 samples failed (17.6, +140.4, over the 8 that finished)
+     - 18.5 (+153.2, 30 of 30)
+
+At tt the variance ratio is 0.91, against 2.2 for the mirrored layout of the design review
+(Third review, R3.5), so the drawn pairs add no offset that the sampling can resolve. At
+slow_cold 22 extracted samples stopped on a read of q between 0.2 and 0.8 vdd, at levels
+within a few millivolts of their threshold, and signoff gives the row no sigma there. A rerun
+of sample 1 with the core nodes saved shows the cause: the outputs part 1.0 to 1.2 ns after
+the rising edge, at the end of the evaluation phase, so reset reaches only 0.49 V before the
+precharge returns, and q is left at 0.58 V by the keeper. The schematic finished every sample.
+
+The extracted slice is slower than its schematic. The slice_decision bench
+(``signoff sim signoff/aladroop_slice_01.toml slice_decision --corner tt``, same layout) read
+1.119 ns on the extracted slice and 0.911 ns with ``--schematic``, against the row's 1.0 ns.
+Extraction puts about 20 fF of wiring on each output, 18 fF on each latch source and 42 fF on
+each bank drain, of which 14.5 fF couples the two bank drains.
