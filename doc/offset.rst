@@ -529,7 +529,7 @@ The estimate is above the specification's stretch figure of 1 mV.
 Extracted and schematic
 -----------------------
 
-The slice of commit 51ddad0 (latch pairs and cascodes interdigitated, single-finger pairs drawn
+The slice of commit 9ae4eca (latch pairs and cascodes interdigitated, single-finger pairs drawn
 in one direction, end dummies on the pair rows) was measured with the offset bench in both
 views on 2026-12-26: ``signoff sim signoff/aladroop.toml offset --corner CORNER --samples 30``
 on the extracted slice, and the same command with ``--schematic``. Both take signoff's draws,
@@ -549,19 +549,20 @@ mean and the number of samples inside the ±200 mV bracket.
      - 15.6 (+147.1, 30 of 30)
      - 16.3 (+153.0, 30 of 30)
    * - slow_cold
-     - none, 22 samples failed (17.6, +140.4, over the 8 that finished)
+     - 17.6 (+140.4, 8 of 30), no row figure because 22 samples failed
      - 18.5 (+153.2, 30 of 30)
 
 At tt the variance ratio is 0.91, against 2.2 for the mirrored layout of the design review
 (Third review, R3.5), so the drawn pairs add no offset that the sampling can resolve. At
-slow_cold 22 extracted samples stopped on a read of q between 0.2 and 0.8 vdd, at levels
-within a few millivolts of their threshold, and signoff gives the row no sigma there. A rerun
-of sample 1 with the core nodes saved shows the cause: the outputs part 1.0 to 1.2 ns after
-the rising edge, at the end of the evaluation phase, so reset reaches only 0.49 V before the
-precharge returns, and q is left at 0.58 V by the keeper. The schematic finished every sample.
+slow_cold 22 extracted samples stopped on a read of q between 0.2 and 0.8 vdd in a cycle of the
+bisection, and signoff gives the row no sigma there. A rerun of sample 1 with the core nodes
+saved shows the cause: the outputs part 1.0 to 1.2 ns after the rising edge, at the end of the
+evaluation phase, so reset reaches only 0.49 V before the precharge returns, and q is left at
+0.58 V by the keeper. The schematic finished every sample.
 
-The extracted slice is slower than its schematic. The slice_decision bench
-(``signoff sim signoff/aladroop_slice_01.toml slice_decision --corner tt``, same layout) read
-1.119 ns on the extracted slice and 0.911 ns with ``--schematic``, against the row's 1.0 ns.
-Extraction puts about 20 fF of wiring on each output, 18 fF on each latch source and 42 fF on
-each bank drain, of which 14.5 fF couples the two bank drains.
+The extracted slice is slower than its schematic. The slice_decision bench (``signoff sim
+signoff/aladroop_slice_01.toml slice_decision --corner tt``, same layout) read 1.119 ns on the
+extracted slice and 0.911 ns with ``--schematic``, against the row's 1.0 ns. At slow_cold the
+schematic read 1.301 ns, and the extracted slice stopped on a read of q at 0.226 V, as the
+offset samples did. Extraction puts about 20 fF of wiring on each output, 18 fF on each latch
+source and 42 fF on each bank drain, of which 14.5 fF couples the two bank drains.
