@@ -6,7 +6,7 @@
 xmn1 ckb clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xmp1 ckb clk vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
 
-* ck, 15 footers, precharges, equalizers and neutralizers, about 1.7 pF with the wire
+* ck, 15 footers, precharges, equalizers and neutralizers, about 0.9 pF with the wire
 xmn2 ck ckb vss vss sg13_lv_nmos w=32u l=0.13u ng=4
 xmp2 ck ckb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=8
 

@@ -29,6 +29,6 @@ xm3r nr vb bankr vss sg13_lv_nmos w=40u l=0.5u ng=4
 xm6 bankl ckb bankr vss sg13_lv_nmos w=2u l=0.13u
 
 * footer, shared by the element sources of both banks
-* half the study's 20u, because with it and the study's precharge the ramp drew 3.82 mW at tt
-xm7 tail ck vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* the study's 20u, paid for by the smaller neutralizers; it decides 80 ps sooner at slow_cold than 10u
+xm7 tail ck vss vss sg13_lv_nmos w=20u l=0.13u ng=2
 .ends aladroop_core

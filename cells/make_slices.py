@@ -4,7 +4,7 @@
 from pathlib import Path
 
 ELEMENT = "sg13_lv_nmos w=0.3u l=2.3u"
-NEUTRALIZER = "cap_cmim w=3.5u l=3.5u"
+NEUTRALIZER = "cap_cmim w=2.2u l=2.2u"
 DRAWN = 1
 WIRES = [("outl", "5f"), ("outr", "5f"), ("bankl", "6f"), ("bankr", "6f"), ("tail", "8f"), ("q", "3f")]
 
@@ -57,8 +57,8 @@ def slice_text(n):
     lines += [
         "",
         "* neutralizers",
-        "* the footer edge pulls the element sources and bank drains down under every gate, and",
-        "* rail and set have no decoupling of their own, so ck puts most of that charge back",
+        "* the footer edge pulls rail and set down by 78 fC at tt and 27 fC at slow_cold over the",
+        "* 15 slices, where 18 fF put back 147 and 132 fC; 7.6 fF splits the error between the corners",
         f"xcnrail rail ck {NEUTRALIZER}",
         f"xcnset set ck {NEUTRALIZER}",
         "",

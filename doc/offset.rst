@@ -203,19 +203,28 @@ run's netlists.
      - 3.82, over the 3.6 mW of the specification
      - 176
      - stopped in the bisection, q at 0.48 V at a read
-   * - A4, kept (commit b8dca9f, cells 7e1556c8cfe0)
+   * - A4 (commit b8dca9f, cells 7e1556c8cfe0)
      - A3's replica and cascode, footer 10u and precharge 2u
      - 16.31 (30 of 30, mean +152.99)
      - 18.52 (30 of 30, mean +153.23)
      - 3.476
      - 168
      - 1.357 ns
+   * - A5, kept (cells 109206889bb2)
+     - A4 with the footer back at 20u, paid for by neutralizers of 7.6 fF instead of 18 fF
+       (sized from the measured kick, doc "Energy of a slice")
+     - 16.15 (30 of 30, mean +152.46)
+     - 19.23 (30 of 30, mean +153.40)
+     - 3.482
+     - 177
+     - 1.279 ns
 
 Each step of the bank Vds lowered the sigma, from 26.6 mV at 0.18 of the overdrive to
 14.7 mV at 0.42, as the referral of the cascode falls with 2(Vov - Vds)/Vds. A3 is the
-lowest, but its footer and precharge take 3.82 mW, so the design keeps A4, the lowest offset
-that holds 3.6 mW at tt. The footer and precharge of half the width cost 1.6 mV at tt and
-3.5 mV at slow_cold. No attempt meets 8 mV. The element solve below gives 6.2 to 7.0 mV for
+lowest, but its footer and precharge take 3.82 mW. A4 and A5 hold 3.6 mW at tt, and their
+sigmas agree within the ±13 % of a 30-sample figure, so the design keeps A5, which decides
+80 ps sooner at slow_cold. A precharge of half the width costs 1.5 to 4 mV against A3.
+No attempt meets 8 mV. The element solve below gives 6.2 to 7.0 mV for
 the banks alone, so the stack above them would have to add less than about 4 mV in
 quadrature, against the 15 to 17 mV that it still adds at 0.4 of the overdrive. The row
 therefore stays pending with the figure of the extracted slice at its worst corner.
@@ -470,7 +479,7 @@ which the element solve above includes.
      - not summed, two rows undecided
 
 The table comes from ``python3 -m aladroop.referral --corners tt slow_cold --jobs 2`` on
-2026-12-26 with the kept core (commit b8dca9f, cells sha256 ea0b9fcb367d, schematic), whose
+2026-12-26 with the core of attempt A4 (commit b8dca9f, cells sha256 ea0b9fcb367d, schematic), whose
 nominal threshold for the slice alone was +150.93 mV at tt and +149.96 mV at slow_cold. The cascode
 and the latch NMOS set the offset, with 8.7 and 9.3 mV at tt and 12.6 and 11.6 mV at
 slow_cold, while one element now moves the threshold by 0.08 to 0.11 of its step, near the

@@ -106,10 +106,17 @@ thresholds at 1.08 V. The clock is a sixth of the delay.
      - D1 with the latch NMOS and PMOS at 0.13u instead of 0.2u
      - 1329
      - 1251
+   * - D4, kept
+     - clock buffer as before, footer at 20u and neutralizers of 7.6 fF instead of 18 fF,
+       which take 0.37 pF off ck
+     - 1279 (decision bench)
+     -
 
-These attempts ran the same deck (levels of the bench's run, the whole quantizer on the
-schematic) with one cell edited in the run folder's netlist, on 2026-12-26. None comes within
-0.27 ns of the limit: the drive of the footer path is worth about 50 ps and a footer of twice
-the width about 40 ps more, while the common fall of the outputs and the slow regeneration at
-1.08 V take 0.9 ns. The row stays unmet at the slow corners with the figure of the clean-clone
+D1 to D3 ran the same deck (levels of the bench's run, the whole quantizer on the schematic)
+with one cell edited in the run folder's netlist, and D4 the decision bench itself through
+``signoff sim`` on the schematic, all on 2026-12-26. None comes within 0.27 ns of the limit.
+The drive of the footer path is worth about 50 ps and a footer of twice the width about 40
+ps more, while the common fall of the outputs and the slow regeneration at 1.08 V take
+0.9 ns. D1's wider clock buffer drew 3.567 mW at tt, so D4 gets its faster ck from the lighter
+load instead, at 3.482 mW. The row stays unmet at the slow corners with the figure of the clean-clone
 CI run.
