@@ -359,3 +359,88 @@ case below was worked through with the test or run named beside it.
        the transistors at tt and 4.8 and 5.2 mV at slow_hot against 2 mV, after three
        recorded attempts in "Model thresholds at the range ends"; the rows stay unmet.
      - thresholds_fine and thresholds_coarse (model_error_mv)
+
+Third review: offset, memory and kick
+-------------------------------------
+
+The landed dynamic comparator with its bypass, with slice 01 drawn, was read once more, with a
+whole-quantizer run at tt, and its offset was measured again with the project's own offset
+bench on copies of the core. The eight findings led to the core without bypass. Figures in the
+fix column name their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3.1
+     - The offset was set in the stack above the banks. The bank Vds while the outputs
+       parted was 17 to 91 mV, so the cascode (referral above 20), the bypass (16.8) and the
+       latch NMOS (10.8) set a sigma of 79.6 mV at tt and 106 mV at fast_hot (extracted).
+     - high
+     - The bypass is gone, and the replica of the bias block, with two saturated and three
+       triode elements, sets vb so that the cascodes hold the bank drains near 0.4 of the
+       setref overdrive (bank Vds at the decision 177 mV at tt in the ramp). The referral
+       steps now read 6.9 for the cascode and 2.7 for the latch NMOS at tt, and 0.07 to 0.08
+       for one element, so the banks set the decision ("Offset of comparator 1").
+     - offset at every corner, make referral, ramp (bank_vds_mv)
+   * - R3.2
+     - Memory after a full-scale input: -11.5 mV after +200 mV and +62 mV after -200 mV at
+       tt, and the decision bench never judged the cycle after the full-scale cycles.
+     - high
+     - Without the bypass nothing grounds the latch sources while the outputs are still
+       near each other. The decision and slice_decision benches judge every cycle after the
+       full-scale cycles and print memory_mv and the reset residue of comparator 1.
+     - decision, slice_decision (memory_mv, reset_residue_mv)
+   * - R3.3
+     - At fast_hot comparator 1 read 1 at 114 mV from the operating point for as long as
+       the level was held, because the bypass grounded the latch sources while the outputs
+       differed by under 1 mV.
+     - high
+     - The bypass is gone, and every whole-quantizer and slice bench starts from a settled
+       state. The start-up time is in the datasheet.
+     - decision, offset and slice_decision at fast_hot; make start-up
+   * - R3.4
+     - The offset row was called out of reach after attempts that did not act on the bank
+       Vds, on the schematic, with a best figure that was not the row's worst corner.
+     - high
+     - Five recorded attempts on the bank Vds, each with the offset sweep at tt and
+       slow_cold, its power and its decision time ("Offset of comparator 1", Attempts). The
+       row stays pending with the extracted slice's figure at its worst corner.
+     - offset on the extracted slice at every corner; signoff/pending
+   * - R3.5
+     - The extracted slice read 79.6 mV against 53.2 mV for the schematic, and the core
+       pairs were drawn mirrored side by side, the bypass fingers in opposite directions.
+     - medium
+     - Slice 01 is drawn again for the kept core: interdigitated pairs with equal
+       source-drain directions, mirrored halves with left and right swapped, dummies at the
+       ends of the pair rows. DRC and LVS are clean and the layout fault is still caught.
+     - LVS, rules, offset on the extracted slice ("Extracted and schematic")
+   * - R3.6
+     - The 18 fF neutralizers kicked rail and set as hard as the elements did, and the input
+       and reference lines differed by 26 to 55 mV during integration.
+     - high
+     - The kick was measured per line with and without the neutralizers (-78 fC at tt and
+       -27 fC at slow_cold on rail without them, +69 and +105 fC with them), and the
+       neutralizers are now 7.6 fF, which splits the error between the corners and takes
+       0.37 pF off ck. The element sources still swing 0.24 to 0.36 V at the edge, which is
+       the source that remains (signoff/pending).
+     - thresholds_fine and thresholds_coarse (line_difference_mv at every corner)
+   * - R3.7
+     - The encoder's SDC gave therm 1.0 ns of input delay against a decision time of 1.37 to
+       1.43 ns at the slow corners.
+     - medium
+     - The input delay is 1.6 ns, the slow-corner decision time at 12 mV with about 0.2 ns
+       for smaller overdrives. The flow rerun gave 0.305 ns of setup slack at the slow corner
+       (``make flow``, 2026-12-26).
+     - flow (setup_slack_slow_ns)
+   * - R3.8
+     - The ramp counted distinct codes without checking their order or single-cycle
+       sparkles.
+     - low
+     - The ramp prints nonmonotonic_steps and sparkles as figures.
+     - ramp at every corner

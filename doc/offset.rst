@@ -375,123 +375,121 @@ which the element solve above includes.
    * - latch NMOS (xm4l)
      - 2
      - 2.33
-     - +2.82
-     - 9.29
-     - +3.52
-     - 11.60
+     - +2.73
+     - 9.01
+     - +3.66
+     - 12.07
    * - latch PMOS (xm5l)
      - 2
      - 1.42
      - -1.17
      - 2.35
-     - -0.88
-     - 1.77
+     - -0.92
+     - 1.85
    * - cascode (xm3l)
      - 2
      - 0.87
-     - +7.08
-     - 8.74
-     - +10.23
-     - 12.62
+     - +6.87
+     - 8.47
+     - +10.12
+     - 12.48
    * - reset switch (xm6)
      - 1
      - 7.65
-     - +0.00
+     - -0.00
      - 0.00
      - +0.00
      - 0.00
    * - equalizer below the latch (xmeq)
      - 1
      - 6.10
+     - -0.00
+     - 0.00
      - +0.00
      - 0.00
-     - q undecided at a read
-     - 
    * - output equalizer (xmeo)
      - 1
      - 6.10
-     - +0.00
+     - -0.00
      - 0.00
-     - -0.06
-     - 0.39
+     - -0.01
+     - 0.06
    * - precharge PMOS (xmpl)
      - 2
      - 4.31
-     - -0.12
-     - 0.72
-     - -0.37
-     - 2.26
+     - -0.14
+     - 0.86
+     - -0.55
+     - 3.34
    * - output inverter NMOS (xmsn)
      - 2
      - 10.82
-     - -0.01
-     - 0.15
-     - q undecided at a read
-     - 
+     - -0.00
+     - 0.07
+     - -0.00
+     - 0.07
    * - element, left on rail (xmil00)
      - 14
      - 4.70
-     - +0.08
-     - 1.46
-     - +0.11
-     - 1.89
+     - +0.07
+     - 1.20
+     - +0.03
+     - 0.60
    * - element, left on refn (xmrl13)
      - 1
      - 4.70
-     - +0.09
-     - 0.41
-     - +0.11
-     - 0.53
+     - +0.08
+     - 0.37
+     - +0.04
+     - 0.18
    * - element, left on setref (xmrl00)
      - 13
      - 4.70
-     - +0.09
-     - 1.49
-     - +0.11
-     - 1.90
+     - +0.08
+     - 1.32
+     - +0.04
+     - 0.66
    * - element, right on refp (xmrr00)
      - 11
      - 4.70
-     - -0.08
-     - 1.22
-     - -0.11
-     - 1.67
+     - -0.07
+     - 1.14
+     - -0.03
+     - 0.53
    * - element, right on set (xmir00)
      - 14
      - 4.70
-     - -0.09
-     - 1.54
-     - -0.11
-     - 1.97
+     - -0.08
+     - 1.46
+     - -0.04
+     - 0.69
    * - element, right on setref (xmrr11)
      - 3
      - 4.70
-     - -0.09
-     - 0.71
-     - -0.11
-     - 0.91
+     - -0.08
+     - 0.68
+     - -0.04
+     - 0.32
    * - root sum of the shares
      - 
      - 
      - 
-     - 13.32
+     - 12.90
      - 
-     - not summed, two rows undecided
+     - 17.83
 
 The table comes from ``python3 -m aladroop.referral --corners tt slow_cold --jobs 2`` on
-2026-12-26 with the core of attempt A4 (commit b8dca9f, cells sha256 ea0b9fcb367d, schematic), whose
-nominal threshold for the slice alone was +150.93 mV at tt and +149.96 mV at slow_cold. The cascode
-and the latch NMOS set the offset, with 8.7 and 9.3 mV at tt and 12.6 and 11.6 mV at
-slow_cold, while one element now moves the threshold by 0.08 to 0.11 of its step, near the
-1/14 that one of the fourteen elements on the rail would give if the banks alone set the
-decision. In the core with the bypass an element moved it by 0.00 to 0.04, and the cascode
-by over 20 and the latch NMOS by 10.8 times their step. The
-root sum at tt, 13.3 mV, is below the 16.3 mV of the sweep by about the current-factor terms
-that it leaves out. To bring both shares to about 5 mV, the cascode and the latch NMOS would
-need three to four times their gate area, which the power and decision-time rows do not
-leave. At slow_cold the bisection of two stepped devices read q between levels at a read near
-the threshold (0.83 V and 0.43 V at 2.4 ns after the edge), the slow regeneration of that
-corner at under 0.1 mV of input, and those rows give no referral.
+2026-12-26 with the kept core (commit 7858aed, cells sha256 ecec0ca1954b, schematic), whose nominal
+threshold for the slice alone was +150.15 mV at tt and +149.13 mV at slow_cold. The cascode and
+the latch NMOS set the offset, with 8.5 and 9.0 mV at tt and 12.5 and 12.1 mV at slow_cold.
+One element moves the threshold by 0.07 to 0.08 of its step at tt, about the 1/14 that one
+of the fourteen elements on the rail would give if the banks alone set the decision, and by
+0.03 to 0.04 at slow_cold, where the stack above the banks takes a larger part. In the core
+with the bypass an element moved it by 0.00 to 0.04, and the cascode by over 20 and the
+latch NMOS by 10.8 times their step. The root sums, 12.9 and 17.8 mV, lie near the sweep's
+16.2 and 19.2 mV less the current-factor terms that they leave out. To bring both shares
+to about 5 mV, the cascode and the latch NMOS would need three to four times their gate
+area, which the power and decision-time rows do not leave.
 
 Noise
 -----
