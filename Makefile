@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/aladroop.toml
 SLICE := signoff/aladroop_slice_01.toml
 
-.PHONY: all setup netlists layout picture tables ramp thresholds bias elements referral crossings plots encoder flow datasheet extract curves-decision curves-power test pytest signoff clean
+.PHONY: all setup netlists layout picture tables ramp thresholds bias elements referral crossings plots encoder flow datasheet extract curves-decision curves-power energy test pytest signoff clean
 
 all: netlists
 
@@ -68,6 +68,13 @@ curves-decision: extract
 
 curves-power: extract
 	$(PYTHON) -m aladroop.sweeps power
+
+# node energy of slice 01, clock loads and footer-edge kick, recorded in doc/energy.rst and doc/curves/kick.md;
+# the ramp runs with slice 01 from its schematic, so the configuration drops the drawn cell
+energy: setup netlists
+	sed '14,19d' $(CONFIG) > signoff/schematic.toml
+	signoff sim signoff/schematic.toml ramp --corner tt --out build/ramp_tt
+	$(PYTHON) -m aladroop.energy --ramp build/ramp_tt
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests; status=$$?; if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
