@@ -17,7 +17,7 @@ from . import kit
 from . import slice as bench_cells
 from .crossings import netlist_stamp
 from .levels import InvalidLevel, bit
-from .quantizer import FIRST_EDGE, OUTPUTS, PERIOD, SAMPLE_DELAY, VSET, clock, edge, sources
+from .quantizer import OUTPUTS, PERIOD, SAMPLE_DELAY, VSET, clock, edge, sources
 from .spice import SimulationError, read_wrdata, run, scan_log
 from .waves import crossing
 
@@ -29,7 +29,6 @@ RAMP = ROOT / "build" / "ramp_tt"
 
 SLICE = "aladroop_slice_01"
 CLOCKS = ("ck", "ckb")
-SUPPLIES = ("vdd", "vss")
 LINES = ("rail", "set", "setref", "refp", "refn")
 CAPACITOR = "cap_cmim"
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
@@ -37,7 +36,6 @@ MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 # rail - set, fine range, halfway between the thresholds of comparators 7 and 6
 LEVEL = 0.012
 CODE = 8
-SETTLE = 12
 MEASURED = 6
 KICK_SETTLE = 8
 KICK_MEASURED = 4
@@ -830,6 +828,9 @@ def kick_run(texts, cells, corner, neutralizers, vb):
     if abs(kick.vb_drift) > 2 * VB_DRIFT:
         raise EnergyError(f"{corner}: vb drifts {1e3 * kick.vb_drift:+.2f} mV over the measured cycles")
 
+    if not neutralizers:
+        return kick
+
     model, params, width, length = footer(cells)
     run_plain(threshold_deck(header, model, params, kick.tail_before, vdd), folder, "threshold")
     gate, waves = read_wrdata(folder / "threshold.dat", ["i(vd)"])
@@ -936,7 +937,7 @@ def fmt(value, digits=1):
     return f"{0.0 if round(value, digits) == 0 else value:.{digits}f}"
 
 
-def rst_table(header, rows, widths=None):
+def rst_table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")

@@ -151,6 +151,7 @@ slice 01, runs pytest, prints the open items and runs the sign-off of both confi
 | make flow | the encoder through OpenROAD-flow-scripts, slow and fast corners | about 1 minute on two cores |
 | make curves-decision | decision time of slice 01 alone against overdrive at tt and slow_cold | about 1 minute on two cores |
 | make curves-power | power of the whole quantizer against supply at tt | about 8 minutes on two cores |
+| make energy | the ramp at tt with slice 01 from its schematic, then slice 01's energy node by node, the clock loads and the kick of the footer edge at tt and slow_cold (doc/energy.rst, doc/curves/kick.md) | about 15 minutes on two cores |
 
 The sign-off command, `signoff`, is a tool that this project needs and does not contain. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
