@@ -1015,14 +1015,14 @@ def energy_doc(found, ramp_mw, stamp, command):
     ]
     power_rows = []
     for text, block in parts:
-        power_rows.append([text, fmt(1e15 * settled[block]), f"{mw(settled[block]):.3f}",
-                           fmt(1e15 * as_ramp[block]), f"{mw(as_ramp[block]):.3f}"])
+        power_rows.append([text, fmt(1e15 * settled[block]), fmt(mw(settled[block]), 3),
+                           fmt(1e15 * as_ramp[block]), fmt(mw(as_ramp[block]), 3)])
     power_rows.append(["15 slices and the shared blocks, from slice 01",
-                       fmt(1e15 * total(settled, 15)), f"{mw(total(settled, 15)):.3f}",
-                       fmt(1e15 * total(as_ramp, 15)), f"{mw(total(as_ramp, 15)):.3f}"])
+                       fmt(1e15 * total(settled, 15)), fmt(mw(total(settled, 15)), 3),
+                       fmt(1e15 * total(as_ramp, 15)), fmt(mw(total(as_ramp, 15)), 3)])
     power_rows.append(["the bench's own total (slice 01, the two lumped slices and the shared blocks)",
-                       fmt(1e15 * bench_total(settled)), f"{mw(bench_total(settled)):.3f}",
-                       fmt(1e15 * bench_total(as_ramp)), f"{mw(bench_total(as_ramp)):.3f}"])
+                       fmt(1e15 * bench_total(settled)), fmt(mw(bench_total(settled)), 3),
+                       fmt(1e15 * bench_total(as_ramp)), fmt(mw(bench_total(as_ramp)), 3)])
     power_rows.append(["ramp bench, power_mw", "", "", fmt(ramp_mw * 1e-3 * PERIOD * 1e15), f"{ramp_mw:.3f}"])
     lines += rst_table(["part", "settled, energy a cycle (fJ)", "settled (mW)",
                         "from the operating point (fJ)", "from the operating point (mW)"], power_rows)
