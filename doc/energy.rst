@@ -153,7 +153,7 @@ second column starts from the operating point and averages the same edges as the
      - 0.0
      - 0.000
      - 0.0
-     - -0.000
+     - 0.000
    * - 15 slices and the shared blocks, from slice 01
      - 9312.8
      - 3.725
@@ -180,7 +180,7 @@ at the end of the run from the operating point, and the ramp bench does not reac
 Run
 ---
 
-The figures were made by ``make energy`` on 2026-12-26, commit d4bab96 as committed, cells sha256 ea0b9fcb367d, on the schematic at tt (1.2 V, 27 C).
+The figures were made by ``make energy`` on 2026-12-26, commit 1997856 as committed, cells sha256 ea0b9fcb367d, on the schematic at tt (1.2 V, 27 C).
 The bench is comparator 1 alone in the top level's input and reference networks, with the 14
 other slices lumped into two, in the fine range with rail - set held at +12 mV (code 8),
 so that slice 01 decides 0 in every cycle. vb settles slowly, so each run started it from

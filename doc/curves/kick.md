@@ -1,6 +1,6 @@
 # Clock loads and the kick of the footer edge
 
-`make energy` wrote this file on 2026-12-26, commit d4bab96 as committed, cells sha256 ea0b9fcb367d. Every figure is from the schematic.
+`make energy` wrote this file on 2026-12-26, commit 1997856 as committed, cells sha256 ea0b9fcb367d. Every figure is from the schematic.
 
 ## Loads of ck and ckb
 
