@@ -72,8 +72,7 @@ curves-power: extract
 # node energy of slice 01, clock loads and footer-edge kick, recorded in doc/energy.rst and doc/curves/kick.md;
 # the ramp runs with slice 01 from its schematic, so the configuration drops the drawn cell
 energy: setup netlists
-	sed '14,19d' $(CONFIG) > signoff/schematic.toml
-	signoff sim signoff/schematic.toml ramp --corner tt --out build/ramp_tt
+	signoff sim $(CONFIG) ramp --corner tt --schematic --out build/ramp_tt
 	$(PYTHON) -m aladroop.energy --ramp build/ramp_tt
 
 pytest: setup

@@ -848,7 +848,7 @@ def ramp_power(folder):
     folder = Path(folder)
     post = folder / "spec" / "ramp" / "tt" / "post.log"
     if not post.is_file():
-        raise EnergyError(f"{post} is missing: run signoff sim signoff/schematic.toml ramp --corner tt --out {folder}")
+        raise EnergyError(f"{post} is missing: run signoff sim signoff/aladroop.toml ramp --corner tt --schematic --out {folder}")
     if not (folder / "netlists" / f"{SLICE}.schematic.spice").is_file():
         raise EnergyError(f"{folder} did not simulate slice 01 from its schematic")
     values = re.findall(r"^power_mw = (\S+)$", post.read_text(), flags=re.M)
@@ -1058,7 +1058,7 @@ def energy_doc(found, ramp_mw, stamp, command):
         f"of that run. The run from the operating point ended at {found['rounds'][0][1]:.4f} V after "
         f"{RAMP_CYCLES} cycles, still rising {1e3 * found['rounds'][0][2]:.2f} mV",
         f"in {VB_SPACING} cycles. The ramp bench's figure comes from "
-        "``signoff sim signoff/schematic.toml ramp --corner tt --out build/ramp_tt``,",
+        "``signoff sim signoff/aladroop.toml ramp --corner tt --schematic --out build/ramp_tt``,",
         "with the configuration written by ``sed '14,19d' signoff/aladroop.toml``, which simulates slice 01",
         "from its schematic.",
         "",
