@@ -1059,8 +1059,7 @@ def energy_doc(found, ramp_mw, stamp, command):
         f"{RAMP_CYCLES} cycles, still rising {1e3 * found['rounds'][0][2]:.2f} mV",
         f"in {VB_SPACING} cycles. The ramp bench's figure comes from "
         "``signoff sim signoff/aladroop.toml ramp --corner tt --schematic --out build/ramp_tt``,",
-        "with the configuration written by ``sed '14,19d' signoff/aladroop.toml``, which simulates slice 01",
-        "from its schematic.",
+        "which simulates slice 01 from its schematic.",
         "",
     ]
     return "\n".join(lines), ratio

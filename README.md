@@ -15,10 +15,10 @@ selects a fine range of 24 mV steps (±192 mV) or a coarse range of 32 mV steps 
                   11 pF                              │
  vrefp_f ─┐  ┌────────┐ rppd 500 ─┬────── refp ──────┼── 15 x aladroop_slice_NN ──> therm[14:0]
  vrefp_c ─┤  │ refsel │           2 pF               │   (banks, footer, cascodes, latch,
- vrefn_f ─┤  │  (TG)  │ rppd 500 ─┬────── refn ──────┤    precharge, reset switch, bypass,
+ vrefn_f ─┤  │  (TG)  │ rppd 500 ─┬────── refn ──────┤    precharge, reset switch,
  vrefn_c ─┘  └────────┘           2 pF               │    neutralizers, output latch)
  range ────────┘                                     │
- clk ─── clkbuf ─── ck, ckb, ckd ────────────────────┤
+ clk ─── clkbuf ─── ck, ckb ─────────────────────────┤
  aladroop_bias (replica on setref) ─── vb ───────────┘
 ```
 
@@ -107,26 +107,23 @@ until the next decision.
 While clk is low no path to vss is on. The latch outputs are precharged to vdd and shorted by
 a PMOS equalizer, the nodes below the latch NMOS are equalized by another PMOS, and the NMOS
 reset switch joins the two bank drains. The footer under the element sources is off, so the
-sources float up to the bank drains, which the cascodes hold near vb minus a threshold. That
-recharge runs through the latch NMOS and cascodes and is not finished at the next rising edge
-(1.7 to 2.3 mA in the last 0.5 ns of the low phase), which is the likely seat of the memory
-after a full-scale decision in the design review.
+sources float up to the bank drains, which the cascodes hold near vb minus a threshold.
 
-On the rising edge ck closes the footer and opens the precharge. Each bank draws current
-through its cascode and latch NMOS, and the outputs fall at rates set by the two banks. About
-0.1 ns later ckd closes the bypass, which grounds the latch NMOS sources, so that the latch
-regenerates with full gate drive. The latch outputs drive two small inverters, whose outputs
-pull q up or down, and a weak keeper holds q through the next reset phase. ckd falls with
-the undelayed falling edge in the same stage as ck, so the bypass and the precharge overlap by
-80 to 120 ps, a few fC a cycle.
+On the rising edge ckb opens the reset switch and, one stage later, ck closes the footer and
+opens the precharge. Each bank draws current through its cascode and latch NMOS, and the
+outputs fall together at rates set by the two banks until the latch PMOS engage and the latch
+regenerates. The latch outputs drive two small inverters, whose outputs pull q up or down,
+and a weak keeper holds q through the next reset phase. There is no switch that grounds the
+latch NMOS sources, so the bank drains keep their Vds while the decision forms, which is what
+the offset depends on (see "Offset of comparator 1").
 
-aladroop_bias sets vb from a replica of a bank and its cascode on setref, with two saturated
-elements feeding six in triode, so the banks sit near 0.2 of the setref overdrive at every
-corner. vb carries 10 pF of cap_cmim, which the replica charges slowly from power-up, so the
-quantizer needs 0.49 to 0.85 us after the supply settles before vb holds within 2 mV (`make bias`,
-see "Start-up of the replica bias" in doc/notes). The footer edge kicks every gate line, and a
-neutralizer from each of rail and set to ck in every slice puts most of that charge back,
-because those two lines have no decoupling of their own.
+aladroop_bias sets vb from a replica of a bank and its cascode on setref, whose saturated
+elements feed a bank of elements in triode, so that the bank drains sit at a set fraction of
+the setref overdrive. vb carries 10 pF of cap_cmim. The cascode gates draw charge from vb on
+every rising edge, and the clocked vb settles some tens of millivolts above its operating
+point over about a hundred cycles, so every bench starts vb from a settled level. The footer
+edge kicks every gate line, and a neutralizer from each of rail and set to ck in every slice
+puts part of that charge back, because those two lines have no decoupling of their own.
 
 ## Set-up and use
 
