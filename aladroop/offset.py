@@ -51,15 +51,18 @@ def sweep(name, samples, center, half_width, rounds, jobs, commit=None):
                            half_width=half_width, rounds=rounds).threshold, None
         except BracketError as error:
             return None, str(error)
+        except InvalidLevel as error:
+            return None, f"sample {seed} at {name}: q undecided at a read, {error}"
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, range(1, samples + 1)))
     inside = np.array([value for value, _ in results if value is not None])
     for seed, (value, error) in enumerate(results, 1):
         print(f"sample {seed}: " + (f"{1e3 * value:+.3f} mV" if error is None else error), file=sys.stderr)
+    undecided = sum(1 for _, error in results if error and "undecided" in error)
     print(f"{name}: {len(inside)} of {samples} inside {1e3 * (center - half_width):+.1f} to "
           f"{1e3 * (center + half_width):+.1f} mV ({1e3 * resolution(rounds, half_width):.3f} mV resolution, "
-          f"cells sha256 {stamp})")
+          f"cells sha256 {stamp}), {undecided} undecided at a read")
     if len(inside) > 1:
         print(f"{name}: mean {1e3 * inside.mean():+.2f} mV, sigma {1e3 * inside.std(ddof=1):.2f} mV, "
               f"range {1e3 * inside.min():+.2f} to {1e3 * inside.max():+.2f} mV")
