@@ -166,9 +166,10 @@ the bank Vds while the decision forms through the replica of the bias block, who
 elements in triode sets vb so that the cascodes hold the bank drains at a chosen fraction of
 the setref overdrive. Each was run with ``python3 -m aladroop.offset --sweep CORNER`` over
 seeds 1 to 30 on the schematic (±200 mV bracket, 0.39 mV), its power with ``signoff sim`` of
-the ramp at tt on the schematic, and its decision time with the decision bench at slow_cold
-on the schematic, all on 2026-12-26. The cells' sha256 stamp that the sweep prints names each
-run's netlists.
+the ramp at tt on the schematic from the operating point and, from A4 on, with ``make
+energy`` once vb had settled ("Energy of a slice"), and its decision time with the decision
+bench at slow_cold on the schematic, all on 2026-12-26. The cells' sha256 stamp that the
+sweep prints names each run's netlists.
 
 .. list-table::
    :header-rows: 1
@@ -177,15 +178,17 @@ run's netlists.
      - change
      - sigma, tt (mV)
      - sigma, slow_cold (mV)
-     - power, tt (mW)
+     - power, tt, from the operating point (mW)
+     - power, tt, settled (mW)
      - bank Vds at the decision, tt (mV)
      - decision at slow_cold
    * - A1 (cells ec37c1c6580d)
      - replica of 2 saturated and 6 triode elements, cascode 8.57u/0.5u, banks near 0.18 of
-       the overdrive
+       the overdrive at the operating point
      - 26.62 (30 of 30, mean +148.86)
      - stopped, q undecided at 0.54 V at a read
      - not measured: comparator 1 did not decide at 86.25 ns in the ramp
+     - not run
      -
      -
    * - A2 (cells 90cef2942c43)
@@ -193,6 +196,7 @@ run's netlists.
      - 17.38 (30 of 30, mean +150.26)
      - stopped, q undecided at 0.837 V at a read
      - 3.381
+     - not run
      - 123
      -
    * - A3 (cells eaf7090393be)
@@ -200,7 +204,8 @@ run's netlists.
        study
      - 14.68 (30 of 30, mean +151.80)
      - 15.05 (30 of 30, mean +151.33)
-     - 3.82, over the 3.6 mW of the specification
+     - 3.82
+     - not run
      - 176
      - stopped in the bisection, q at 0.48 V at a read
    * - A4 (commit b8dca9f, cells 7e1556c8cfe0)
@@ -208,26 +213,49 @@ run's netlists.
      - 16.31 (30 of 30, mean +152.99)
      - 18.52 (30 of 30, mean +153.23)
      - 3.476
+     - 3.817
      - 168
      - 1.357 ns
-   * - A5, kept (cells 109206889bb2)
+   * - A5 (commit 7858aed, cells 109206889bb2)
      - A4 with the footer back at 20u, paid for by neutralizers of 7.6 fF instead of 18 fF
-       (sized from the measured kick, doc "Energy of a slice")
+       (sized from the measured kick, "Energy of a slice")
      - 16.15 (30 of 30, mean +152.46)
      - 19.23 (30 of 30, mean +153.40)
      - 3.482
+     - 3.828
      - 177
      - 1.279 ns
+   * - A6 (cells 197ec6b73401)
+     - A5 with A2's replica, 2 : 4 and cascode 5.71u
+     - 18.24 (30 of 30, mean +150.46)
+     - stopped, q undecided at 0.678 V at a read
+     - 3.072
+     - 3.379
+     - 126
+     - not run
+   * - A7, kept (commit b257916; cells 7ee593a7ff73 at tt and 21ce5e3c239e at slow_cold, the
+       same devices before and after the bias comments were reworded)
+     - A5 with a replica of 2 : 4 and the cascode of 4.29u
+     - 17.25 (30 of 30, mean +150.62)
+     - 17.62 (28 of 30, mean +149.63; samples 25 and 28 undecided at a read)
+     - 3.184
+     - 3.495
+     - 139
+     - in the CI run
 
-Each step of the bank Vds lowered the sigma, from 26.6 mV at 0.18 of the overdrive to
-14.7 mV at 0.42, as the referral of the cascode falls with 2(Vov - Vds)/Vds. A3 is the
-lowest, but its footer and precharge take 3.82 mW. A4 and A5 hold 3.6 mW at tt, and their
-sigmas agree within the ±13 % of a 30-sample figure, so the design keeps A5, which decides
-80 ps sooner at slow_cold. A precharge of half the width costs 1.5 to 4 mV against A3.
-No attempt meets 8 mV. The element solve below gives 6.2 to 7.0 mV for
+A3 to A5 put the banks near 0.4 of the overdrive at the operating point, and the sigma fell
+from 26.6 mV at 0.18 to 14.7 mV at 0.42, as the referral of the cascode falls with
+2(Vov - Vds)/Vds. The ramp from the operating point read 3.48 mW for A4 and A5, but vb settles
+over about a hundred cycles some 60 mV above its operating point, and settled they draw 3.82
+and 3.83 mW, above the 3.6 mW of the specification. A6 and A7 lower the replica's level, and
+A7, at 3.50 mW settled, is the lowest offset that holds the power row, so the design keeps
+it. A3 is the lowest of all, but its footer and precharge took 3.82 mW even from the
+operating point. No attempt meets 8 mV. The element solve below gives 6.2 to 7.0 mV for
 the banks alone, so the stack above them would have to add less than about 4 mV in
-quadrature, against the 15 to 17 mV that it still adds at 0.4 of the overdrive. The row
-therefore stays pending with the figure of the extracted slice at its worst corner.
+quadrature, against the 15 to 17 mV that it still adds. The offset bench draws vb from the
+replica with the other slices as static gate loads, so it runs near the operating point's vb
+and not at the settled one (design review, finding V3). The row stays pending with the
+figure of the extracted slice at its worst corner.
 
 Element
 -------
