@@ -382,11 +382,13 @@ fix column name their runs.
        parted was 17 to 91 mV, so the cascode (referral above 20), the bypass (16.8) and the
        latch NMOS (10.8) set a sigma of 79.6 mV at tt and 106 mV at fast_hot (extracted).
      - high
-     - The bypass is gone, and the replica of the bias block, with two saturated and three
-       triode elements, sets vb so that the cascodes hold the bank drains near 0.4 of the
-       setref overdrive (bank Vds at the decision 177 mV at tt in the ramp). The referral
-       steps now read 6.9 for the cascode and 2.7 for the latch NMOS at tt, and 0.07 to 0.08
-       for one element, so the banks set the decision ("Offset of comparator 1").
+     - The bypass is gone, and the replica of the bias block sets vb for the bank drains.
+       Seven attempts on the bank Vds are recorded in "Offset of comparator 1"; the kept one,
+       A7, has two saturated and four triode elements in the replica, set for the power of
+       the settled quantizer, and reads 17.3 and 17.6 mV at tt and slow_cold on the
+       schematic. The referral steps of the kept core read 10.1 for the cascode and
+       2.8 for the latch NMOS at tt, and 0.07 to 0.09 for one element, so the banks take a
+       large part in the decision.
      - offset at every corner, make referral, ramp (bank_vds_mv)
    * - R3.2
      - Memory after a full-scale input: -11.5 mV after +200 mV and +62 mV after -200 mV at
@@ -444,3 +446,100 @@ fix column name their runs.
      - low
      - The ramp prints nonmonotonic_steps and sparkles as figures.
      - ramp at every corner
+
+Review of the kept core
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the landing one reviewer of the project's own read the core of attempt A5 (commit
+5be4285) and its benches, with whole-quantizer and slice-alone runs on the schematic at tt,
+slow_cold and fast_hot, and found the following. The reviewer's runs lie outside the
+repository, and their figures are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - At slow_cold nl and nr reach only 0.46 to 0.49 V by the end of the low phase, where
+       the PMOS equalizer below the latch hardly conducts, and in a bench with the other
+       slices lumped the two sides differ by up to ±5 mV (nl, nr) and ±8 mV (outputs) with
+       the sign of the last decision, about -6 mV of threshold after -200 mV.
+     - high
+     - An NMOS on ckb beside the PMOS equalizer was tried in the decision bench's deck at
+       slow_cold and left 0.6 to 1.6 mV between the sides against 0.01 to 0.24 mV without it
+       (schematic, 2026-12-26), so it was not kept. Open, listed in signoff/pending.
+     - decision and slice_decision (memory_mv, reset_residue_mv)
+   * - V2
+     - vb falls 65 to 70 mV through the high phase before the outputs part, and the clocked
+       vb settles 55 to 62 mV above the operating point, so the edge charge of the cascode
+       gates sets vb rather than the replica. The bank Vds near the threshold is 55 mV at
+       slow_cold and 136 mV at tt.
+     - high
+     - The replica is set for the settled level that the power row allows (attempt A7). A
+       driver of low impedance for vb is not built; open, listed in signoff/pending.
+     - make energy (vb settled), ramp (bank_vds_mv)
+   * - V3
+     - The offset and slice_decision benches load vb with static gates of the other slices,
+       so they run near the operating point's vb, without the dip and the settled shift of
+       the quantizer.
+     - medium
+     - Open, listed in signoff/pending. The attempts table of "Offset of comparator 1" says
+       which vb its figures were taken at.
+     - offset, slice_decision
+   * - V4
+     - Every bench started from the operating point, so the power row passed at 3.48 mW on an
+       unsettled vb against 3.82 mW settled.
+     - high
+     - Every bench now starts vb from a settled level, and the power of each attempt from A4
+       on is given settled.
+     - ramp (power), make energy
+   * - V5
+     - The decision bench skipped the full-scale and settling cycles and a first step without
+       a transition, and neither bench printed the memory or the reset residue.
+     - high
+     - Both benches judge every cycle after the lead and print memory_mv and
+       reset_residue_mv.
+     - decision, slice_decision
+   * - V6
+     - The decision time is 1.0077 ns at fast_hot at 12 mV on the schematic.
+     - high
+     - Listed in signoff/pending with the CI figure; attempts in "Slow regeneration at
+       slow_cold".
+     - decision at fast_hot
+   * - V7
+     - At slow_cold a decision can still be forming when ck falls, and the keeper of the
+       output latch (0.15u/0.5u) has too little loop gain to take q to a rail, so q can reach
+       the encoder between levels (22 of 30 extracted offset samples).
+     - medium
+     - Open, listed in signoff/pending: an output latch that regenerates on its own, or a
+       longer evaluation phase from the clock buffer.
+     - offset and slice_decision at slow_cold on the extracted slice
+   * - V8
+     - The replica cascode is one 4.29u finger against the slice cascode's 10 um fingers,
+       which carry 12 to 33 % more current per um at the same bias.
+     - low
+     - The comment gives the width's reason; the finger-width ratio is not corrected, because
+       the settled vb is set by the edge charge more than by the replica (V2). Open, listed.
+     - make energy (vb), ramp (bank_vds_mv)
+   * - V9
+     - The ramp's bank_vds_mv averages every decision (177 mV at tt) while the bank Vds near
+       the threshold is 136 mV.
+     - medium
+     - The design review and the attempts table call it the average. Open, listed.
+     - ramp
+   * - V10
+     - The pending list and several documents gave figures of the core with the bypass.
+     - medium
+     - Rewritten from the runs of this landing, each named.
+     - signoff/pending at each landing
+   * - V11
+     - The offset bench does not judge the value of each trial's lead-in cycle.
+     - low
+     - None: a one-cycle lead-in is not settled and decides the rail's direction of travel as
+       much as its level ("Offset bench"), so its value is printed and not judged.
+     - offset

@@ -26,48 +26,48 @@ and the energy is the capacitance times the swing times vdd.
      - energy (fJ)
      - drawn from
    * - outl, latch output
-     - 58.3
-     - 0.449
-     - 31.4
+     - 57.8
+     - 0.480
+     - 33.3
      - slice supply
    * - outr, latch output
-     - 58.2
-     - 1.120
-     - 78.2
+     - 57.8
+     - 1.123
+     - 77.8
      - slice supply
    * - nl, below the latch NMOS
-     - 41.9
-     - 0.748
-     - 37.6
+     - 41.3
+     - 0.738
+     - 36.6
      - slice supply
    * - nr, below the latch NMOS
-     - 42.0
-     - 0.709
-     - 35.7
+     - 41.3
+     - 0.700
+     - 34.7
      - slice supply
    * - bankl, bank drain
-     - 152.3
-     - 0.454
-     - 83.0
+     - 151.2
+     - 0.341
+     - 61.9
      - slice supply
    * - bankr, bank drain
-     - 155.0
-     - 0.426
-     - 79.2
+     - 153.1
+     - 0.318
+     - 58.4
      - slice supply
    * - tail, element sources
-     - 191.8
-     - 0.475
-     - 109.4
+     - 200.5
+     - 0.382
+     - 92.0
      - slice supply
    * - set, output inverter
      - 3.9
-     - 0.008
+     - 0.009
      - 0.0
      - slice supply
    * - reset, output inverter
      - 3.0
-     - 1.212
+     - 1.215
      - 4.3
      - slice supply
    * - setb, driver gate
@@ -86,33 +86,33 @@ and the energy is the capacitance times the swing times vdd.
      - 0.0
      - slice supply
    * - gates on ck (equalizer below the latch, output equalizer, footers, neutralizers, precharge PMOS)
-     - 58.5
+     - 46.6
      - 1.239
-     - 86.9
+     - 69.2
      - clock buffer
    * - gates on ckb (reset switches)
-     - 3.8
+     - 3.9
      - 1.258
-     - 5.8
+     - 5.9
      - clock buffer
    * - sum of the nodes on the slice supply
      - 
      - 
-     - 459.7
+     - 399.7
      - slice supply
    * - slice supply, measured through its own source
      - 
      - 
-     - 481.1
+     - 438.5
      - slice supply
    * - sum of the slice's gates on ck and ckb
      - 
      - 
-     - 92.7
+     - 75.1
      - clock buffer
 
-The nodes explain 96 % of the charge that the slice's own supply source carried.
-The largest are tail, bankl, bankr. The sum is an estimate, because a capacitance taken at the reset level
+The nodes explain 91 % of the charge that the slice's own supply source carried.
+The largest are tail, outr, bankl. The sum is an estimate, because a capacitance taken at the reset level
 changes over a swing of several hundred millivolts, and because coupling between two nodes that move
 together is counted at both. The latch and the output inverters also carry some current straight
 from vdd to vss while they switch, which no node's swing shows.
@@ -135,19 +135,19 @@ second column starts from the operating point and averages the same edges as the
      - from the operating point (fJ)
      - from the operating point (mW)
    * - slice 01
-     - 481.1
-     - 0.192
-     - 434.8
-     - 0.174
+     - 438.5
+     - 0.175
+     - 398.9
+     - 0.160
    * - clock buffer, with the clock loads of 15 slices
-     - 1972.7
-     - 0.789
-     - 1958.1
-     - 0.783
+     - 1789.0
+     - 0.716
+     - 1779.7
+     - 0.712
    * - replica bias
-     - 123.1
+     - 123.4
      - 0.049
-     - 123.3
+     - 123.6
      - 0.049
    * - reference selector
      - 0.0
@@ -155,38 +155,37 @@ second column starts from the operating point and averages the same edges as the
      - 0.0
      - 0.000
    * - 15 slices and the shared blocks, from slice 01
-     - 9312.8
-     - 3.725
-     - 8602.9
-     - 3.441
+     - 8489.3
+     - 3.396
+     - 7886.6
+     - 3.155
    * - the bench's own total (slice 01, the two lumped slices and the shared blocks)
-     - 9543.3
-     - 3.817
-     - 8836.8
-     - 3.535
+     - 8738.7
+     - 3.495
+     - 8108.8
+     - 3.244
    * - ramp bench, power_mw
      - 
      - 
-     - 8689.0
-     - 3.476
+     - 7961.0
+     - 3.184
 
-The replica bias draws 41.0 uA. From the operating point, fifteen times slice 01 with the shared blocks comes to 3.441 mW
-and the bench's own total to 3.535 mW, against 3.476 mW in the ramp bench, whose comparators decide both ways as the
+The replica bias draws 41.1 uA. From the operating point, fifteen times slice 01 with the shared blocks comes to 3.155 mW
+and the bench's own total to 3.244 mW, against 3.184 mW in the ramp bench, whose comparators decide both ways as the
 rail passes through the range while slice 01 decides 0 here in every cycle. Settled, the bench's own
-total is 3.817 mW, above the 3.6 mW that the specification allows at tt. With vb at its clocked level the bank
-drains and element sources float higher in reset, the element sources to 0.358 V against 0.317 V
+total is 3.495 mW, within the 3.6 mW that the specification allows at tt. With vb at its clocked level the bank
+drains and element sources float higher in reset, the element sources to 0.295 V against 0.263 V
 at the end of the run from the operating point, and the ramp bench does not reach that state in its 38 cycles.
 
 Run
 ---
 
-The figures were made by ``make energy`` on 2026-12-26, commit 1997856 as committed, cells sha256 ea0b9fcb367d, on the schematic at tt (1.2 V, 27 C).
+The figures were made by ``make energy`` on 2026-12-26, commit 012dcaf as committed, cells sha256 21ce5e3c239e, on the schematic at tt (1.2 V, 27 C).
 The bench is comparator 1 alone in the top level's input and reference networks, with the 14
 other slices lumped into two, in the fine range with rail - set held at +12 mV (code 8),
 so that slice 01 decides 0 in every cycle. vb settles slowly, so each run started it from
-the level that the run before it settled towards, and the last of 3 runs (0.7490 V at the start) held
-its level at the end of the low phase at 0.7053 V (+0.06 mV over its last 10 cycles). The table takes the last 6 cycles
-of that run. The run from the operating point ended at 0.6385 V after 38 cycles, still rising 6.61 mV
-in 10 cycles. The ramp bench's figure comes from ``signoff sim signoff/schematic.toml ramp --corner tt --out build/ramp_tt``,
-with the configuration written by ``sed '14,19d' signoff/aladroop.toml``, which simulates slice 01
-from its schematic.
+the level that the run before it settled towards, and the last of 3 runs (0.6541 V at the start) held
+its level at the end of the low phase at 0.6148 V (+0.06 mV over its last 10 cycles). The table takes the last 6 cycles
+of that run. The run from the operating point ended at 0.5661 V after 38 cycles, still rising 6.81 mV
+in 10 cycles. The ramp bench's figure comes from ``signoff sim signoff/aladroop.toml ramp --corner tt --schematic --out build/ramp_tt``,
+which simulates slice 01 from its schematic.

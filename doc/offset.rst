@@ -403,121 +403,125 @@ which the element solve above includes.
    * - latch NMOS (xm4l)
      - 2
      - 2.33
-     - +2.73
-     - 9.01
-     - +3.66
-     - 12.07
+     - +2.82
+     - 9.29
+     - +3.35
+     - 11.04
    * - latch PMOS (xm5l)
      - 2
      - 1.42
-     - -1.17
-     - 2.35
-     - -0.92
-     - 1.85
+     - -1.64
+     - 3.29
+     - -1.11
+     - 2.24
    * - cascode (xm3l)
      - 2
      - 0.87
-     - +6.87
-     - 8.47
-     - +10.12
-     - 12.48
+     - +10.11
+     - 12.47
+     - +13.12
+     - 16.19
    * - reset switch (xm6)
      - 1
      - 7.65
-     - -0.00
-     - 0.00
      - +0.00
+     - 0.00
+     - -0.00
      - 0.00
    * - equalizer below the latch (xmeq)
      - 1
      - 6.10
-     - -0.00
-     - 0.00
      - +0.00
+     - 0.00
+     - -0.00
      - 0.00
    * - output equalizer (xmeo)
      - 1
      - 6.10
+     - +0.00
+     - 0.00
      - -0.00
      - 0.00
-     - -0.01
-     - 0.06
    * - precharge PMOS (xmpl)
      - 2
      - 4.31
-     - -0.14
-     - 0.86
-     - -0.55
-     - 3.34
+     - -0.11
+     - 0.66
+     - -0.30
+     - 1.82
    * - output inverter NMOS (xmsn)
      - 2
      - 10.82
-     - -0.00
-     - 0.07
-     - -0.00
-     - 0.07
+     - -0.01
+     - 0.15
+     - -0.01
+     - 0.22
    * - element, left on rail (xmil00)
      - 14
      - 4.70
      - +0.07
-     - 1.20
-     - +0.03
-     - 0.60
+     - 1.29
+     - +0.07
+     - 1.29
    * - element, left on refn (xmrl13)
      - 1
      - 4.70
+     - +0.09
+     - 0.41
      - +0.08
-     - 0.37
-     - +0.04
-     - 0.18
+     - 0.39
    * - element, left on setref (xmrl00)
      - 13
      - 4.70
      - +0.08
      - 1.32
-     - +0.04
-     - 0.66
+     - q undecided at a read
+     - 
    * - element, right on refp (xmrr00)
      - 11
      - 4.70
      - -0.07
+     - 1.06
+     - -0.07
      - 1.14
-     - -0.03
-     - 0.53
    * - element, right on set (xmir00)
      - 14
      - 4.70
+     - -0.09
+     - 1.54
      - -0.08
      - 1.46
-     - -0.04
-     - 0.69
    * - element, right on setref (xmrr11)
      - 3
      - 4.70
+     - -0.07
+     - 0.60
      - -0.08
      - 0.68
-     - -0.04
-     - 0.32
    * - root sum of the shares
      - 
      - 
      - 
-     - 12.90
+     - 16.14
      - 
-     - 17.83
+     - not summed, one row undecided
 
 The table comes from ``python3 -m aladroop.referral --corners tt slow_cold --jobs 2`` on
-2026-12-26 with the kept core (commit 7858aed, cells sha256 ecec0ca1954b, schematic), whose nominal
-threshold for the slice alone was +150.15 mV at tt and +149.13 mV at slow_cold. The cascode and
-the latch NMOS set the offset, with 8.5 and 9.0 mV at tt and 12.5 and 12.1 mV at slow_cold.
-One element moves the threshold by 0.07 to 0.08 of its step at tt, about the 1/14 that one
-of the fourteen elements on the rail would give if the banks alone set the decision, and by
-0.03 to 0.04 at slow_cold, where the stack above the banks takes a larger part. In the core
-with the bypass an element moved it by 0.00 to 0.04, and the cascode by over 20 and the
-latch NMOS by 10.8 times their step. The root sums, 12.9 and 17.8 mV, lie near the sweep's
-16.2 and 19.2 mV less the current-factor terms that they leave out. To bring both shares
-to about 5 mV, the cascode and the latch NMOS would need three to four times their gate
-area, which the power and decision-time rows do not leave.
+2026-12-26 with the kept core (commit b257916, cells sha256 21ce5e3c239e, schematic), whose
+nominal threshold for the slice alone was +150.35 mV at tt and +149.27 mV at slow_cold. The
+cascode and the latch NMOS set the offset, with 12.5 and 9.3 mV at tt and 16.2 and 11.0 mV
+at slow_cold. One element moves the threshold by 0.07 to 0.09 of its step, about the 1/14
+that one of the fourteen elements on the rail would give if the banks alone set the
+decision. In the core with the bypass an element moved it by 0.00 to 0.04, and the cascode
+by over 20 and the latch NMOS by 10.8 times their step. Against attempt A5 (commit 7858aed,
+same run on 2026-12-26), whose replica held the banks higher, the cascode's referral rose
+from 6.9 to 10.1 at tt and from 10.1 to 13.1 at slow_cold, as 2(Vov - Vds)/Vds gives for a
+lower Vds. The root sum at tt, 16.1 mV, lies near the sweep's 17.3 mV less the
+current-factor terms that it leaves out. To bring both shares to about 5 mV, the cascode and
+the latch NMOS would need three to six times their gate area, which the power and
+decision-time rows do not leave. At slow_cold the bisection with one element on setref
+stepped read q between levels at a read near the threshold, the slow regeneration of that
+corner at under 0.1 mV of input, and that row gives no referral.
 
 Noise
 -----
