@@ -57,8 +57,8 @@ def slice_text(n):
     lines += [
         "",
         "* neutralizers",
-        "* the footer edge pulls rail and set down by 78 fC at tt and 27 fC at slow_cold over the",
-        "* 15 slices, where 18 fF put back 147 and 132 fC; 7.6 fF splits the error between the corners",
+        "* the footer edge pulls rail and set down by 65 fC at tt and 21 fC at slow_cold over the",
+        "* 15 slices, and 7.6 fF puts back 58 and 54 fC, about all of it at tt",
         f"xcnrail rail ck {NEUTRALIZER}",
         f"xcnset set ck {NEUTRALIZER}",
         "",
