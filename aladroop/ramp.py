@@ -63,3 +63,17 @@ def average_power_mw(time, supply_current, vdd, t0, t1):
     power = -i * vdd
     energy = np.sum((power[1:] + power[:-1]) * np.diff(t)) / 2
     return float(energy / (t1 - t0) * 1e3)
+
+
+
+def nonmonotonic_steps(codes, skip=2):
+    """Cycles whose code lies below the one before, on a rising ramp."""
+    kept = settled(codes, skip)
+    return [skip + k for k in range(1, len(kept)) if kept[k] < kept[k - 1]]
+
+
+def sparkles(codes, skip=2):
+    """Cycles whose code differs from both neighbours by more than one."""
+    kept = settled(codes, skip)
+    return [skip + k for k in range(1, len(kept) - 1)
+            if abs(kept[k] - kept[k - 1]) > 1 and abs(kept[k] - kept[k + 1]) > 1]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ramp import average_power_mw, distinct_codes, missing_codes, sample_codes
+from .ramp import average_power_mw, distinct_codes, missing_codes, nonmonotonic_steps, sample_codes, sparkles
 from .spice import SimulationError, read_wrdata
 from .waves import crossing, split_time, window_mean
 
@@ -60,8 +60,15 @@ def main():
 
     print(f"codes = {distinct_codes(codes)}")
     print(f"missing_codes = {len(missing)}")
+    falls, spikes = nonmonotonic_steps(codes), sparkles(codes)
+    print(f"nonmonotonic_steps = {len(falls)}")
+    print(f"sparkles = {len(spikes)}")
     if missing:
         print("missing:", " ".join(map(str, missing)), file=sys.stderr)
+    if falls:
+        print("code falls in cycles:", " ".join(map(str, falls)), file=sys.stderr)
+    if spikes:
+        print("sparkles in cycles:", " ".join(map(str, spikes)), file=sys.stderr)
     print(f"power_mw = {average_power_mw(time, waves['supply'], vdd, edges[2], edges[-1]):.4f}")
     print(f"reset_current_ua = {1e6 * current.mean():.2f}")
     print(f"bank_vds_mv = {1e3 * vds.mean():.2f}")

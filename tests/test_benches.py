@@ -170,13 +170,16 @@ def ramp_time(edges):
     return np.unique(time[(time >= 0) & (time <= RAMP_STOP)])
 
 
-def write_ramp(folder, thresholds=THERM_THRESHOLDS, undecided=None):
+def write_ramp(folder, thresholds=THERM_THRESHOLDS, undecided=None, flash=None):
     edges = FIRST_EDGE + PERIOD * np.arange(RAMP_CYCLES)
     time = ramp_time(edges)
 
     # each output follows the rail sampled at the latest edge, settled 0.5 ns later
     cycle = np.searchsorted(edges + 0.5e-9, time, side="right") - 1
     held = np.where(cycle >= 0, rail(edges[np.maximum(cycle, 0)]), -1.0)
+    if flash is not None:
+        # the code of one cycle jumps up by a number of steps
+        held = np.where(cycle == flash[0], held + 0.024 * flash[1], held)
     therm = [VDD * (held > threshold) for threshold in thresholds]
 
     # clock phase, comparator 1 and supply, cycle by cycle
@@ -227,9 +230,11 @@ def test_ramp_figures(signoff, capsys):
     out = capsys.readouterr()
     values = figures(out.out)
 
-    assert list(values) == ["codes", "missing_codes", "power_mw", "reset_current_ua", "bank_vds_mv"]
+    assert list(values) == ["codes", "missing_codes", "nonmonotonic_steps", "sparkles", "power_mw",
+                            "reset_current_ua", "bank_vds_mv"]
     assert values["codes"] == 16
     assert values["missing_codes"] == 0
+    assert values["nonmonotonic_steps"] == 0 and values["sparkles"] == 0
     mean_ma = (0.5 * RESET_UA * 1e-3 + 2.0 * EVALUATE_MA) / 2.5
     assert values["power_mw"] == pytest.approx(VDD * mean_ma, abs=2e-3)
 
@@ -259,6 +264,17 @@ def test_ramp_reports_a_missing_code(signoff, capsys):
     assert values["codes"] == 15
     assert values["missing_codes"] == 1
     assert "missing: 8" in out.err
+
+
+def test_ramp_counts_a_sparkle_and_its_fall(signoff, capsys):
+    write_ramp(signoff, flash=(17, 5))
+    ramp_post.main()
+    out = capsys.readouterr()
+    values = figures(out.out)
+    assert values["sparkles"] == 1
+    assert values["nonmonotonic_steps"] == 1
+    assert "sparkles in cycles: 17" in out.err
+    assert "code falls in cycles: 18" in out.err
 
 
 def run_ramp_post(folder):

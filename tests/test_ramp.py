@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from aladroop.levels import InvalidLevel, bit
-from aladroop.ramp import average_power_mw, distinct_codes, missing_codes, sample_codes
+from aladroop.ramp import average_power_mw, distinct_codes, missing_codes, nonmonotonic_steps, sample_codes, sparkles
 from aladroop.spice import Result
 
 VDD = 1.2
@@ -123,3 +123,45 @@ def test_power_window_outside_raises():
         average_power_mw(time, current, VDD, 5e-9, 11e-9)
     with pytest.raises(ValueError):
         average_power_mw(time, current, VDD, 5e-9, 5e-9)
+
+
+# order of the codes
+
+def test_monotonic_ramp_has_no_falls_or_sparkles():
+    codes = [3, 9, 0, 0, 1, 1, 2, 3, 3, 4, 5]
+    assert nonmonotonic_steps(codes) == []
+    assert sparkles(codes) == []
+
+
+def test_fall_is_counted_in_its_own_cycle():
+    codes = [0, 0, 4, 5, 4, 5, 6, 6, 5]
+    assert nonmonotonic_steps(codes) == [4, 8]
+    assert sparkles(codes) == []
+
+
+def test_sparkle_needs_both_neighbours_more_than_one_away():
+    codes = [0, 0, 4, 4, 9, 5, 5, 7, 6, 2, 7]
+    assert sparkles(codes) == [4, 9]
+    assert nonmonotonic_steps(codes) == [5, 8, 9]
+
+
+def test_sparkle_downward_and_upward_alike():
+    assert sparkles([0, 0, 6, 2, 6]) == [3]
+    assert sparkles([0, 0, 2, 6, 2]) == [3]
+
+
+def test_step_of_two_on_one_side_is_no_sparkle():
+    assert sparkles([0, 0, 4, 6, 7]) == []
+    assert sparkles([0, 0, 4, 6, 4]) == [3]
+
+
+def test_lead_cycles_are_not_read():
+    assert nonmonotonic_steps([9, 1, 2, 3]) == []
+    assert sparkles([0, 9, 2, 3]) == []
+
+
+def test_too_short_a_record_fails():
+    with pytest.raises(ValueError):
+        nonmonotonic_steps([4, 5])
+    with pytest.raises(ValueError):
+        sparkles([4])
