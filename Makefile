@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/aladroop.toml
 SLICE := signoff/aladroop_slice_01.toml
 
-.PHONY: all setup netlists layout picture tables ramp thresholds bias elements referral crossings plots encoder flow datasheet extract curves-decision curves-power energy test pytest signoff clean
+.PHONY: all setup netlists layout picture tables ramp thresholds bias start-up elements referral crossings plots encoder flow datasheet extract curves-decision curves-power energy test pytest signoff clean
 
 all: netlists
 
@@ -40,6 +40,12 @@ flow:
 # no row uses the bias bench, so signoff run leaves it out and it runs here
 bias: setup netlists layout
 	for corner in tt slow_cold slow_hot fast_hot; do signoff sim $(CONFIG) bias --corner $$corner --out build/bias/$$corner || exit 1; done
+
+# start-up from the supply rising at tt and fast_hot, on the schematic, and the settled start's lead;
+# written to doc/curves/start_up.md with the fast_hot waves of comparator 1 beside it
+start-up: setup netlists
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m aladroop.start_up
 
 elements:
 	$(PYTHON) -m aladroop.elements

@@ -3,7 +3,8 @@
 import os
 from pathlib import Path
 
-from .levels import bit
+from . import settle
+from .levels import InvalidLevel, bit
 from .spice import SimulationError, run
 
 PERIOD = 2.5e-9
@@ -15,12 +16,14 @@ VSET = 0.95
 SPAN = {"fine": 0.168, "coarse": 0.224}
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUTS = [f"therm{k}" for k in range(15)]
+LEAD = settle.LEAD
 
 
 def corner():
     """Corner settings from signoff's environment."""
     try:
         return {
+            "corner": os.environ["SIGNOFF_CORNER"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
@@ -80,11 +83,18 @@ def clock(vdd):
 rclk clksrc clk 50"""
 
 
-def deck(title, rail_points, range_points, vdd, header, netlist, extra_save=(), probes="", max_step=None):
+def deck(title, rail_points, range_points, vdd, header, netlist, extra_save=(), probes="", max_step=None,
+         start=None):
+    """A whole-quantizer run; start is a vb step from the operating point, "find" for the secant, or None."""
     therm = " ".join(OUTPUTS)
     loads = "\n".join(f"cl{k} therm{k} 0 5f" for k in range(15))
     saves = " ".join(OUTPUTS + list(extra_save))
     limit = f" 0 {max_step:.4g}" if max_step else ""
+    initial, prologue = "", ""
+    if start is not None:
+        initial = "\n".join(settle.initial_lines())
+        lines = settle.secant_lines(max_step=max_step) if start == "find" else settle.start_lines(start)
+        prologue = "\n".join(lines) + "\n"
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -102,9 +112,10 @@ xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk {therm} vdd 0 aladroop
 * encoder input load
 {loads}
 {probes}
+{initial}
 .control
 set num_threads=1
-save {saves}
+{prologue}save {saves}
 tran 10p {{TSTOP}}{limit}
 wrdata {{NAME}}.dat {saves}
 .endc
@@ -112,25 +123,62 @@ wrdata {{NAME}}.dat {saves}
 """
 
 
-def simulate(name, levels, span_range, settings, extra_save=(), probes="", range_points=None, max_step=None):
-    """Runs one cycle a level and returns the run's result and the decision bits of every cycle."""
+def find_start(settings, level, span_range="fine", max_step=None):
+    """The vb step from the operating point at which the clocked whole quantizer leaves vb, checked
+    by a run started there."""
+    vdd = settings["vdd"]
+    range_points = [(0.0, vdd if span_range == "coarse" else 0.0)]
+    name = "vb_start"
+    tstop = settle.edge(settle.DRIFT_TO) + 20e-12
+    text = deck(f"aladroop {name}", staircase([level]), range_points, vdd, settings["header"],
+                settings["netlist"], [settle.NODE], max_step=max_step, start="find")
+    text = text.replace("{TSTOP}", f"{tstop:.5e}").replace("{NAME}", name)
+    result = run(text, settings["folder"], name, tstop, OUTPUTS + [settle.NODE])
+    step = settle.step_from_log(result.log)
+    settle.check_settled(result.time, result.waves[settle.NODE], settle.DRIFT_FROM, settle.DRIFT_TO,
+                         f"vb started {1e3 * step:+.2f} mV from its operating point")
+    return step
+
+
+def simulate(name, levels, span_range, settings, extra_save=(), probes="", range_points=None, max_step=None,
+             settled=True):
+    """Runs one cycle a level and returns the run's result and the decision bits of every cycle.
+
+    A settled run starts vb at its clocked level and fails unless vb stays there from the lead on.
+    """
     vdd = settings["vdd"]
     if range_points is None:
         range_points = [(0.0, vdd if span_range == "coarse" else 0.0)]
+    start = None
+    saves = list(extra_save)
+    if settled:
+        if "vb_step" not in settings:
+            settings["vb_step"] = find_start(settings, levels[0], span_range or "fine", max_step)
+        start = settings["vb_step"]
+        saves += [] if settle.NODE in saves else [settle.NODE]
     tstop = edge(len(levels) - 1) + SAMPLE_DELAY + 20e-12
     text = deck(f"aladroop {name}", staircase(levels), range_points, vdd,
-                settings["header"], settings["netlist"], extra_save, probes, max_step)
+                settings["header"], settings["netlist"], saves, probes, max_step, start)
     text = text.replace("{TSTOP}", f"{tstop:.5e}").replace("{NAME}", name)
     try:
-        result = run(text, settings["folder"], name, tstop, OUTPUTS + list(extra_save))
+        result = run(text, settings["folder"], name, tstop, OUTPUTS + saves)
     except SimulationError:
         # the 50 ps step limit can stop a fast_hot run on 'timestep too small' at vrail;
         # such a run is repeated once with ngspice's own limit, any other failure stands
         if max_step is None or not stopped_on_timestep(settings["folder"], name):
             raise
-        return simulate(name, levels, span_range, settings, extra_save, probes, range_points)
-    bits = [[bit(result.value(signal, edge(cycle) + SAMPLE_DELAY), vdd) for signal in OUTPUTS]
-            for cycle in range(len(levels))]
+        return simulate(name, levels, span_range, settings, extra_save, probes, range_points, settled=settled)
+    if settled and len(levels) > 2:
+        settle.check_settled(result.time, result.waves[settle.NODE], 1, len(levels) - 1, name)
+    bits = []
+    for cycle in range(len(levels)):
+        row = []
+        for signal in OUTPUTS:
+            try:
+                row.append(bit(result.value(signal, edge(cycle) + SAMPLE_DELAY), vdd))
+            except InvalidLevel as error:
+                raise InvalidLevel(f"{name}: {signal} undecided in cycle {cycle}, {error}") from None
+        bits.append(row)
     return result, bits
 
 

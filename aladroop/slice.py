@@ -7,7 +7,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
+from . import kit, settle
 from .levels import bit
 from .quantizer import ROOT, SAMPLE_DELAY, SPAN, VSET, clock, edge, sources, stopped_on_timestep
 from .search import BracketError
@@ -403,8 +403,15 @@ def read(cycle):
             f"echo slice_read {cycle} $&now $&qv >> {{NAME}}.search"]
 
 
-def deck(header, netlist, vdd, span_range, start, control_lines, comparator=COMPARATOR, others="gates"):
+def deck(header, netlist, vdd, span_range, start, control_lines, comparator=COMPARATOR, others="gates",
+         vb_step=None):
+    """The search run; with vb_step, vb starts that step from its operating point."""
     range_level = vdd if span_range == "coarse" else 0
+    initial, signals = "", "q"
+    if vb_step is not None:
+        initial = "\n".join(settle.initial_lines())
+        control_lines = settle.start_lines(vb_step) + list(control_lines)
+        signals = f"q {settle.NODE}"
     body = "\n".join(control_lines)
     return f"""aladroop slice-alone threshold of comparator {comparator}
 .include {header}
@@ -420,11 +427,12 @@ rrange rangesrc range 1k
 
 xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk q vdd 0 aladroop_slice_bench
 cload q 0 5f
+{initial}
 .control
 set num_threads=1
-save q
+save {signals}
 {body}
-wrdata {{NAME}}.dat q
+wrdata {{NAME}}.dat {signals}
 .endc
 .end
 """
@@ -508,11 +516,16 @@ def measure(settings, name, span_range="fine", rounds=ROUNDS, half_width=HALF_WI
     search = Path(settings["folder"]) / f"{name}.search"
     for tstep in (TSTEP, RETRY_TSTEP):
         lines, tstop = control(center, half_width, rounds, vdd, tstep)
-        text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, comparator, others)
+        text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, comparator, others,
+                    settings.get("vb_step"))
         text = text.replace("{NAME}", name)
         search.unlink(missing_ok=True)
         try:
-            run(text, settings["folder"], name, tstop, ["q"])
+            signals = ["q"] if settings.get("vb_step") is None else ["q", settle.NODE]
+            result = run(text, settings["folder"], name, tstop, signals)
+            if len(signals) > 1:
+                settle.check_settled(result.time, result.waves[settle.NODE], 1,
+                                     int((tstop - edge(0)) // (edge(1) - edge(0))), label)
             break
         except SimulationError:
             if tstep == RETRY_TSTEP or not stopped_on_timestep(settings["folder"], name):

@@ -8,15 +8,20 @@ from pathlib import Path
 
 import numpy as np
 
+from . import memory, settle
 from .levels import InvalidLevel, bit
 from .quantizer import PERIOD, ROOT, SAMPLE_DELAY, SPAN, VSET, clock, corner, edge, pwl, sources, staircase
-from .search import BracketError
-from .slice import COMPARATOR, bench_subckt, measure
+from .search import BracketError, bisect_one
+from .slice import COMPARATOR, bench_subckt, ideal, measure
 from .spice import SimulationError, run
 
 OVERDRIVE = 0.012
-LEADS = 2
+LEADS = settle.LEAD
 STEPS = 4
+# the steady threshold for the memory figure, about the one that the search found
+STEADY_HALF_WIDTH = 0.010
+STEADY_ROUNDS = 6
+SLICE = "xdut.xslice01"
 OWN_CELLS = ["aladroop_clkbuf", "aladroop_refsel", "aladroop_bias"]
 
 
@@ -25,8 +30,8 @@ class DecisionError(Exception):
 
 
 def levels(threshold, overdrive=OVERDRIVE, full_scale=SPAN["fine"]):
-    """rail - set of every cycle: two lead cycles below, full scale above and below, a settling
-    cycle below, then the steps.
+    """rail - set of every cycle: the settling lead below, full scale above and below, the cycle
+    after it below, then the steps.
 
     A threshold near or beyond an end of the fine range moves that full-scale level out to four
     overdrives past it, so that the full-scale cycle still lies on its own side.
@@ -36,9 +41,13 @@ def levels(threshold, overdrive=OVERDRIVE, full_scale=SPAN["fine"]):
     high = max(full_scale, threshold + 4 * overdrive)
     low = min(-full_scale, threshold - 4 * overdrive)
     steps = [threshold + overdrive if k % 2 == 0 else threshold - overdrive for k in range(STEPS)]
-    # the settling cycle, because a full-scale step leaves more than the overdrive on rail
-    # one cycle later
     return [threshold - overdrive] * LEADS + [high, low, threshold - overdrive] + steps
+
+
+def full_scale(threshold, overdrive=OVERDRIVE, span=SPAN["fine"]):
+    """Both full-scale levels, as levels() places them."""
+    cycles = levels(threshold, overdrive, span)
+    return {"+": cycles[LEADS], "-": cycles[LEADS + 1]}
 
 
 def expected(cycles):
@@ -61,7 +70,11 @@ def crossing(time, wave, level, start, stop, rising):
     return None
 
 
-def delays(time, clk, q, vdd, bits):
+def where(cycle, levels):
+    return f"cycle {cycle}" + ("" if levels is None else f" at {1e3 * levels[cycle]:+.2f} mV")
+
+
+def delays(time, clk, q, vdd, bits, levels=None):
     """Clock edge to output for every step whose bit differs from the one before, by direction.
 
     The lead cycles only settle the slice; from the full-scale cycles on, q must follow every bit.
@@ -72,9 +85,9 @@ def delays(time, clk, q, vdd, bits):
         try:
             level = bit(float(np.interp(edge(cycle) + SAMPLE_DELAY, time, q)), vdd)
         except InvalidLevel as error:
-            raise DecisionError(f"cycle {cycle}: q is undecided, {error}") from None
+            raise DecisionError(f"{where(cycle, levels)}: q is undecided, {error}") from None
         if level != bits[cycle]:
-            raise DecisionError(f"cycle {cycle}: q reads {level}, the input asks for {bits[cycle]}")
+            raise DecisionError(f"{where(cycle, levels)}: q reads {level}, the input asks for {bits[cycle]}")
         if bits[cycle] == bits[cycle - 1] or cycle < LEADS + 3:
             continue
         start = edge(cycle) - PERIOD / 2
@@ -108,7 +121,14 @@ def netlist(folder, extracted):
     return path
 
 
-def deck(header, cells, vdd, points, tstop, name):
+def deck(header, cells, vdd, points, tstop, name, saves=("clk", "q"), start=None, tstep="10p"):
+    """The slice-alone run; start is a vb step from the operating point, "find" for the secant, or None."""
+    initial, prologue = "", ""
+    if start is not None:
+        initial = "\n".join(settle.initial_lines())
+        lines = settle.secant_lines(tstep) if start == "find" else settle.start_lines(start)
+        prologue = "\n".join(lines) + "\n"
+    signals = " ".join(saves)
     return f"""aladroop slice_decision: comparator {COMPARATOR} alone, {1e3 * OVERDRIVE:.0f} mV about its own threshold
 .include {header}
 .include {cells}
@@ -123,21 +143,60 @@ rrange rangesrc range 1k
 
 xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk q vdd 0 aladroop_slice_bench
 cload q 0 5f
-
+{initial}
 .control
 set num_threads=1
-save clk q
-tran 10p {tstop:.5e}
-wrdata {name}.dat clk q
+{prologue}save {signals}
+tran {tstep} {tstop:.5e}
+wrdata {name}.dat {signals}
 .endc
 .end
 """
 
 
+def find_start(settings, level):
+    """The vb step at which the clocked slice leaves vb, checked by a run started there."""
+    tstop = edge(settle.DRIFT_TO) + 20e-12
+    saves = ["clk", "q", settle.NODE]
+    text = deck(settings["header"], settings["netlist"], settings["vdd"], staircase([level]), tstop, "vb_start",
+                saves, start="find")
+    result = run(text, settings["folder"], "vb_start", tstop, saves)
+    step = settle.step_from_log(result.log)
+    settle.check_settled(result.time, result.waves[settle.NODE], settle.DRIFT_FROM, settle.DRIFT_TO,
+                         f"vb started {1e3 * step:+.2f} mV from its operating point")
+    return step
+
+
+def simulate(settings, name, cycles, saves=("clk", "q")):
+    """A settled run of the given levels; returns the result."""
+    saves = list(saves) + [settle.NODE]
+    tstop = edge(len(cycles) - 1) + SAMPLE_DELAY + 20e-12
+    text = deck(settings["header"], settings["netlist"], settings["vdd"], staircase(cycles), tstop, name, saves,
+                start=settings["vb_step"])
+    result = run(text, settings["folder"], name, tstop, saves)
+    if len(cycles) > 2:
+        settle.check_settled(result.time, result.waves[settle.NODE], 1, len(cycles) - 1, name)
+    return result
+
+
+def decisions(result, cycles, vdd, label):
+    """q at the sampling time of every cycle; an undecided q fails with its cycle and level."""
+    found = []
+    for cycle in range(len(cycles)):
+        try:
+            found.append(bit(result.value("q", edge(cycle) + SAMPLE_DELAY), vdd))
+        except InvalidLevel as error:
+            raise DecisionError(f"{label}: {where(cycle, cycles)}: q is undecided, {error}") from None
+    return found
+
+
 def main():
     settings = corner()
-    label = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+    label = settings["corner"]
+    vdd = settings["vdd"]
     settings["netlist"] = str(netlist(settings["folder"], settings["netlist"]))
+    settings["vb_step"] = find_start(settings, ideal())
+    print(f"{label}: vb started {1e3 * settings['vb_step']:+.2f} mV from its operating point", file=sys.stderr)
 
     # threshold of this slice at this corner
     found = measure(settings, "threshold", label=f"slice_decision at {label}")
@@ -147,22 +206,54 @@ def main():
     # alternating steps about it
     cycles = levels(threshold)
     bits = expected([(level, threshold) for level in cycles])
-    tstop = edge(len(cycles) - 1) + SAMPLE_DELAY + 20e-12
-    text = deck(settings["header"], settings["netlist"], settings["vdd"], staircase(cycles), tstop, "decision")
-    result = run(text, settings["folder"], "decision", tstop, ["clk", "q"])
-    found_delays = delays(result.time, result.waves["clk"], result.waves["q"], settings["vdd"], bits)
+    result = simulate(settings, "decision", cycles)
+    try:
+        found_delays = delays(result.time, result.waves["clk"], result.waves["q"], vdd, bits, cycles)
+    except DecisionError as error:
+        raise DecisionError(f"decision run at {label}: {error}") from None
     direction, time = worse(found_delays)
 
     print(f"{label}: rise {', '.join(f'{1e9 * t:.3f}' for t in found_delays['rise'])} ns, "
           f"fall {', '.join(f'{1e9 * t:.3f}' for t in found_delays['fall'])} ns, worse {direction}", file=sys.stderr)
     if not math.isfinite(time) or time <= 0:
         raise DecisionError(f"decision time {time} s is not a delay")
+
+    # steady threshold with the lead that the memory runs have
+    runs = []
+
+    def decide(level):
+        name = f"steady_{len(runs)}"
+        runs.append(name)
+        cycles = [level] * (LEADS + 1)
+        return decisions(simulate(settings, name, cycles), cycles, vdd, f"{name} at {label}")[LEADS]
+
+    steady = bisect_one(decide, threshold - STEADY_HALF_WIDTH, threshold + STEADY_HALF_WIDTH, STEADY_ROUNDS)
+    half_step = STEADY_HALF_WIDTH / 2 ** STEADY_ROUNDS
+
+    # the level of the cycle after each full-scale cycle, bisected
+    def run_memory(cycles):
+        name = f"memory_{len(runs)}"
+        runs.append(name)
+        nodes = {"rail": "xdut.rail", "set": "xdut.set"}
+        nodes.update({node: f"{SLICE}.{node}" for node in memory.RESET_NODES})
+        result = simulate(settings, name, cycles, ["clk", "q"] + list(nodes.values()))
+        waves = {short: result.waves[long] for short, long in nodes.items()}
+        return decisions(result, cycles, vdd, f"{name} at {label}"), result.time, waves
+
+    after = [memory.after_full_scale(run_memory, polarity, full_scale(threshold), (steady - half_step,
+                                     steady + half_step), LEADS, f"memory at {label}")
+             for polarity in memory.POLARITIES]
+    shift, residue = memory.figures(steady, after, label)
+
     print(f"time_ns = {1e9 * time:.4f}")
     print(f"threshold_mv = {1e3 * threshold:.3f}")
+    print(f"memory_mv = {1e3 * shift:.3f}")
+    print(f"reset_residue_mv = {1e3 * residue:.3f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, BracketError, DecisionError, InvalidLevel, ValueError, OSError) as error:
-        sys.exit(f"slice_decision: {error}")
+    except (SimulationError, BracketError, DecisionError, InvalidLevel, memory.MeasurementError,
+            settle.SettleError, ValueError, OSError) as error:
+        sys.exit(f"slice_decision at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}: {error}")

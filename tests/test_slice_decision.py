@@ -32,20 +32,37 @@ def bits_for(threshold=0.015):
     return decision.expected([(level, threshold) for level in cycles])
 
 
+LEADS = decision.LEADS
+
+
 def test_levels_step_about_the_threshold():
     cycles = decision.levels(0.0213)
-    assert cycles[:2] == [pytest.approx(0.0093)] * 2
-    assert cycles[2] > 0.1 and cycles[3] < -0.1
-    assert cycles[4] == pytest.approx(0.0093)
-    assert cycles[5:] == pytest.approx([0.0333, 0.0093, 0.0333, 0.0093])
-    assert bits_for(0.0213) == [0, 0, 1, 0, 0, 1, 0, 1, 0]
+    assert LEADS == 3
+    assert cycles[:LEADS] == [pytest.approx(0.0093)] * LEADS
+    assert cycles[LEADS] > 0.1 and cycles[LEADS + 1] < -0.1
+    assert cycles[LEADS + 2] == pytest.approx(0.0093)
+    assert cycles[LEADS + 3:] == pytest.approx([0.0333, 0.0093, 0.0333, 0.0093])
+    assert bits_for(0.0213) == [0] * LEADS + [1, 0, 0, 1, 0, 1, 0]
 
 
 def test_full_scale_moves_out_past_a_threshold_near_the_end():
     cycles = decision.levels(0.1799)
-    assert cycles[2] == pytest.approx(0.2279)
-    assert cycles[3] == pytest.approx(-0.168)
-    assert bits_for(0.1799) == [0, 0, 1, 0, 0, 1, 0, 1, 0]
+    assert cycles[LEADS] == pytest.approx(0.2279)
+    assert cycles[LEADS + 1] == pytest.approx(-0.168)
+    assert decision.full_scale(0.1799) == {"+": pytest.approx(0.2279), "-": pytest.approx(-0.168)}
+    assert bits_for(0.1799) == [0] * LEADS + [1, 0, 0, 1, 0, 1, 0]
+
+
+def test_wrong_cycle_right_after_full_scale_is_named_with_its_level():
+    bits = bits_for()
+    time, clk, q = waves(bits, 0.5, 0.5)
+    after = LEADS + 2
+    cycles = decision.levels(0.015)
+    # q rises in the cycle after the full-scale cycles although the level lies below the threshold
+    shape = np.clip(0.5 + (time - edge(after) - 0.5e-9) / 40e-12, 0, 1)
+    stuck = np.where((time > edge(after)) & (time < edge(after + 1) + 0.5e-9), VDD * shape, q)
+    with pytest.raises(decision.DecisionError, match=f"cycle {after} at \\+3.00 mV: q reads 1"):
+        decision.delays(time, clk, stuck, VDD, bits, cycles)
 
 
 def test_threshold_that_is_no_level_fails():
@@ -119,3 +136,15 @@ def test_deck_runs_the_slice_bench_and_writes_both_waves():
     assert text.splitlines()[0].startswith("aladroop slice_decision")
     assert "aladroop_slice_bench" in text and "xslice01" in text
     assert "wrdata decision.dat clk q" in text and "num_threads=1" in text
+    assert ".ic" not in text
+
+
+def test_settled_deck_starts_vb_by_its_step():
+    cycles = decision.levels(0.15)
+    text = decision.deck("header.sp", "cells.sp", VDD, staircase(cycles), 21e-9, "decision",
+                         ["clk", "q", "xdut.vb"], start=0.0214)
+    assert ".ic v(xdut.vb)={vbstart}" in text
+    control = text[text.index(".control"):]
+    assert control.index("op") < control.index("alterparam vbstart") < control.index("reset") < control.index("tran")
+    assert "2.140000e-02" in control
+    assert "wrdata decision.dat clk q xdut.vb" in text
