@@ -155,8 +155,9 @@ def after_full_scale(run, polarity, full_scale, steady_bracket, lead, label,
     return found
 
 
-def figures(steady, results, label, stream=sys.stderr):
+def figures(steady, results, label, stream=None):
     """memory_mv and reset_residue_mv from both polarities, with their detail on stream."""
+    stream = stream or sys.stderr
     shifts = {}
     nodes = {}
     for result in results:

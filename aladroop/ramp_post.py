@@ -6,12 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import settle
 from .ramp import average_power_mw, distinct_codes, missing_codes, nonmonotonic_steps, sample_codes, sparkles
 from .spice import SimulationError, read_wrdata
 from .waves import crossing, split_time, window_mean
 
 OUTPUTS = [f"therm{k}" for k in range(15)]
-SIGNALS = OUTPUTS + ["supply", "ck", "outl", "outr", "bankl", "bankr", "tail"]
+SIGNALS = OUTPUTS + ["supply", "ck", "outl", "outr", "bankl", "bankr", "tail", "vb"]
 PERIOD = 2.5e-9
 FIRST_EDGE = 1.25e-9
 SAMPLE_DELAY = 2.4e-9
@@ -52,15 +53,18 @@ def main():
     edges = [FIRST_EDGE + k * PERIOD for k in range(int((time[-1] - FIRST_EDGE - SAMPLE_DELAY) / PERIOD) + 1)]
     codes = sample_codes(value, edges, SAMPLE_DELAY, OUTPUTS, vdd)
     print("codes seen, cycle by cycle:", " ".join(map(str, codes)), file=sys.stderr)
-    missing = missing_codes(codes)
 
-    # the first two cycles are discarded
-    current = reset_current(time, waves["supply"], edges[2:])
-    vds = bank_vds(time, waves, edges[2:], vdd)
+    # nothing is read before the settled start's lead
+    lead = settle.LEAD
+    moved = settle.check_settled(time, waves["vb"], lead, len(edges) - 1, "ramp")
+    print(f"vb moves {1e3 * moved:+.3f} mV from cycle {lead} to the last", file=sys.stderr)
+    missing = missing_codes(codes, skip=lead)
+    current = reset_current(time, waves["supply"], edges[lead:])
+    vds = bank_vds(time, waves, edges[lead:], vdd)
 
-    print(f"codes = {distinct_codes(codes)}")
+    print(f"codes = {distinct_codes(codes, skip=lead)}")
     print(f"missing_codes = {len(missing)}")
-    falls, spikes = nonmonotonic_steps(codes), sparkles(codes)
+    falls, spikes = nonmonotonic_steps(codes, skip=lead), sparkles(codes, skip=lead)
     print(f"nonmonotonic_steps = {len(falls)}")
     print(f"sparkles = {len(spikes)}")
     if missing:
@@ -69,7 +73,7 @@ def main():
         print("code falls in cycles:", " ".join(map(str, falls)), file=sys.stderr)
     if spikes:
         print("sparkles in cycles:", " ".join(map(str, spikes)), file=sys.stderr)
-    print(f"power_mw = {average_power_mw(time, waves['supply'], vdd, edges[2], edges[-1]):.4f}")
+    print(f"power_mw = {average_power_mw(time, waves['supply'], vdd, edges[lead], edges[-1]):.4f}")
     print(f"reset_current_ua = {1e6 * current.mean():.2f}")
     print(f"bank_vds_mv = {1e3 * vds.mean():.2f}")
 

@@ -3,7 +3,7 @@
 import sys
 
 from .levels import InvalidLevel
-from .quantizer import EDGE, SPAN, edge, corner, simulate
+from .quantizer import EDGE, LEAD, SPAN, edge, corner, simulate
 from .spice import SimulationError
 
 SETTLE = 2
@@ -29,7 +29,8 @@ def main():
     vdd = settings["vdd"]
     pin = {"fine": 0.0, "coarse": vdd}
 
-    levels, range_points, windows = [], [(0.0, pin[CASES[0][1]])], []
+    # the settled start's lead, at the first level in the first range
+    levels, range_points, windows = [CASES[0][0]] * LEAD, [(0.0, pin[CASES[0][1]])], []
     for level, before, after in CASES:
         first = len(levels) + SETTLE
         levels += [level] * (SETTLE + OBSERVE)

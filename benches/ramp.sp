@@ -28,6 +28,10 @@ xdut vrail vset vrefp_f vrefn_f vrefp_c vrefn_c range clk
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14
 + vdd 0 aladroop
 
+* vb starts at its clocked level, found by the secant steps in the control section
+.param vbstart=0
+.ic v(xdut.vb)={vbstart}
+
 * encoder input load
 cl0 therm0 0 5f
 cl1 therm1 0 5f
@@ -47,8 +51,44 @@ cl14 therm14 0 5f
 
 .control
 set num_threads=1
-save therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd#branch xdut.ck xdut.xslice01.outl xdut.xslice01.outr xdut.xslice01.bankl xdut.xslice01.bankr xdut.xslice01.tail
+op
+let vb_point = v(xdut.vb)
+set vb_point = $&vb_point
+set vb_s0 = 0
+set vb_s1 = 3.000000e-02
+let vb_start = $vb_point + $vb_s0
+alterparam vbstart = $&vb_start
+reset
+tran 10p 2.375100e-08 0 5e-11
+meas tran vb_early0 find v(xdut.vb) at=8.750000e-09
+meas tran vb_late0 find v(xdut.vb) at=2.375000e-08
+let vb_drift = vb_late0 - vb_early0
+set vb_d0 = $&vb_drift
+let vb_start = $vb_point + $vb_s1
+alterparam vbstart = $&vb_start
+reset
+tran 10p 2.375100e-08 0 5e-11
+meas tran vb_early1 find v(xdut.vb) at=8.750000e-09
+meas tran vb_late1 find v(xdut.vb) at=2.375000e-08
+let vb_drift = vb_late1 - vb_early1
+set vb_d1 = $&vb_drift
+let vb_next = $vb_s1 - $vb_d1 * ($vb_s1 - $vb_s0) / ($vb_d1 - $vb_d0)
+set vb_s2 = $&vb_next
+let vb_start = $vb_point + $vb_s2
+alterparam vbstart = $&vb_start
+reset
+tran 10p 2.375100e-08 0 5e-11
+meas tran vb_early2 find v(xdut.vb) at=8.750000e-09
+meas tran vb_late2 find v(xdut.vb) at=2.375000e-08
+let vb_drift = vb_late2 - vb_early2
+set vb_d2 = $&vb_drift
+let vb_step = $vb_s2 - $vb_d2 * ($vb_s2 - $vb_s1) / ($vb_d2 - $vb_d1)
+echo vb_start_step = $&vb_step
+let vb_start = $vb_point + vb_step
+alterparam vbstart = $&vb_start
+reset
+save therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd#branch xdut.ck xdut.xslice01.outl xdut.xslice01.outr xdut.xslice01.bankl xdut.xslice01.bankr xdut.xslice01.tail xdut.vb
 tran 10p 96.25n
-wrdata ramp.dat therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 i(vdd) xdut.ck xdut.xslice01.outl xdut.xslice01.outr xdut.xslice01.bankl xdut.xslice01.bankr xdut.xslice01.tail
+wrdata ramp.dat therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 i(vdd) xdut.ck xdut.xslice01.outl xdut.xslice01.outr xdut.xslice01.bankl xdut.xslice01.bankr xdut.xslice01.tail xdut.vb
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aladroop import ci_time, quantizer, ramp_post, toggle
+from aladroop import ci_time, quantizer, ramp_post, settle, toggle
 from aladroop.spice import Result
 from aladroop.decision import crossing
 from aladroop.quantizer import (
@@ -91,7 +91,8 @@ def test_expected_code(level, span_range, code):
 
 def toggle_bits(wrong):
     """Decision rows of the toggle run, right everywhere except at (case, observed cycle)."""
-    rows = []
+    # the lead cycles read nothing, so they are wrong here
+    rows = [[0] * 15] * toggle.LEAD
     for case, (level, _, after) in enumerate(toggle.CASES):
         code = expected_code(level, after)
         for cycle in range(toggle.SETTLE + toggle.OBSERVE):
@@ -159,7 +160,8 @@ EVALUATE_MA = 2.5
 
 
 def rail(t):
-    return -0.2 + 0.4 * t / RAMP_STOP
+    # as in benches/ramp.sp: held for 5 ns, then 400 mV in 90 ns
+    return -0.2 + 0.4 * np.clip((t - 5e-9) / 90e-9, 0, 1)
 
 
 def ramp_time(edges):
@@ -170,7 +172,7 @@ def ramp_time(edges):
     return np.unique(time[(time >= 0) & (time <= RAMP_STOP)])
 
 
-def write_ramp(folder, thresholds=THERM_THRESHOLDS, undecided=None, flash=None):
+def write_ramp(folder, thresholds=THERM_THRESHOLDS, undecided=None, flash=None, vb_drift=0.0):
     edges = FIRST_EDGE + PERIOD * np.arange(RAMP_CYCLES)
     time = ramp_time(edges)
 
@@ -201,7 +203,8 @@ def write_ramp(folder, thresholds=THERM_THRESHOLDS, undecided=None, flash=None):
     quiet = (to_edge > 0) & (to_edge <= 0.5e-9)
     supply = np.where(quiet, -RESET_UA * 1e-6, -EVALUATE_MA * 1e-3)
 
-    columns = therm + [supply, ck, outl, outr, drain + 0.01, drain - 0.01, tail]
+    vb = 0.70 + vb_drift * time / RAMP_STOP
+    columns = therm + [supply, ck, outl, outr, drain + 0.01, drain - 0.01, tail, vb]
     assert len(columns) == len(ramp_post.SIGNALS)
     data = np.column_stack([part for column in columns for part in (time, column)])
     path = folder / "ramp.dat"
@@ -275,6 +278,21 @@ def test_ramp_counts_a_sparkle_and_its_fall(signoff, capsys):
     assert values["nonmonotonic_steps"] == 1
     assert "sparkles in cycles: 17" in out.err
     assert "code falls in cycles: 18" in out.err
+
+
+def test_ramp_fails_when_vb_is_not_settled(signoff):
+    write_ramp(signoff, vb_drift=-0.0015)
+    with pytest.raises(SimulationError, match="ramp: vb moves -1"):
+        ramp_post.main()
+
+
+def test_ramp_deck_carries_the_settled_start():
+    deck = (ROOT / "benches" / "ramp.sp").read_text()
+    assert "\n".join(settle.secant_lines("10p", 50e-12)) in deck
+    assert ".ic v(xdut.vb)={vbstart}" in deck
+    control = deck[deck.index(".control"):]
+    assert control.index("echo vb_start_step") < control.index("tran 10p 96.25n")
+    assert control.count("xdut.vb\n") == 2
 
 
 def run_ramp_post(folder):
@@ -492,32 +510,90 @@ def decision_run(levels, residues, rise_time, fall_time, wrong=None):
     return Result(time, waves), bits
 
 
-def run_decision(monkeypatch, capsys, residues, wrong=None):
+MEMORY = {"+": -0.0021, "-": 0.0013}
+RAIL_LEFT = {"+": 0.0035, "-": -0.0042}
+
+
+def memory_run(levels, residue_node=None):
+    """A memory run: comparator 1 trips MEMORY away from its threshold in the cycle after a
+    full-scale cycle, while rail still carries RAIL_LEFT at that edge."""
+    time = np.arange(0, edge(len(levels) - 1) + 2.5e-9, 5e-12)
+    rail = np.zeros_like(time)
+    nodes = {node: np.full_like(time, 0.3) for node in decision.memory.RESET_NODES}
+    bits = []
+    for cycle, level in enumerate(levels):
+        window = (time >= edge(cycle) - PERIOD / 2) & (time < edge(cycle) + PERIOD / 2)
+        polarity = None
+        if cycle and abs(levels[cycle - 1]) > 0.19:
+            polarity = "+" if levels[cycle - 1] > 0 else "-"
+        left = RAIL_LEFT[polarity] if polarity else 0.0
+        rail = np.where(window, level + left, rail)
+        if polarity and residue_node:
+            nodes[residue_node] = np.where(window, 0.3 + 0.0007, nodes[residue_node])
+        trip = TRUE_THRESHOLD + (MEMORY[polarity] if polarity else 0.0)
+        bits.append([0] * 13 + [int(level + left > trip), 0])
+    waves = {"xdut.rail": 0.95 + rail, "xdut.set": np.full_like(time, 0.95)}
+    waves.update({f"xdut.xslice01.{node}": wave for node, wave in nodes.items()})
+    return Result(time, waves), bits
+
+
+def run_decision(monkeypatch, capsys, residues, wrong=None, residue_node=None):
     def simulate(name, levels, span_range, settings, extra_save=(), max_step=None):
         if name.startswith("bisect"):
             return None, [[0] * 13 + [int(level > TRUE_THRESHOLD), 0] for level in levels]
+        if name.startswith("memory"):
+            return memory_run(levels, residue_node)
         return decision_run(levels, residues, 0.61e-9, 0.74e-9, wrong)
 
     monkeypatch.setattr(decision, "corner", lambda: {"vdd": VDD})
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(decision, "simulate", simulate)
     decision.main()
-    return figures(capsys.readouterr().out)
+    out = capsys.readouterr()
+    return figures(out.out), out.err
+
+
+LEAD = decision.LEAD
+QUIET = [0.0] * LEAD
 
 
 @pytest.mark.parametrize("residues, worst", [
-    ([0.0, 0.0, -1.5e-3, 0.2e-3, 1.2e-3] + [0.3e-3] * 6, 1.5),
-    ([0.0, 0.0, 1.2e-3, 0.2e-3, -1.5e-3] + [0.3e-3] * 6, 1.5),
-    ([0.0, 0.0, 0.1e-3, 0.2e-3, 0.3e-3] + [0.3e-3] * 5 + [-0.9e-3], 0.9),
+    (QUIET + [-1.5e-3, 0.2e-3, 1.2e-3] + [0.3e-3] * 8, 1.5),
+    (QUIET + [1.2e-3, 0.2e-3, -1.5e-3] + [0.3e-3] * 8, 1.5),
+    (QUIET + [0.1e-3, 0.2e-3, 0.3e-3] + [0.3e-3] * 7 + [-0.9e-3], 0.9),
 ])
 def test_decision_time_and_equalization(monkeypatch, capsys, residues, worst):
-    values = run_decision(monkeypatch, capsys, residues)
+    values, _ = run_decision(monkeypatch, capsys, residues)
     assert values["time_ns"] == pytest.approx(0.74, abs=0.01)
     assert values["equalization_mv"] == pytest.approx(worst, abs=0.02)
 
 
-def test_decision_fails_on_a_wrong_decision(monkeypatch, capsys):
-    with pytest.raises(SimulationError, match="comparator 1 decided"):
-        run_decision(monkeypatch, capsys, [0.0] * 11, wrong=7)
+def test_decision_prints_memory_and_reset_residue(monkeypatch, capsys):
+    values, err = run_decision(monkeypatch, capsys, [0.0] * 14, residue_node="tail")
+    # the worse polarity with its sign, within the resolution of both bisections
+    assert values["memory_mv"] == pytest.approx(1e3 * MEMORY["+"], abs=0.5)
+    assert values["reset_residue_mv"] == pytest.approx(0.7, abs=1e-6)
+    assert "after +full scale" in err and "after -full scale" in err
+    assert "on tail after" in err
+
+
+@pytest.mark.parametrize("cycle", [LEAD, LEAD + 4, LEAD + 7])
+def test_decision_fails_on_a_wrong_decision_in_any_judged_cycle(monkeypatch, capsys, cycle):
+    # the full-scale cycle, the cycle right after them and a step
+    with pytest.raises(SimulationError, match=f"at tt: cycle {cycle} at .* comparator 1 decided"):
+        run_decision(monkeypatch, capsys, [0.0] * 14, wrong=cycle)
+
+
+def test_decision_levels_judge_every_cycle_after_the_lead():
+    levels = decision.timing_levels(0.144)
+    assert len(levels) == LEAD + 11
+    assert levels[LEAD:LEAD + 4] == [-0.2, 0.2, -0.2, 0.2]
+    assert levels[LEAD + 4] == pytest.approx(0.132)
+    with pytest.raises(SimulationError, match="cycle 5"):
+        decision.judge([0, 0, 0, 0, 1, 1, 1], [0.1, 0.1, 0.1, -0.2, 0.2, 0.1, 0.2], 0.144, 3, "tt")
+    decision.judge([1, 0, 0, 0, 1, 0, 1], [0.1, 0.1, 0.1, -0.2, 0.2, 0.1, 0.2], 0.144, 3, "tt")
+    with pytest.raises(SimulationError, match="decisions for"):
+        decision.judge([0, 0], [0.1, 0.1, 0.2], 0.144, 0, "tt")
 
 
 def test_staircase_holds_repeated_levels_without_corners():
@@ -553,7 +629,7 @@ def test_stopped_time_step_is_run_again_without_the_limit(monkeypatch, settings)
     calls = []
     logs = ["doAnalyses: TRAN:  Timestep too small; time = 3.4e-08: trouble with node \"vrail\"", "fine"]
     monkeypatch.setattr(quantizer, "run", fake_run(logs, calls))
-    _, bits = quantizer.simulate("probe", [0.0, 0.01], "fine", settings, max_step=50e-12)
+    _, bits = quantizer.simulate("probe", [0.0, 0.01], "fine", settings, max_step=50e-12, settled=False)
     assert len(calls) == 2 and len(bits) == 2
     assert " 0 5e-11" in calls[0] and " 0 5e-11" not in calls[1]
 
@@ -563,7 +639,7 @@ def test_other_failures_are_not_run_again(monkeypatch, settings, log):
     calls = []
     monkeypatch.setattr(quantizer, "run", fake_run([log, "fine"], calls))
     with pytest.raises(quantizer.SimulationError):
-        quantizer.simulate("probe", [0.0, 0.01], "fine", settings, max_step=50e-12)
+        quantizer.simulate("probe", [0.0, 0.01], "fine", settings, max_step=50e-12, settled=False)
     assert len(calls) == 1
 
 
@@ -572,5 +648,31 @@ def test_no_second_run_without_a_limit(monkeypatch, settings):
     logs = ["doAnalyses: TRAN:  Timestep too small", "fine"]
     monkeypatch.setattr(quantizer, "run", fake_run(logs, calls))
     with pytest.raises(quantizer.SimulationError):
-        quantizer.simulate("probe", [0.0, 0.01], "fine", settings)
+        quantizer.simulate("probe", [0.0, 0.01], "fine", settings, settled=False)
     assert len(calls) == 1
+
+
+# settled start
+
+def test_settled_runs_find_the_vb_step_once_and_check_vb(monkeypatch, settings):
+    calls, found = [], []
+
+    def run(text, folder, name, tstop, signals):
+        calls.append(text)
+        time = np.linspace(0.0, tstop, 2000)
+        waves = {signal: np.zeros_like(time) for signal in signals}
+        waves["xdut.vb"] = np.full_like(time, 0.70) + (0.002 * time / tstop if name == "drifting" else 0.0)
+        return Result(time, waves)
+
+    def find_start(settings, level, span_range, max_step):
+        found.append(level)
+        return 0.0551
+
+    monkeypatch.setattr(quantizer, "run", run)
+    monkeypatch.setattr(quantizer, "find_start", find_start)
+    quantizer.simulate("first", [0.01] * 5, "fine", settings)
+    quantizer.simulate("second", [0.02] * 5, "fine", settings)
+    assert found == [0.01] and settings["vb_step"] == 0.0551
+    assert all("v(xdut.vb) + 5.510000e-02" in text and ".ic v(xdut.vb)={vbstart}" in text for text in calls)
+    with pytest.raises(SimulationError, match="drifting: vb moves"):
+        quantizer.simulate("drifting", [0.02] * 6, "fine", settings)
