@@ -125,7 +125,7 @@ wrdata {{NAME}}.dat {saves}
 
 def find_start(settings, level, span_range="fine", max_step=None):
     """The vb step from the operating point at which the clocked whole quantizer leaves vb, checked
-    by a run started there."""
+    by a run started there, and vb at the end of that run's lead."""
     vdd = settings["vdd"]
     range_points = [(0.0, vdd if span_range == "coarse" else 0.0)]
     name = "vb_start"
@@ -137,7 +137,7 @@ def find_start(settings, level, span_range="fine", max_step=None):
     step = settle.step_from_log(result.log)
     settle.check_settled(result.time, result.waves[settle.NODE], settle.DRIFT_FROM, settle.DRIFT_TO,
                          f"vb started {1e3 * step:+.2f} mV from its operating point")
-    return step
+    return step, settle.at_edge(result.time, result.waves[settle.NODE], LEAD)
 
 
 def simulate(name, levels, span_range, settings, extra_save=(), probes="", range_points=None, max_step=None,
@@ -153,7 +153,7 @@ def simulate(name, levels, span_range, settings, extra_save=(), probes="", range
     saves = list(extra_save)
     if settled:
         if "vb_step" not in settings:
-            settings["vb_step"] = find_start(settings, levels[0], span_range or "fine", max_step)
+            settings["vb_step"], settings["vb_lead"] = find_start(settings, levels[0], span_range or "fine", max_step)
         start = settings["vb_step"]
         saves += [] if settle.NODE in saves else [settle.NODE]
     tstop = edge(len(levels) - 1) + SAMPLE_DELAY + 20e-12
@@ -168,8 +168,8 @@ def simulate(name, levels, span_range, settings, extra_save=(), probes="", range
         if max_step is None or not stopped_on_timestep(settings["folder"], name):
             raise
         return simulate(name, levels, span_range, settings, extra_save, probes, range_points, settled=settled)
-    if settled and len(levels) > 2:
-        settle.check_settled(result.time, result.waves[settle.NODE], 1, len(levels) - 1, name)
+    if settled:
+        settle.check_run(result.time, result.waves[settle.NODE], len(levels), settings["vb_lead"], name)
     bits = []
     for cycle in range(len(levels)):
         row = []

@@ -98,6 +98,27 @@ def drift(time, vb, first, last):
     return float(np.interp(edge(last), time, vb) - np.interp(edge(first), time, vb))
 
 
+def at_edge(time, vb, cycle):
+    time, vb = np.asarray(time, dtype=float), np.asarray(vb, dtype=float)
+    if time.shape != vb.shape or time.size < 2 or not np.all(np.isfinite(vb)):
+        raise SettleError("vb is empty, uneven or not finite")
+    if not time[0] <= edge(cycle) <= time[-1]:
+        raise SettleError(f"cycle {cycle} does not lie inside the run")
+    return float(np.interp(edge(cycle), time, vb))
+
+
+def check_run(time, vb, cycles, lead_level, label, tolerance=TOLERANCE):
+    """Fails unless vb at the end of the lead lies within tolerance of lead_level, the level that
+    the run which checked the step had there, and stays within it over the later cycles."""
+    found = at_edge(time, vb, LEAD)
+    if not abs(found - lead_level) < tolerance:
+        raise SettleError(f"{label}: vb is {1e3 * found:.2f} mV after the lead, against {1e3 * lead_level:.2f} mV "
+                          f"in the run that checked its start, so the run is not settled")
+    if cycles - 1 > LEAD:
+        check_settled(time, vb, LEAD, cycles - 1, label, tolerance)
+    return found
+
+
 def check_settled(time, vb, first, last, label, tolerance=TOLERANCE):
     """Fails unless vb moves less than tolerance over the judged cycles of a run."""
     moved = drift(time, vb, first, last)

@@ -524,8 +524,8 @@ def measure(settings, name, span_range="fine", rounds=ROUNDS, half_width=HALF_WI
             signals = ["q"] if settings.get("vb_step") is None else ["q", settle.NODE]
             result = run(text, settings["folder"], name, tstop, signals)
             if len(signals) > 1:
-                settle.check_settled(result.time, result.waves[settle.NODE], 1,
-                                     int((tstop - edge(0)) // (edge(1) - edge(0))), label)
+                settle.check_run(result.time, result.waves[settle.NODE],
+                                 int((tstop - edge(0)) // (edge(1) - edge(0))) + 1, settings["vb_lead"], label)
             break
         except SimulationError:
             if tstep == RETRY_TSTEP or not stopped_on_timestep(settings["folder"], name):

@@ -164,7 +164,7 @@ def find_start(settings, level):
     step = settle.step_from_log(result.log)
     settle.check_settled(result.time, result.waves[settle.NODE], settle.DRIFT_FROM, settle.DRIFT_TO,
                          f"vb started {1e3 * step:+.2f} mV from its operating point")
-    return step
+    return step, settle.at_edge(result.time, result.waves[settle.NODE], LEADS)
 
 
 def simulate(settings, name, cycles, saves=("clk", "q")):
@@ -174,8 +174,7 @@ def simulate(settings, name, cycles, saves=("clk", "q")):
     text = deck(settings["header"], settings["netlist"], settings["vdd"], staircase(cycles), tstop, name, saves,
                 start=settings["vb_step"])
     result = run(text, settings["folder"], name, tstop, saves)
-    if len(cycles) > 2:
-        settle.check_settled(result.time, result.waves[settle.NODE], 1, len(cycles) - 1, name)
+    settle.check_run(result.time, result.waves[settle.NODE], len(cycles), settings["vb_lead"], name)
     return result
 
 
@@ -195,7 +194,7 @@ def main():
     label = settings["corner"]
     vdd = settings["vdd"]
     settings["netlist"] = str(netlist(settings["folder"], settings["netlist"]))
-    settings["vb_step"] = find_start(settings, ideal())
+    settings["vb_step"], settings["vb_lead"] = find_start(settings, ideal())
     print(f"{label}: vb started {1e3 * settings['vb_step']:+.2f} mV from its operating point", file=sys.stderr)
 
     # threshold of this slice at this corner

@@ -121,7 +121,7 @@ def start_up(corner, cycles, folder):
 def lead(corner, folder):
     """Each of comparator 1's reset nodes at the pin edges of a run from the settled start."""
     settings = whole_settings(Path(folder) / f"{corner}_lead", corner)
-    step = find_start(settings, HELD_LEVEL, max_step=MAX_STEP)
+    step, _ = find_start(settings, HELD_LEVEL, max_step=MAX_STEP)
     nodes = [f"{SLICE}.{node}" for node in LEAD_NODES] + [VB]
     levels = [HELD_LEVEL] * LEAD_CYCLES
     text = deck("aladroop lead", staircase(levels), [(0.0, 0.0)], settings["vdd"], settings["header"],

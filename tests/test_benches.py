@@ -661,12 +661,13 @@ def test_settled_runs_find_the_vb_step_once_and_check_vb(monkeypatch, settings):
         calls.append(text)
         time = np.linspace(0.0, tstop, 2000)
         waves = {signal: np.zeros_like(time) for signal in signals}
-        waves["xdut.vb"] = np.full_like(time, 0.70) + (0.002 * time / tstop if name == "drifting" else 0.0)
+        late = np.clip((time - edge(quantizer.LEAD)) / (tstop - edge(quantizer.LEAD)), 0, 1)
+        waves["xdut.vb"] = np.full_like(time, 0.70) + (0.002 * late if name == "drifting" else 0.0)
         return Result(time, waves)
 
     def find_start(settings, level, span_range, max_step):
         found.append(level)
-        return 0.0551
+        return 0.0551, 0.70
 
     monkeypatch.setattr(quantizer, "run", run)
     monkeypatch.setattr(quantizer, "find_start", find_start)
@@ -676,3 +677,6 @@ def test_settled_runs_find_the_vb_step_once_and_check_vb(monkeypatch, settings):
     assert all("v(xdut.vb) + 5.510000e-02" in text and ".ic v(xdut.vb)={vbstart}" in text for text in calls)
     with pytest.raises(SimulationError, match="drifting: vb moves"):
         quantizer.simulate("drifting", [0.02] * 6, "fine", settings)
+    settings["vb_lead"] = 0.6985
+    with pytest.raises(SimulationError, match="second: vb is 700.00 mV after the lead, against 698.50 mV"):
+        quantizer.simulate("second", [0.02] * 4, "fine", settings)

@@ -103,3 +103,15 @@ def test_secant_starts_a_pumped_node_settled(tmp_path):
     assert step == pytest.approx(0.10, abs=0.005)
     data = np.loadtxt(tmp_path / "toy.dat")
     assert abs(settle.drift(data[:, 0], data[:, 1], 3, 22)) < 0.2e-3
+
+
+def test_run_is_judged_against_the_level_after_the_lead():
+    time, vb = vb_wave(0.0)
+    assert settle.check_run(time, vb, 4, 0.6205, "run") == pytest.approx(0.62)
+    assert settle.check_run(time, vb, 12, 0.6195, "run") == pytest.approx(0.62)
+    with pytest.raises(settle.SettleError, match="run: vb is 620.00 mV after the lead, against 621.50 mV"):
+        settle.check_run(time, vb, 4, 0.6215, "run")
+    drifting = vb_wave(-0.015, tau=200e-9)
+    lead = settle.at_edge(*drifting, settle.LEAD)
+    with pytest.raises(settle.SettleError, match="vb moves"):
+        settle.check_run(*drifting, 12, lead, "run")

@@ -3,7 +3,7 @@ import pytest
 
 from aladroop import slice_decision as decision
 from aladroop.quantizer import PERIOD, SAMPLE_DELAY, edge, staircase
-from aladroop.spice import SimulationError, read_wrdata
+from aladroop.spice import Result, SimulationError, read_wrdata
 
 VDD = 1.2
 STEP = 10e-12
@@ -148,3 +148,14 @@ def test_settled_deck_starts_vb_by_its_step():
     assert control.index("op") < control.index("alterparam vbstart") < control.index("reset") < control.index("tran")
     assert "2.140000e-02" in control
     assert "wrdata decision.dat clk q xdut.vb" in text
+
+
+def test_decisions_name_an_undecided_cycle_and_its_level():
+    bits = bits_for()
+    time, clk, q = waves(bits, 0.5, 0.5)
+    cycles = decision.levels(0.015)
+    result = Result(time, {"clk": clk, "q": q})
+    assert decision.decisions(result, cycles, VDD, "run") == bits
+    half = np.where((time > edge(6) + 1e-9) & (time < edge(7)), VDD / 2, q)
+    with pytest.raises(decision.DecisionError, match="run: cycle 6 at \\+27.00 mV: q is undecided"):
+        decision.decisions(Result(time, {"clk": clk, "q": half}), cycles, VDD, "run")
