@@ -34,7 +34,7 @@ def main():
     settings = corner()
     sample = os.environ.get("SIGNOFF_SEED", "nominal")
     label = f"sample {sample} at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"
-    settings["vb_step"], settings["vb_lead"] = find_start(settings, center)
+    settings["slice_vb_step"], settings["slice_vb_lead"] = find_start(settings, center)
     found = measure(settings, "offset", label=label, center=center, half_width=half_width, rounds=args.rounds)
     print(f"{label}: from above {1e3 * found.above:+.3f} mV, from below {1e3 * found.below:+.3f} mV, "
           f"bracket {1e3 * center:+.1f} ± {1e3 * half_width:.1f} mV in {args.rounds} rounds "

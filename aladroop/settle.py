@@ -1,10 +1,12 @@
 """Settled start of the benches.
 
-vb sits on 10 pF that the replica's mirror alone charges, so from the operating point it takes
-50 to 120 ns to reach the level at which the clocked slices leave it, against runs of 15 to 100
-ns. Every run therefore starts vb at that level with an initial condition. The step from the
-operating point is found by secant steps over short clocked runs started from different vb
-levels, and the lead cycles then settle the nodes of the slices.
+vb sits on 10 pF that the replica's mirror alone charges. At tt its level at the rising edges
+of a clocked run lies about 55 mV above its operating point, and from the operating point it
+climbs only 5 mV in the first 15 ns, against runs of 10 to 100 ns. Every run therefore starts
+vb with an initial condition a step above its operating point. The step is found by secant
+steps over short clocked runs. It is about 100 mV at tt, because a start above the clocked
+level falls most of the way back within two cycles, and the lead cycles cover that fall and
+the settling of the slices' own nodes.
 """
 
 import re

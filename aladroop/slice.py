@@ -517,15 +517,15 @@ def measure(settings, name, span_range="fine", rounds=ROUNDS, half_width=HALF_WI
     for tstep in (TSTEP, RETRY_TSTEP):
         lines, tstop = control(center, half_width, rounds, vdd, tstep)
         text = deck(settings["header"], settings["netlist"], vdd, span_range, start, lines, comparator, others,
-                    settings.get("vb_step"))
+                    settings.get("slice_vb_step"))
         text = text.replace("{NAME}", name)
         search.unlink(missing_ok=True)
         try:
-            signals = ["q"] if settings.get("vb_step") is None else ["q", settle.NODE]
+            signals = ["q"] if settings.get("slice_vb_step") is None else ["q", settle.NODE]
             result = run(text, settings["folder"], name, tstop, signals)
             if len(signals) > 1:
                 settle.check_run(result.time, result.waves[settle.NODE],
-                                 int((tstop - edge(0)) // (edge(1) - edge(0))) + 1, settings["vb_lead"], label)
+                                 int((tstop - edge(0)) // (edge(1) - edge(0))) + 1, settings["slice_vb_lead"], label)
             break
         except SimulationError:
             if tstep == RETRY_TSTEP or not stopped_on_timestep(settings["folder"], name):

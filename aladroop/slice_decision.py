@@ -172,9 +172,9 @@ def simulate(settings, name, cycles, saves=("clk", "q")):
     saves = list(saves) + [settle.NODE]
     tstop = edge(len(cycles) - 1) + SAMPLE_DELAY + 20e-12
     text = deck(settings["header"], settings["netlist"], settings["vdd"], staircase(cycles), tstop, name, saves,
-                start=settings["vb_step"])
+                start=settings["slice_vb_step"])
     result = run(text, settings["folder"], name, tstop, saves)
-    settle.check_run(result.time, result.waves[settle.NODE], len(cycles), settings["vb_lead"], name)
+    settle.check_run(result.time, result.waves[settle.NODE], len(cycles), settings["slice_vb_lead"], name)
     return result
 
 
@@ -194,8 +194,8 @@ def main():
     label = settings["corner"]
     vdd = settings["vdd"]
     settings["netlist"] = str(netlist(settings["folder"], settings["netlist"]))
-    settings["vb_step"], settings["vb_lead"] = find_start(settings, ideal())
-    print(f"{label}: vb started {1e3 * settings['vb_step']:+.2f} mV from its operating point", file=sys.stderr)
+    settings["slice_vb_step"], settings["slice_vb_lead"] = find_start(settings, ideal())
+    print(f"{label}: vb started {1e3 * settings['slice_vb_step']:+.2f} mV from its operating point", file=sys.stderr)
 
     # threshold of this slice at this corner
     found = measure(settings, "threshold", label=f"slice_decision at {label}")

@@ -121,9 +121,14 @@ aladroop_bias sets vb from a replica of a bank and its cascode on setref, whose 
 elements feed a bank of elements in triode, so that the bank drains sit at a set fraction of
 the setref overdrive. vb carries 10 pF of cap_cmim. The cascode gates draw charge from vb on
 every rising edge, and the clocked vb settles some tens of millivolts above its operating
-point over about a hundred cycles, so every bench starts vb from a settled level. The footer
-edge kicks every gate line, and a neutralizer from each of rail and set to ck in every slice
-puts part of that charge back, because those two lines have no decoupling of their own.
+point, over hundreds of cycles from power-up (doc/curves/start_up.md). Every bench therefore
+starts vb at its clocked level with an initial condition, a step above its operating point
+that three short runs find by secant steps (aladroop/settle.py), and judges nothing in its
+first three cycles. The run that checks the step must show less than 1 mV of drift from the
+third to the ninth cycle, and a bench fails where vb after the lead differs by 2 mV or more
+from that run, a margin for the code that the lead holds. The footer edge kicks every gate
+line, and a neutralizer from each of rail and set to ck in every slice puts part of that
+charge back, because those two lines have no decoupling of their own.
 
 ## Set-up and use
 
@@ -138,6 +143,7 @@ slice 01, runs pytest, prints the open items and runs the sign-off of both confi
 | make thresholds | bisects the fine-range thresholds at tt at five rounds, then runs the model's block runs, fits the model and compares it | about 20 minutes |
 | make layout | draws slice 01 into build/gds (never committed) | seconds |
 | make bias | vb from power-up at the four corners; no row uses this bench, so the sign-off leaves it out | about 27 minutes a corner |
+| make start-up | codes from the supply rising at tt and fast_hot, comparator 1 at +114 mV from a cold start at fast_hot, and the settled start's lead, into doc/curves/start_up.md | START_UP_TIME |
 | make picture | draws doc/slice01_layout.png from that GDS | seconds |
 | make elements | DC solve of the element mismatch of comparator 1 | not timed |
 | make referral | one-device threshold steps of slice 01 at tt and slow_cold | about 10 minutes (5 on two cores) |
