@@ -111,17 +111,21 @@ def start_up(corner, cycles, folder):
     codes = read_codes(result, cycles, vdd)
     first = start_up_cycle(codes, expected)
     vb = edge_samples(result, VB, cycles)
-    vb_from = settled_from(vb)
+    try:
+        vb_from = settled_from(vb)
+    except StartUpError:
+        vb_from = None
     wrong = [cycle for cycle in range(cycles) if codes[cycle] != expected[cycle]]
     print(f"{corner}: codes " + " ".join("x" if c is None else str(c) for c in codes), file=sys.stderr)
     return {"corner": corner, "cycles": cycles, "first": first, "wrong": len(wrong),
-            "last_wrong": wrong[-1] if wrong else None, "vb": vb[-1], "vb_from": vb_from}
+            "last_wrong": wrong[-1] if wrong else None, "vb": vb[-1], "vb_from": vb_from,
+            "vb_rate": (vb[-1] - vb[-11]) / 10}
 
 
 def lead(corner, folder):
     """Each of comparator 1's reset nodes at the pin edges of a run from the settled start."""
     settings = whole_settings(Path(folder) / f"{corner}_lead", corner)
-    step, _ = find_start(settings, HELD_LEVEL, max_step=MAX_STEP)
+    step, level = find_start(settings, HELD_LEVEL, max_step=MAX_STEP)
     nodes = [f"{SLICE}.{node}" for node in LEAD_NODES] + [VB]
     levels = [HELD_LEVEL] * LEAD_CYCLES
     text = deck("aladroop lead", staircase(levels), [(0.0, 0.0)], settings["vdd"], settings["header"],
@@ -134,7 +138,7 @@ def lead(corner, folder):
         values = edge_samples(result, node, LEAD_CYCLES)
         found[node.split(".")[-1]] = settled_from(values)
         print(f"{corner}: {node} at each edge (mV): " + " ".join(f"{1e3 * v:.2f}" for v in values), file=sys.stderr)
-    return {"corner": corner, "step": step, "settled": found}
+    return {"corner": corner, "step": step, "level": level, "settled": found}
 
 
 def held(corner, folder, plot):
@@ -196,6 +200,10 @@ def report(runs, leads, helds, command, stamp):
              "| corner | start-up (ns) | start-up (cycles) | wrong codes | vb at the end (mV) | vb within 1 mV from (ns) |",
              "|---|---|---|---|---|---|"]
     for found in runs:
+        if found["vb_from"] is None:
+            vb_from = f"not by the end, still moving {1e3 * found['vb_rate']:+.2f} mV a cycle"
+        else:
+            vb_from = f"{1e9 * edge(found['vb_from']):.1f}"
         if found["first"] is None:
             start = f"not within {found['cycles']} cycles"
             cycles = "none"
@@ -203,7 +211,7 @@ def report(runs, leads, helds, command, stamp):
             start = f"{1e9 * edge(found['first']):.1f}"
             cycles = str(found["first"])
         lines.append(f"| {found['corner']} | {start} | {cycles} | {found['wrong']} of {found['cycles']} | "
-                     f"{1e3 * found['vb']:.1f} | {1e9 * edge(found['vb_from']):.1f} |")
+                     f"{1e3 * found['vb']:.1f} | {vb_from} |")
     if leads:
         lines += ["", "## Settled start", "",
                   "Every bench starts vb at its clocked level, found from the operating point by secant steps "
@@ -211,11 +219,11 @@ def report(runs, leads, helds, command, stamp):
                   f"{settle.LEAD} cycles that it does not judge. The lead covers the cycles that comparator 1's "
                   f"reset nodes take from that start to come within 1 mV of their clocked levels, at "
                   f"rail - set = +{1e3 * HELD_LEVEL:.0f} mV.", "",
-                  "| corner | vb step from the operating point (mV) | " + " | ".join(
+                  "| corner | vb step from the operating point (mV) | vb after the lead (mV) | " + " | ".join(
                       f"{node} settled from cycle" for node in LEAD_NODES) + " |",
-                  "|---|---|" + "---|" * len(LEAD_NODES)]
+                  "|---|---|---|" + "---|" * len(LEAD_NODES)]
         for found in leads:
-            lines.append(f"| {found['corner']} | {1e3 * found['step']:+.2f} | " +
+            lines.append(f"| {found['corner']} | {1e3 * found['step']:+.2f} | {1e3 * found['level']:.1f} | " +
                          " | ".join(str(found["settled"][node]) for node in LEAD_NODES) + " |")
     for found in helds:
         first = "never" if found["first_zero"] is None else f"from cycle {found['first_zero']}"

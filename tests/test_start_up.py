@@ -48,10 +48,11 @@ def test_settled_from_the_last_value_outside_the_tolerance():
 
 def test_report_names_the_run_and_a_start_up_never_reached():
     runs = [{"corner": "tt", "cycles": 300, "first": 210, "wrong": 180, "last_wrong": 209, "vb": 0.6342,
-             "vb_from": 190},
+             "vb_from": 190, "vb_rate": 0.0},
             {"corner": "fast_hot", "cycles": 300, "first": None, "wrong": 300, "last_wrong": 299, "vb": 0.6163,
-             "vb_from": 200}]
+             "vb_from": None, "vb_rate": 0.0008}]
     text = start_up.report(runs, [], [], "python3 -m aladroop.start_up", "abc1234")
     assert "`python3 -m aladroop.start_up` at commit abc1234" in text and "schematic" in text
     assert f"| tt | {1e9 * edge(210):.1f} | 210 | 180 of 300 | 634.2 |" in text
     assert "| fast_hot | not within 300 cycles | none |" in text
+    assert "| 616.3 | not by the end, still moving +0.80 mV a cycle |" in text
