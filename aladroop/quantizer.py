@@ -177,7 +177,8 @@ def simulate(name, levels, span_range, settings, extra_save=(), probes="", range
             try:
                 row.append(bit(result.value(signal, edge(cycle) + SAMPLE_DELAY), vdd))
             except InvalidLevel as error:
-                raise InvalidLevel(f"{name}: {signal} undecided in cycle {cycle}, {error}") from None
+                raise InvalidLevel(f"{name}: {signal} undecided in cycle {cycle} at {1e3 * levels[cycle]:+.2f} mV, "
+                                   f"{error}") from None
         bits.append(row)
     return result, bits
 

@@ -680,3 +680,15 @@ def test_settled_runs_find_the_vb_step_once_and_check_vb(monkeypatch, settings):
     settings["vb_lead"] = 0.6985
     with pytest.raises(SimulationError, match="second: vb is 700.00 mV after the lead, against 698.50 mV"):
         quantizer.simulate("second", [0.02] * 4, "fine", settings)
+
+
+def test_undecided_output_names_its_cycle_and_level(monkeypatch, settings):
+    def run(text, folder, name, tstop, signals):
+        time = np.linspace(0.0, tstop, 2000)
+        waves = {signal: np.zeros_like(time) for signal in signals}
+        waves["therm13"] = np.where(time > edge(1) + 2e-9, VDD / 2, 0.0)
+        return Result(time, waves)
+
+    monkeypatch.setattr(quantizer, "run", run)
+    with pytest.raises(quantizer.InvalidLevel, match="probe: therm13 undecided in cycle 1 at \\+144.00 mV"):
+        quantizer.simulate("probe", [0.13, 0.144], "fine", settings, settled=False)
