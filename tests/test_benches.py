@@ -692,3 +692,21 @@ def test_undecided_output_names_its_cycle_and_level(monkeypatch, settings):
     monkeypatch.setattr(quantizer, "run", run)
     with pytest.raises(quantizer.InvalidLevel, match="probe: therm13 undecided in cycle 1 at \\+144.00 mV"):
         quantizer.simulate("probe", [0.13, 0.144], "fine", settings, settled=False)
+
+
+def test_run_at_another_step_limit_is_held_to_its_drift(monkeypatch, settings):
+    def run(text, folder, name, tstop, signals):
+        time = np.linspace(0.0, tstop, 2000)
+        waves = {signal: np.zeros_like(time) for signal in signals}
+        waves["xdut.vb"] = np.full_like(time, 0.7015)
+        return Result(time, waves)
+
+    monkeypatch.setattr(quantizer, "run", run)
+    settings.update({"vb_step": 0.1, "vb_lead": 0.700, "vb_max_step": 50e-12})
+    with pytest.raises(SimulationError, match="after the lead"):
+        quantizer.simulate("same", [0.1] * 4, "fine", settings, max_step=50e-12)
+    quantizer.simulate("long", [0.1] * 8, "fine", settings)
+    quantizer.simulate("short", [0.1] * 4, "fine", settings)
+    settings["vb_lead"] = 0.6990
+    with pytest.raises(SimulationError, match="after the lead"):
+        quantizer.simulate("short", [0.1] * 4, "fine", settings)
