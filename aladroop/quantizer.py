@@ -152,10 +152,12 @@ def simulate(name, levels, span_range, settings, extra_save=(), probes="", range
     start = None
     saves = list(extra_save)
     if settled:
-        if "vb_step" not in settings:
-            settings["vb_step"], settings["vb_lead"] = find_start(settings, levels[0], span_range or "fine", max_step)
-            settings["vb_max_step"] = max_step
-        start = settings["vb_step"]
+        # vb's fall within the lead differs by about 1 mV between time step limits, so the start
+        # is found once for each limit that a bench uses
+        starts = settings.setdefault("vb_starts", {})
+        if max_step not in starts:
+            starts[max_step] = find_start(settings, levels[0], span_range or "fine", max_step)
+        start, lead_level = starts[max_step]
         saves += [] if settle.NODE in saves else [settle.NODE]
     tstop = edge(len(levels) - 1) + SAMPLE_DELAY + 20e-12
     text = deck(f"aladroop {name}", staircase(levels), range_points, vdd,
@@ -169,16 +171,8 @@ def simulate(name, levels, span_range, settings, extra_save=(), probes="", range
         if max_step is None or not stopped_on_timestep(settings["folder"], name):
             raise
         return simulate(name, levels, span_range, settings, extra_save, probes, range_points, settled=settled)
-    # vb's fall within the lead differs by about 1 mV between time step limits, so a run with
-    # another limit than the one that checked the start is held to its own drift, or to 2 mV
-    # of the checked level where it is too short to show a drift
-    vb = result.waves.get(settle.NODE)
-    if settled and max_step == settings["vb_max_step"]:
-        settle.check_run(result.time, vb, len(levels), settings["vb_lead"], name)
-    elif settled and len(levels) - 1 > LEAD:
-        settle.check_settled(result.time, vb, LEAD, len(levels) - 1, name)
-    elif settled:
-        settle.check_run(result.time, vb, len(levels), settings["vb_lead"], name, 2 * settle.TOLERANCE)
+    if settled:
+        settle.check_run(result.time, result.waves[settle.NODE], lead_level, name)
     bits = []
     for cycle in range(len(levels)):
         row = []

@@ -56,8 +56,9 @@ def main():
 
     # nothing is read before the settled start's lead
     lead = settle.LEAD
-    moved = settle.check_settled(time, waves["vb"], lead, len(edges) - 1, "ramp")
-    print(f"vb moves {1e3 * moved:+.3f} mV from cycle {lead} to the last", file=sys.stderr)
+    # the input of these cycles is that of the short runs that found the start
+    moved = settle.check_settled(time, waves["vb"], settle.DRIFT_FROM, settle.DRIFT_TO, "ramp")
+    print(f"vb moves {1e3 * moved:+.3f} mV from cycle {settle.DRIFT_FROM} to {settle.DRIFT_TO}", file=sys.stderr)
     missing = missing_codes(codes, skip=lead)
     current = reset_current(time, waves["supply"], edges[lead:])
     vds = bank_vds(time, waves, edges[lead:], vdd)

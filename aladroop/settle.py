@@ -23,6 +23,8 @@ DRIFT_TO = 9
 TRIAL = 0.030
 TRIALS = 3
 TOLERANCE = 1e-3
+# the lead may hold another code than the run that checked the start
+LEAD_TOLERANCE = 2e-3
 STEP_LINE = re.compile(r"^\s*vb_start_step\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -109,15 +111,17 @@ def at_edge(time, vb, cycle):
     return float(np.interp(edge(cycle), time, vb))
 
 
-def check_run(time, vb, cycles, lead_level, label, tolerance=TOLERANCE):
+def check_run(time, vb, lead_level, label, tolerance=LEAD_TOLERANCE):
     """Fails unless vb at the end of the lead lies within tolerance of lead_level, the level that
-    the run which checked the step had there, and stays within it over the later cycles."""
+    the run which checked the step had there.
+
+    Later cycles are not held to it, because vb follows the code: it moved 1.3 mV in the cycle
+    after a full-scale cycle at tt.
+    """
     found = at_edge(time, vb, LEAD)
     if not abs(found - lead_level) < tolerance:
         raise SettleError(f"{label}: vb is {1e3 * found:.2f} mV after the lead, against {1e3 * lead_level:.2f} mV "
                           f"in the run that checked its start, so the run is not settled")
-    if cycles - 1 > LEAD:
-        check_settled(time, vb, LEAD, cycles - 1, label, tolerance)
     return found
 
 

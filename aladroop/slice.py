@@ -524,8 +524,7 @@ def measure(settings, name, span_range="fine", rounds=ROUNDS, half_width=HALF_WI
             signals = ["q"] if settings.get("slice_vb_step") is None else ["q", settle.NODE]
             result = run(text, settings["folder"], name, tstop, signals)
             if len(signals) > 1:
-                settle.check_run(result.time, result.waves[settle.NODE],
-                                 int((tstop - edge(0)) // (edge(1) - edge(0))) + 1, settings["slice_vb_lead"], label)
+                settle.check_run(result.time, result.waves[settle.NODE], settings["slice_vb_lead"], label)
             break
         except SimulationError:
             if tstep == RETRY_TSTEP or not stopped_on_timestep(settings["folder"], name):

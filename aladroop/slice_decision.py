@@ -174,7 +174,7 @@ def simulate(settings, name, cycles, saves=("clk", "q")):
     text = deck(settings["header"], settings["netlist"], settings["vdd"], staircase(cycles), tstop, name, saves,
                 start=settings["slice_vb_step"])
     result = run(text, settings["folder"], name, tstop, saves)
-    settle.check_run(result.time, result.waves[settle.NODE], len(cycles), settings["slice_vb_lead"], name)
+    settle.check_run(result.time, result.waves[settle.NODE], settings["slice_vb_lead"], name)
     return result
 
 

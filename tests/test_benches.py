@@ -281,7 +281,7 @@ def test_ramp_counts_a_sparkle_and_its_fall(signoff, capsys):
 
 
 def test_ramp_fails_when_vb_is_not_settled(signoff):
-    write_ramp(signoff, vb_drift=-0.0015)
+    write_ramp(signoff, vb_drift=-0.010)
     with pytest.raises(SimulationError, match="ramp: vb moves -1"):
         ramp_post.main()
 
@@ -654,32 +654,31 @@ def test_no_second_run_without_a_limit(monkeypatch, settings):
 
 # settled start
 
-def test_settled_runs_find_the_vb_step_once_and_check_vb(monkeypatch, settings):
+def test_settled_runs_find_the_start_once_for_each_step_limit(monkeypatch, settings):
     calls, found = [], []
 
     def run(text, folder, name, tstop, signals):
         calls.append(text)
         time = np.linspace(0.0, tstop, 2000)
         waves = {signal: np.zeros_like(time) for signal in signals}
-        late = np.clip((time - edge(quantizer.LEAD)) / (tstop - edge(quantizer.LEAD)), 0, 1)
-        waves["xdut.vb"] = np.full_like(time, 0.70) + (0.002 * late if name == "drifting" else 0.0)
+        waves["xdut.vb"] = np.full_like(time, 0.7025 if name == "off" else 0.70)
         return Result(time, waves)
 
     def find_start(settings, level, span_range, max_step):
-        found.append(level)
-        return 0.0551, 0.70
+        found.append((level, max_step))
+        return 0.0551, 0.7005
 
     monkeypatch.setattr(quantizer, "run", run)
     monkeypatch.setattr(quantizer, "find_start", find_start)
-    quantizer.simulate("first", [0.01] * 5, "fine", settings)
-    quantizer.simulate("second", [0.02] * 5, "fine", settings)
-    assert found == [0.01] and settings["vb_step"] == 0.0551
+    quantizer.simulate("first", [0.01] * 5, "fine", settings, max_step=50e-12)
+    quantizer.simulate("second", [0.02] * 5, "fine", settings, max_step=50e-12)
+    quantizer.simulate("third", [0.03] * 9, "fine", settings)
+    assert found == [(0.01, 50e-12), (0.03, None)]
     assert all("v(xdut.vb) + 5.510000e-02" in text and ".ic v(xdut.vb)={vbstart}" in text for text in calls)
-    with pytest.raises(SimulationError, match="drifting: vb moves"):
-        quantizer.simulate("drifting", [0.02] * 6, "fine", settings)
-    settings["vb_lead"] = 0.6985
-    with pytest.raises(SimulationError, match="second: vb is 700.00 mV after the lead, against 698.50 mV"):
-        quantizer.simulate("second", [0.02] * 4, "fine", settings)
+    with pytest.raises(SimulationError, match="off: vb is 702.50 mV after the lead, against 700.50 mV"):
+        quantizer.simulate("off", [0.02] * 6, "fine", settings)
+    quantizer.simulate("unsettled", [0.02] * 6, "fine", settings, settled=False)
+    assert ".ic" not in calls[-1]
 
 
 def test_undecided_output_names_its_cycle_and_level(monkeypatch, settings):
@@ -692,21 +691,3 @@ def test_undecided_output_names_its_cycle_and_level(monkeypatch, settings):
     monkeypatch.setattr(quantizer, "run", run)
     with pytest.raises(quantizer.InvalidLevel, match="probe: therm13 undecided in cycle 1 at \\+144.00 mV"):
         quantizer.simulate("probe", [0.13, 0.144], "fine", settings, settled=False)
-
-
-def test_run_at_another_step_limit_is_held_to_its_drift(monkeypatch, settings):
-    def run(text, folder, name, tstop, signals):
-        time = np.linspace(0.0, tstop, 2000)
-        waves = {signal: np.zeros_like(time) for signal in signals}
-        waves["xdut.vb"] = np.full_like(time, 0.7015)
-        return Result(time, waves)
-
-    monkeypatch.setattr(quantizer, "run", run)
-    settings.update({"vb_step": 0.1, "vb_lead": 0.700, "vb_max_step": 50e-12})
-    with pytest.raises(SimulationError, match="after the lead"):
-        quantizer.simulate("same", [0.1] * 4, "fine", settings, max_step=50e-12)
-    quantizer.simulate("long", [0.1] * 8, "fine", settings)
-    quantizer.simulate("short", [0.1] * 4, "fine", settings)
-    settings["vb_lead"] = 0.6990
-    with pytest.raises(SimulationError, match="after the lead"):
-        quantizer.simulate("short", [0.1] * 4, "fine", settings)

@@ -107,11 +107,11 @@ def test_secant_starts_a_pumped_node_settled(tmp_path):
 
 def test_run_is_judged_against_the_level_after_the_lead():
     time, vb = vb_wave(0.0)
-    assert settle.check_run(time, vb, 4, 0.6205, "run") == pytest.approx(0.62)
-    assert settle.check_run(time, vb, 12, 0.6195, "run") == pytest.approx(0.62)
-    with pytest.raises(settle.SettleError, match="run: vb is 620.00 mV after the lead, against 621.50 mV"):
-        settle.check_run(time, vb, 4, 0.6215, "run")
-    drifting = vb_wave(-0.015, tau=200e-9)
-    lead = settle.at_edge(*drifting, settle.LEAD)
-    with pytest.raises(settle.SettleError, match="vb moves"):
-        settle.check_run(*drifting, 12, lead, "run")
+    assert settle.check_run(time, vb, 0.6215, "run") == pytest.approx(0.62)
+    assert settle.check_run(time, vb, 0.6185, "run") == pytest.approx(0.62)
+    with pytest.raises(settle.SettleError, match="run: vb is 620.00 mV after the lead, against 622.50 mV"):
+        settle.check_run(time, vb, 0.6225, "run")
+    with pytest.raises(settle.SettleError, match="against 617.90 mV"):
+        settle.check_run(time, vb, 0.6179, "run")
+    with pytest.raises(settle.SettleError):
+        settle.check_run(time[:10], vb[:10], 0.62, "run")
