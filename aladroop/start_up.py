@@ -24,7 +24,7 @@ TOLERANCE = 1e-3
 WHOLE_CELLS = [f"aladroop_slice_{n:02d}" for n in range(15)]
 WHOLE_CELLS += ["aladroop_core", "aladroop_srlatch", "aladroop_clkbuf", "aladroop_refsel", "aladroop_bias"]
 HELD_LEVEL = 0.114
-HELD_CYCLES = 60
+HELD_CYCLES = 200
 LEAD_CYCLES = 12
 LEAD_NODES = ["bankl", "bankr", "tail", "outl", "outr"]
 
@@ -141,30 +141,54 @@ def lead(corner, folder):
     return {"corner": corner, "step": step, "level": level, "settled": found}
 
 
+def regenerated(time, outl, outr, vdd, cycles):
+    """For each cycle, the side whose output comparator 1's latch pulled below 0.2 vdd while the
+    other stayed above 0.8 vdd by the end of the high phase ("l" for a 1, "r" for a 0), or None."""
+    found = []
+    for cycle in range(cycles):
+        t = edge(cycle) + 0.9 * PERIOD / 2
+        if not time[0] <= t <= time[-1]:
+            raise StartUpError(f"cycle {cycle} lies outside the run")
+        left, right = float(np.interp(t, time, outl)), float(np.interp(t, time, outr))
+        if left < 0.2 * vdd < 0.8 * vdd < right:
+            found.append("l")
+        elif right < 0.2 * vdd < 0.8 * vdd < left:
+            found.append("r")
+        else:
+            found.append(None)
+    return found
+
+
 def held(corner, folder, plot):
     """Comparator 1 at a level held below its threshold from the supply rising, with its waves plotted."""
     settings = whole_settings(Path(folder) / f"{corner}_held", corner)
+    vdd = settings["vdd"]
     nodes = [f"{SLICE}.{node}" for node in ("bankl", "bankr", "outl", "outr")] + [VB]
     result = power_up(settings, "held", [HELD_LEVEL] * HELD_CYCLES, nodes)
     decisions = []
     for cycle in range(HELD_CYCLES):
         try:
-            decisions.append(bit(result.value("therm13", edge(cycle) + SAMPLE_DELAY), settings["vdd"]))
+            decisions.append(bit(result.value("therm13", edge(cycle) + SAMPLE_DELAY), vdd))
         except InvalidLevel:
             decisions.append(None)
+    sides = regenerated(result.time, result.waves[f"{SLICE}.outl"], result.waves[f"{SLICE}.outr"], vdd,
+                        HELD_CYCLES)
+    full = [cycle for cycle, side in enumerate(sides) if side is not None]
     if plot:
-        draw(result, nodes, corner, plot)
+        draw(result, nodes, corner, plot, full[0] if full else HELD_CYCLES // 2)
     return {"corner": corner, "ones": decisions.count(1), "undecided": decisions.count(None),
-            "first_zero": decisions.index(0) if 0 in decisions else None, "cycles": HELD_CYCLES}
+            "first_zero": decisions.index(0) if 0 in decisions else None, "cycles": HELD_CYCLES,
+            "first_full": full[0] if full else None, "full": len(full), "full_ones": sides.count("l"),
+            "vb": result.value(VB, edge(HELD_CYCLES - 1))}
 
 
-def draw(result, nodes, corner, path):
+def draw(result, nodes, corner, path, middle):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    windows = [(0, 6), (HELD_CYCLES - 3, HELD_CYCLES)]
-    figure, axes = pyplot.subplots(1, 2, figsize=(7, 2.6), sharey=True)
+    windows = [(0, 5), (middle - 1, middle + 2), (HELD_CYCLES - 3, HELD_CYCLES)]
+    figure, axes = pyplot.subplots(1, 3, figsize=(8, 2.6), sharey=True)
     for axis, (first, last) in zip(axes, windows):
         window = (result.time >= edge(first)) & (result.time <= edge(last))
         for node, style in zip(nodes[:4], ("C0-", "C1-", "C0--", "C1--")):
@@ -178,7 +202,7 @@ def draw(result, nodes, corner, path):
     figure.suptitle(f"comparator 1, rail - set held at +{1e3 * HELD_LEVEL:.0f} mV from the supply rising, "
                     f"{corner}, schematic", fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=100)
 
 
 def commit():
@@ -193,7 +217,8 @@ def commit():
 def report(runs, leads, helds, command, stamp):
     lines = ["# Start-up", "",
              f"Written by `{command}` at commit {stamp}, on the schematic of the whole quantizer "
-             f"(aladroop/start_up.py). The supply rises from 0 to vdd in {1e9 * RAMP:.0f} ns with the clock "
+             f"(aladroop/start_up.py), where a run below names no run of its own. The supply rises from 0 "
+             f"to vdd in {1e9 * RAMP:.0f} ns with the clock "
              "running, and rail - set steps one code a cycle through mid-code levels of the fine range, up "
              "from code 0 to 15 and back. A code is within its limits where it is the code of its level, "
              "which lies 12 mV from the nearest threshold.", "",
@@ -227,10 +252,15 @@ def report(runs, leads, helds, command, stamp):
                          " | ".join(str(found["settled"][node]) for node in LEAD_NODES) + " |")
     for found in helds:
         first = "never" if found["first_zero"] is None else f"from cycle {found['first_zero']}"
+        full = "in no cycle" if found["first_full"] is None else f"from cycle {found['first_full']} on"
+        run = f" Run: `{found['command']}` at commit {found['commit']}." if "command" in found else ""
         lines += ["", f"## Comparator 1 at +{1e3 * HELD_LEVEL:.0f} mV, {found['corner']}", "",
                   f"With rail - set held at +{1e3 * HELD_LEVEL:.0f} mV, below comparator 1's threshold, from the "
-                  f"supply rising, comparator 1 decided 1 in {found['ones']} and left therm13 undecided in "
-                  f"{found['undecided']} of {found['cycles']} cycles, and decided 0 {first}.", "",
+                  f"supply rising, therm13 read 1 in {found['ones']} and was undecided in {found['undecided']} "
+                  f"of {found['cycles']} cycles, and read 0 {first}. The latch pulled one output below 0.2 vdd "
+                  f"with the other above 0.8 vdd by the end of the high phase {full}, in {found['full']} "
+                  f"cycles, {found['full_ones']} of them for a 1. vb was {1e3 * found['vb']:.1f} mV at the last "
+                  f"edge.{run} The plot shows the first cycles, the first regenerated ones and the last.", "",
                   f"![comparator 1 from a cold start at {found['corner']}](start_up_{found['corner']}.png)"]
     return "\n".join(lines) + "\n"
 
@@ -245,8 +275,11 @@ def main():
     parser.add_argument("--folder", default="build/start_up")
     parser.add_argument("--out", default="doc/curves/start_up.md")
     parser.add_argument("--from-results", action="store_true", help="write the page from the last results")
+    parser.add_argument("--merge", action="store_true", help="replace only these runs in the last results")
     args = parser.parse_args()
     out = Path(args.out)
+    stamp = commit()
+    command = "python3 -m aladroop.start_up " + " ".join(sys.argv[1:])
     results = Path(args.folder) / "results.json"
 
     if args.from_results:
@@ -268,8 +301,15 @@ def main():
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             done = list(pool.map(one, tasks))
-        saved = {"command": "python3 -m aladroop.start_up " + " ".join(sys.argv[1:]), "commit": commit(),
-                 "done": done}
+        if args.merge:
+            saved = json.loads(results.read_text())
+            keep = {(kind, value.get("corner")) for kind, value in done}
+            saved["done"] = [each for each in saved["done"] if (each[0], each[1].get("corner")) not in keep]
+            for kind, value in done:
+                value.update({"command": command.strip(), "commit": stamp})
+            saved["done"] += done
+        else:
+            saved = {"command": command.strip(), "commit": stamp, "done": done}
         Path(args.folder).mkdir(parents=True, exist_ok=True)
         results.write_text(json.dumps(saved, indent=1))
 

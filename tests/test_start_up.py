@@ -56,3 +56,16 @@ def test_report_names_the_run_and_a_start_up_never_reached():
     assert f"| tt | {1e9 * edge(210):.1f} | 210 | 180 of 300 | 634.2 |" in text
     assert "| fast_hot | not within 300 cycles | none |" in text
     assert "| 616.3 | not by the end, still moving +0.80 mV a cycle |" in text
+
+
+def test_regenerated_side_is_read_late_in_the_high_phase():
+    import numpy as np
+    time = np.linspace(0, edge(3), 3000)
+    phase = (time - edge(0)) % 2.5e-9
+    high = (time >= edge(0)) & (phase < 1.25e-9)
+    cycle = np.floor((time - edge(0)) / 2.5e-9)
+    outl = np.where(high & (cycle == 0), 0.1, 1.2)
+    outr = np.where(high & (cycle == 1), 0.1, np.where(high & (cycle == 2), 0.7, 1.2))
+    assert start_up.regenerated(time, outl, outr, 1.2, 3) == ["l", "r", None]
+    with pytest.raises(start_up.StartUpError):
+        start_up.regenerated(time, outl, outr, 1.2, 4)
