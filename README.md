@@ -143,7 +143,7 @@ slice 01, runs pytest, prints the open items and runs the sign-off of both confi
 | make thresholds | bisects the fine-range thresholds at tt at five rounds, then runs the model's block runs, fits the model and compares it | about 20 minutes |
 | make layout | draws slice 01 into build/gds (never committed) | seconds |
 | make bias | vb from power-up at the four corners; no row uses this bench, so the sign-off leaves it out | about 27 minutes a corner |
-| make start-up | codes from the supply rising at tt and fast_hot, comparator 1 at +114 mV from a cold start at fast_hot, and the settled start's lead, into doc/curves/start_up.md | START_UP_TIME |
+| make start-up | codes from the supply rising at tt and fast_hot, comparator 1 at +114 mV from a cold start at fast_hot, and the settled start's lead, into doc/curves/start_up.md | about 35 minutes |
 | make picture | draws doc/slice01_layout.png from that GDS | seconds |
 | make elements | DC solve of the element mismatch of comparator 1 | not timed |
 | make referral | one-device threshold steps of slice 01 at tt and slow_cold | about 10 minutes (5 on two cores) |
