@@ -12,8 +12,8 @@ from .search import bisect_one
 # comparator 1's bank drains, element sources and latch outputs
 RESET_NODES = ["bankl", "bankr", "tail", "outl", "outr"]
 POLARITIES = ("+", "-")
-HALF_WIDTH = 0.040
-ROUNDS = 8
+HALF_WIDTH = 0.030
+ROUNDS = 7
 
 
 class MeasurementError(Exception):

@@ -152,12 +152,11 @@ def simulate(name, levels, span_range, settings, extra_save=(), probes="", range
     start = None
     saves = list(extra_save)
     if settled:
-        # vb's fall within the lead differs by about 1 mV between time step limits, so the start
-        # is found once for each limit that a bench uses
-        starts = settings.setdefault("vb_starts", {})
-        if max_step not in starts:
-            starts[max_step] = find_start(settings, levels[0], span_range or "fine", max_step)
-        start, lead_level = starts[max_step]
+        # found once a bench, with the step limit of its first run; vb after the lead differs by
+        # about 1 mV between limits, which the check's 2 mV covers
+        if "vb_start" not in settings:
+            settings["vb_start"] = find_start(settings, levels[0], span_range or "fine", max_step)
+        start, lead_level = settings["vb_start"]
         saves += [] if settle.NODE in saves else [settle.NODE]
     tstop = edge(len(levels) - 1) + SAMPLE_DELAY + 20e-12
     text = deck(f"aladroop {name}", staircase(levels), range_points, vdd,

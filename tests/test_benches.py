@@ -654,7 +654,7 @@ def test_no_second_run_without_a_limit(monkeypatch, settings):
 
 # settled start
 
-def test_settled_runs_find_the_start_once_for_each_step_limit(monkeypatch, settings):
+def test_settled_runs_find_the_start_once(monkeypatch, settings):
     calls, found = [], []
 
     def run(text, folder, name, tstop, signals):
@@ -673,7 +673,7 @@ def test_settled_runs_find_the_start_once_for_each_step_limit(monkeypatch, setti
     quantizer.simulate("first", [0.01] * 5, "fine", settings, max_step=50e-12)
     quantizer.simulate("second", [0.02] * 5, "fine", settings, max_step=50e-12)
     quantizer.simulate("third", [0.03] * 9, "fine", settings)
-    assert found == [(0.01, 50e-12), (0.03, None)]
+    assert found == [(0.01, 50e-12)]
     assert all("v(xdut.vb) + 5.510000e-02" in text and ".ic v(xdut.vb)={vbstart}" in text for text in calls)
     with pytest.raises(SimulationError, match="off: vb is 702.50 mV after the lead, against 700.50 mV"):
         quantizer.simulate("off", [0.02] * 6, "fine", settings)

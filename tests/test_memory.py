@@ -99,8 +99,8 @@ def test_memory_is_found_less_the_rail_residue(polarity, shift, residue):
     found = measure(comparator, polarity)
     probe = found.final_probe()
     assert probe.rail_residue == pytest.approx(residue, abs=1e-9)
-    # 80 mV in 8 rounds
-    assert memory.shift(found.threshold, STEADY, probe.rail_residue) == pytest.approx(shift, abs=0.32e-3)
+    # 60 mV in 7 rounds
+    assert memory.shift(found.threshold, STEADY, probe.rail_residue) == pytest.approx(shift, abs=0.24e-3)
     assert len(comparator.calls) == 2 + memory.ROUNDS
     full = 0.2 if polarity == "+" else -0.2
     assert all(call[4] == full for call in comparator.calls)
