@@ -12,7 +12,7 @@ import numpy as np
 from . import kit, settle
 from .levels import InvalidLevel, bit
 from .quantizer import OUTPUTS, PERIOD, ROOT, SAMPLE_DELAY, SPAN, deck, edge, find_start, staircase
-from .spice import SimulationError, run
+from .spice import Result, SimulationError, read_wrdata, run
 
 VB = "xdut.vb"
 SLICE = "xdut.xslice01"
@@ -142,29 +142,31 @@ def lead(corner, folder):
 
 
 def regenerated(time, outl, outr, vdd, cycles):
-    """For each cycle, the side whose output comparator 1's latch pulled below 0.2 vdd while the
-    other stayed above 0.8 vdd by the end of the high phase ("l" for a 1, "r" for a 0), or None."""
+    """For each cycle, the side whose output comparator 1's latch pulled down, where the outputs
+    lie more than vdd/2 apart at 0.9 of the high phase ("l" for a 1, "r" for a 0), or None."""
     found = []
     for cycle in range(cycles):
         t = edge(cycle) + 0.9 * PERIOD / 2
         if not time[0] <= t <= time[-1]:
             raise StartUpError(f"cycle {cycle} lies outside the run")
-        left, right = float(np.interp(t, time, outl)), float(np.interp(t, time, outr))
-        if left < 0.2 * vdd < 0.8 * vdd < right:
-            found.append("l")
-        elif right < 0.2 * vdd < 0.8 * vdd < left:
-            found.append("r")
-        else:
-            found.append(None)
+        apart = float(np.interp(t, time, outr)) - float(np.interp(t, time, outl))
+        found.append("l" if apart > vdd / 2 else "r" if apart < -vdd / 2 else None)
     return found
 
 
-def held(corner, folder, plot):
-    """Comparator 1 at a level held below its threshold from the supply rising, with its waves plotted."""
+HELD_NODES = [f"{SLICE}.{node}" for node in ("bankl", "bankr", "outl", "outr")] + [VB]
+
+
+def held(corner, folder, plot, reread=False):
+    """Comparator 1 at a level held below its threshold from the supply rising, with its waves
+    plotted; reread takes the waves of the last such run instead of simulating."""
     settings = whole_settings(Path(folder) / f"{corner}_held", corner)
     vdd = settings["vdd"]
-    nodes = [f"{SLICE}.{node}" for node in ("bankl", "bankr", "outl", "outr")] + [VB]
-    result = power_up(settings, "held", [HELD_LEVEL] * HELD_CYCLES, nodes)
+    if reread:
+        time, waves = read_wrdata(Path(settings["folder"]) / "held.dat", OUTPUTS + HELD_NODES)
+        result = Result(time, waves)
+    else:
+        result = power_up(settings, "held", [HELD_LEVEL] * HELD_CYCLES, HELD_NODES)
     decisions = []
     for cycle in range(HELD_CYCLES):
         try:
@@ -175,7 +177,7 @@ def held(corner, folder, plot):
                         HELD_CYCLES)
     full = [cycle for cycle, side in enumerate(sides) if side is not None]
     if plot:
-        draw(result, nodes, corner, plot, full[0] if full else HELD_CYCLES // 2)
+        draw(result, HELD_NODES, corner, plot, full[0] if full else HELD_CYCLES // 2)
     return {"corner": corner, "ones": decisions.count(1), "undecided": decisions.count(None),
             "first_zero": decisions.index(0) if 0 in decisions else None, "cycles": HELD_CYCLES,
             "first_full": full[0] if full else None, "full": len(full), "full_ones": sides.count("l"),
@@ -257,10 +259,11 @@ def report(runs, leads, helds, command, stamp):
         lines += ["", f"## Comparator 1 at +{1e3 * HELD_LEVEL:.0f} mV, {found['corner']}", "",
                   f"With rail - set held at +{1e3 * HELD_LEVEL:.0f} mV, below comparator 1's threshold, from the "
                   f"supply rising, therm13 read 1 in {found['ones']} and was undecided in {found['undecided']} "
-                  f"of {found['cycles']} cycles, and read 0 {first}. The latch pulled one output below 0.2 vdd "
-                  f"with the other above 0.8 vdd by the end of the high phase {full}, in {found['full']} "
-                  f"cycles, {found['full_ones']} of them for a 1. vb was {1e3 * found['vb']:.1f} mV at the last "
-                  f"edge.{run} The plot shows the first cycles, the first regenerated ones and the last.", "",
+                  f"of {found['cycles']} cycles, and read 0 {first}. Comparator 1's outputs lay more than vdd/2 "
+                  f"apart at 0.9 of the high phase {full}, in {found['full']} cycles, {found['full_ones']} of "
+                  f"them for a 1. vb was {1e3 * found['vb']:.1f} mV at the last "
+                  f"edge.{run} The plot shows the first cycles, the first ones whose outputs part so far, "
+                  "and the last.", "",
                   f"![comparator 1 from a cold start at {found['corner']}](start_up_{found['corner']}.png)"]
     return "\n".join(lines) + "\n"
 
@@ -276,6 +279,7 @@ def main():
     parser.add_argument("--out", default="doc/curves/start_up.md")
     parser.add_argument("--from-results", action="store_true", help="write the page from the last results")
     parser.add_argument("--merge", action="store_true", help="replace only these runs in the last results")
+    parser.add_argument("--reread", action="store_true", help="held runs read the waves of the last run")
     args = parser.parse_args()
     out = Path(args.out)
     stamp = commit()
@@ -294,7 +298,7 @@ def main():
                 if kind == "lead":
                     return kind, lead(corner, args.folder)
                 if kind == "held":
-                    return kind, held(corner, args.folder, out.parent / f"start_up_{corner}.png")
+                    return kind, held(corner, args.folder, out.parent / f"start_up_{corner}.png", args.reread)
                 return kind, start_up(corner, args.cycles, args.folder)
             except (SimulationError, StartUpError, InvalidLevel) as error:
                 return "failed", {"corner": corner, "kind": kind, "error": str(error)}

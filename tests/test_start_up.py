@@ -67,5 +67,6 @@ def test_regenerated_side_is_read_late_in_the_high_phase():
     outl = np.where(high & (cycle == 0), 0.1, 1.2)
     outr = np.where(high & (cycle == 1), 0.1, np.where(high & (cycle == 2), 0.7, 1.2))
     assert start_up.regenerated(time, outl, outr, 1.2, 3) == ["l", "r", None]
+    assert start_up.regenerated(time, outr, outl, 1.2, 3) == ["r", "l", None]
     with pytest.raises(start_up.StartUpError):
         start_up.regenerated(time, outl, outr, 1.2, 4)
