@@ -256,6 +256,9 @@ def report(runs, leads, helds, command, stamp):
         first = "never" if found["first_zero"] is None else f"from cycle {found['first_zero']}"
         full = "in no cycle" if found["first_full"] is None else f"from cycle {found['first_full']} on"
         run = f" Run: `{found['command']}` at commit {found['commit']}." if "command" in found else ""
+        if "simulated" in found:
+            run = (f" Simulated by {found['simulated']}, and its waves read again by `{found['command']}` at "
+                   f"commit {found['commit']}.")
         lines += ["", f"## Comparator 1 at +{1e3 * HELD_LEVEL:.0f} mV, {found['corner']}", "",
                   f"With rail - set held at +{1e3 * HELD_LEVEL:.0f} mV, below comparator 1's threshold, from the "
                   f"supply rising, therm13 read 1 in {found['ones']} and was undecided in {found['undecided']} "
@@ -308,6 +311,13 @@ def main():
         if args.merge:
             saved = json.loads(results.read_text())
             keep = {(kind, value.get("corner")) for kind, value in done}
+            if args.reread:
+                for kind, value in saved["done"]:
+                    if kind == "held" and (kind, value.get("corner")) in keep:
+                        simulated = value.get("simulated") or f"`{value.get('command')}` at commit {value.get('commit')}"
+                        for each, new in done:
+                            if each == "held" and new["corner"] == value["corner"]:
+                                new["simulated"] = simulated
             saved["done"] = [each for each in saved["done"] if (each[0], each[1].get("corner")) not in keep]
             for kind, value in done:
                 value.update({"command": command.strip(), "commit": stamp})
