@@ -410,7 +410,8 @@ def deck(header, netlist, vdd, span_range, start, control_lines, comparator=COMP
     initial, signals = "", "q"
     if vb_step is not None:
         initial = "\n".join(settle.initial_lines())
-        control_lines = settle.start_lines(vb_step) + list(control_lines)
+        # the search's vectors go back to the const plot, which every later plot can read
+        control_lines = settle.start_lines(vb_step) + ["setplot const"] + list(control_lines)
         signals = f"q {settle.NODE}"
     body = "\n".join(control_lines)
     return f"""aladroop slice-alone threshold of comparator {comparator}

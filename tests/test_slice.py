@@ -364,3 +364,12 @@ def test_second_stopped_run_fails(monkeypatch, tmp_path):
     with pytest.raises(SimulationError):
         bench.measure(measure_settings(tmp_path), "probe", center=CENTER)
     assert len(calls) == 2
+
+
+def test_settled_search_keeps_its_vectors_in_the_const_plot():
+    from aladroop import slice as slice_bench
+    lines, _ = slice_bench.control(0.144, 0.2, 2, 1.2)
+    text = slice_bench.deck("header.sp", "cells.sp", 1.2, "fine", 0.36, lines, vb_step=0.005)
+    control = text[text.index(".control"):]
+    assert control.index("reset") < control.index("setplot const") < control.index("let top")
+    assert "save q xdut.vb" in control and ".ic v(xdut.vb)={vbstart}" in text
