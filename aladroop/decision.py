@@ -17,7 +17,7 @@ BRACKET = 0.030
 ROUNDS = 7
 FULL_SCALE = 0.2
 OUTPUT = "therm13"
-# the 50 ps step is the threshold search's own
+# the threshold search's step limit, in every run
 MAX_STEP = 50e-12
 SLICE = "xdut.xslice01"
 
@@ -62,7 +62,9 @@ def main():
     # every cycle after the lead is judged, the full-scale cycles and the one after them too
     levels = timing_levels(threshold)
     saves = ["clk", "xdut.ck", f"{SLICE}.bankl", f"{SLICE}.bankr"]
-    result, bits = simulate("decision", levels, "fine", settings, extra_save=saves)
+    # the step limit of the run that checked vb's start, since vb after the lead moved 2.3 mV
+    # at slow_cold under ngspice's own limit
+    result, bits = simulate("decision", levels, "fine", settings, extra_save=saves, max_step=MAX_STEP)
     decisions = [row[1] for row in comparator_bits(bits)]
     judge(decisions, levels, threshold, LEAD, f"decision at {label}")
 
