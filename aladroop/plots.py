@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from .datasheet import DatasheetError, sample_values, widest  # noqa: E402
 from .ramp_post import FIRST_EDGE, PERIOD  # noqa: E402
+from .settle import LEAD  # noqa: E402
 from .sweeps import DECISION_COLUMNS, POWER_COLUMNS, SweepError, read_curve  # noqa: E402
 
 LINE = re.compile(r"comparator\s+(\d+): ideal\s+([-+\d.]+) mV, from above\s+([-+\d.]+), from below\s+([-+\d.]+)")
@@ -47,10 +48,10 @@ def read_codes(log):
 
 def transfer(spec, label, out):
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    # the first two cycles follow power-up, not the input
+    # the lead cycles follow the settled start, not the input
     for corner, style in zip(ALL_CORNERS, ["-", ":", "-.", "--"]):
-        codes = read_codes(spec / "ramp" / corner / "post.log")[2:]
-        axis.step([ramp_input_mv(cycle + 2) for cycle in range(len(codes))], codes, style, where="post",
+        codes = read_codes(spec / "ramp" / corner / "post.log")[LEAD:]
+        axis.step([ramp_input_mv(cycle + LEAD) for cycle in range(len(codes))], codes, style, where="post",
                   label=corner)
     ideal = [-168 + 24 * k for k in range(15)]
     axis.step([-200] + ideal + [200], list(range(16)) + [15], where="post", color="grey", linewidth=0.8,
