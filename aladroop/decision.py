@@ -25,7 +25,9 @@ SLICE = "xdut.xslice01"
 def timing_levels(threshold, overdrive=OVERDRIVE, full_scale=FULL_SCALE, lead=LEAD):
     """Settling cycles, full-scale decisions both ways, then alternating steps about the threshold."""
     below, above = threshold - overdrive, threshold + overdrive
-    return [below] * lead + [-full_scale, full_scale] * 2 + [below] + [above, below] * 3
+    # the input moves 1.5 ns before the edge of its cycle, so the cycle after the lead holds the
+    # lead's level too, which keeps vb's check at the end of the lead clear of the first step
+    return [below] * (lead + 1) + [-full_scale, full_scale] * 2 + [below] + [above, below] * 3
 
 
 def judge(decisions, levels, threshold, first, label):

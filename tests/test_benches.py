@@ -558,9 +558,9 @@ QUIET = [0.0] * LEAD
 
 
 @pytest.mark.parametrize("residues, worst", [
-    (QUIET + [-1.5e-3, 0.2e-3, 1.2e-3] + [0.3e-3] * 8, 1.5),
-    (QUIET + [1.2e-3, 0.2e-3, -1.5e-3] + [0.3e-3] * 8, 1.5),
-    (QUIET + [0.1e-3, 0.2e-3, 0.3e-3] + [0.3e-3] * 7 + [-0.9e-3], 0.9),
+    (QUIET + [-1.5e-3, 0.2e-3, 1.2e-3] + [0.3e-3] * 9, 1.5),
+    (QUIET + [1.2e-3, 0.2e-3, -1.5e-3] + [0.3e-3] * 9, 1.5),
+    (QUIET + [0.1e-3, 0.2e-3, 0.3e-3] + [0.3e-3] * 8 + [-0.9e-3], 0.9),
 ])
 def test_decision_time_and_equalization(monkeypatch, capsys, residues, worst):
     values, _ = run_decision(monkeypatch, capsys, residues)
@@ -569,7 +569,7 @@ def test_decision_time_and_equalization(monkeypatch, capsys, residues, worst):
 
 
 def test_decision_prints_memory_and_reset_residue(monkeypatch, capsys):
-    values, err = run_decision(monkeypatch, capsys, [0.0] * 14, residue_node="tail")
+    values, err = run_decision(monkeypatch, capsys, [0.0] * 15, residue_node="tail")
     # the worse polarity with its sign, within the resolution of both bisections
     assert values["memory_mv"] == pytest.approx(1e3 * MEMORY["+"], abs=0.5)
     assert values["reset_residue_mv"] == pytest.approx(0.7, abs=1e-6)
@@ -577,18 +577,19 @@ def test_decision_prints_memory_and_reset_residue(monkeypatch, capsys):
     assert "on tail after" in err
 
 
-@pytest.mark.parametrize("cycle", [LEAD, LEAD + 4, LEAD + 7])
+@pytest.mark.parametrize("cycle", [LEAD, LEAD + 1, LEAD + 5, LEAD + 8])
 def test_decision_fails_on_a_wrong_decision_in_any_judged_cycle(monkeypatch, capsys, cycle):
     # the full-scale cycle, the cycle right after them and a step
     with pytest.raises(SimulationError, match=f"at tt: cycle {cycle} at .* comparator 1 decided"):
-        run_decision(monkeypatch, capsys, [0.0] * 14, wrong=cycle)
+        run_decision(monkeypatch, capsys, [0.0] * 15, wrong=cycle)
 
 
 def test_decision_levels_judge_every_cycle_after_the_lead():
     levels = decision.timing_levels(0.144)
-    assert len(levels) == LEAD + 11
-    assert levels[LEAD:LEAD + 4] == [-0.2, 0.2, -0.2, 0.2]
-    assert levels[LEAD + 4] == pytest.approx(0.132)
+    assert len(levels) == LEAD + 12
+    assert levels[LEAD] == pytest.approx(0.132)
+    assert levels[LEAD + 1:LEAD + 5] == [-0.2, 0.2, -0.2, 0.2]
+    assert levels[LEAD + 5] == pytest.approx(0.132)
     with pytest.raises(SimulationError, match="cycle 5"):
         decision.judge([0, 0, 0, 0, 1, 1, 1], [0.1, 0.1, 0.1, -0.2, 0.2, 0.1, 0.2], 0.144, 3, "tt")
     decision.judge([1, 0, 0, 0, 1, 0, 1], [0.1, 0.1, 0.1, -0.2, 0.2, 0.1, 0.2], 0.144, 3, "tt")
