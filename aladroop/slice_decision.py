@@ -41,13 +41,15 @@ def levels(threshold, overdrive=OVERDRIVE, full_scale=SPAN["fine"]):
     high = max(full_scale, threshold + 4 * overdrive)
     low = min(-full_scale, threshold - 4 * overdrive)
     steps = [threshold + overdrive if k % 2 == 0 else threshold - overdrive for k in range(STEPS)]
-    return [threshold - overdrive] * LEADS + [high, low, threshold - overdrive] + steps
+    # the input moves 1.5 ns before the edge of its cycle, so the cycle after the lead holds the
+    # lead's level too, which keeps vb's check at the end of the lead clear of the first step
+    return [threshold - overdrive] * (LEADS + 1) + [high, low, threshold - overdrive] + steps
 
 
 def full_scale(threshold, overdrive=OVERDRIVE, span=SPAN["fine"]):
     """Both full-scale levels, as levels() places them."""
     cycles = levels(threshold, overdrive, span)
-    return {"+": cycles[LEADS], "-": cycles[LEADS + 1]}
+    return {"+": cycles[LEADS + 1], "-": cycles[LEADS + 2]}
 
 
 def expected(cycles):
@@ -88,7 +90,7 @@ def delays(time, clk, q, vdd, bits, levels=None):
             raise DecisionError(f"{where(cycle, levels)}: q is undecided, {error}") from None
         if level != bits[cycle]:
             raise DecisionError(f"{where(cycle, levels)}: q reads {level}, the input asks for {bits[cycle]}")
-        if bits[cycle] == bits[cycle - 1] or cycle < LEADS + 3:
+        if bits[cycle] == bits[cycle - 1] or cycle < LEADS + 4:
             continue
         start = edge(cycle) - PERIOD / 2
         clock_time = crossing(time, clk, middle, start, start + PERIOD, True)

@@ -38,25 +38,25 @@ LEADS = decision.LEADS
 def test_levels_step_about_the_threshold():
     cycles = decision.levels(0.0213)
     assert LEADS == 3
-    assert cycles[:LEADS] == [pytest.approx(0.0093)] * LEADS
-    assert cycles[LEADS] > 0.1 and cycles[LEADS + 1] < -0.1
-    assert cycles[LEADS + 2] == pytest.approx(0.0093)
-    assert cycles[LEADS + 3:] == pytest.approx([0.0333, 0.0093, 0.0333, 0.0093])
-    assert bits_for(0.0213) == [0] * LEADS + [1, 0, 0, 1, 0, 1, 0]
+    assert cycles[:LEADS + 1] == [pytest.approx(0.0093)] * (LEADS + 1)
+    assert cycles[LEADS + 1] > 0.1 and cycles[LEADS + 2] < -0.1
+    assert cycles[LEADS + 3] == pytest.approx(0.0093)
+    assert cycles[LEADS + 4:] == pytest.approx([0.0333, 0.0093, 0.0333, 0.0093])
+    assert bits_for(0.0213) == [0] * (LEADS + 1) + [1, 0, 0, 1, 0, 1, 0]
 
 
 def test_full_scale_moves_out_past_a_threshold_near_the_end():
     cycles = decision.levels(0.1799)
-    assert cycles[LEADS] == pytest.approx(0.2279)
-    assert cycles[LEADS + 1] == pytest.approx(-0.168)
+    assert cycles[LEADS + 1] == pytest.approx(0.2279)
+    assert cycles[LEADS + 2] == pytest.approx(-0.168)
     assert decision.full_scale(0.1799) == {"+": pytest.approx(0.2279), "-": pytest.approx(-0.168)}
-    assert bits_for(0.1799) == [0] * LEADS + [1, 0, 0, 1, 0, 1, 0]
+    assert bits_for(0.1799) == [0] * (LEADS + 1) + [1, 0, 0, 1, 0, 1, 0]
 
 
 def test_wrong_cycle_right_after_full_scale_is_named_with_its_level():
     bits = bits_for()
     time, clk, q = waves(bits, 0.5, 0.5)
-    after = LEADS + 2
+    after = LEADS + 3
     cycles = decision.levels(0.015)
     # q rises in the cycle after the full-scale cycles although the level lies below the threshold
     shape = np.clip(0.5 + (time - edge(after) - 0.5e-9) / 40e-12, 0, 1)
@@ -156,6 +156,6 @@ def test_decisions_name_an_undecided_cycle_and_its_level():
     cycles = decision.levels(0.015)
     result = Result(time, {"clk": clk, "q": q})
     assert decision.decisions(result, cycles, VDD, "run") == bits
-    half = np.where((time > edge(6) + 1e-9) & (time < edge(7)), VDD / 2, q)
-    with pytest.raises(decision.DecisionError, match="run: cycle 6 at \\+27.00 mV: q is undecided"):
+    half = np.where((time > edge(7) + 1e-9) & (time < edge(8)), VDD / 2, q)
+    with pytest.raises(decision.DecisionError, match="run: cycle 7 at \\+27.00 mV: q is undecided"):
         decision.decisions(Result(time, {"clk": clk, "q": half}), cycles, VDD, "run")
