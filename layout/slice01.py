@@ -27,6 +27,7 @@ CONT = 0.16
 CONT_PITCH = 0.34
 VIA = 0.19
 STUB = 0.21         # metal1 that lands a via1
+STRAP = 0.16        # metal1 along a region and on to its via
 TRACK = 0.20
 PITCH = 0.44        # metal2 tracks
 WIDE_PITCH = 1.0    # beside a fast net
@@ -51,9 +52,11 @@ CORE = [
     ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"]),
     ("vdd", [("xsr_xmsp", "xsr_xmrp"), ("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"]),
     ("vss", [("xsr_xmsn", "xsr_xmrn"), ("xcore_xm4l", "xcore_xm4r")], []),
-    ("vss", [], ["xcore_xm7"]),
-    ("vss", [("xcore_xm3l", "xcore_xm3r")], ["xcore_xm6"]),
+    ("vss", [("xcore_xm3l", "xcore_xm3r"), ("xcore_xm7", "xcore_xm7")], ["xcore_xm6"]),
 ]
+
+# nets of the row below the matrix whose regions take tracks on the gate side, next to the matrix
+UPPER = ("bankl", "bankr", "tail")
 LONGEST_FINGER = 10.0
 
 
@@ -129,15 +132,31 @@ def square(layer, x, y, size):
     box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def sizes(width):
-    return (END + 0.03, INNER + 0.06) if width < NARROW else (END, INNER)
+def sizes(s):
+    end, inner = (END + 0.03, INNER + 0.06) if s["w"] < NARROW else (END, INNER)
+    return max(end, s.get("end", 0.0)), inner
 
 
-def segment(kind, width, regions, gates):
+def segment(kind, width, regions, gates, end=0.0):
     """One diffusion island: regions[i] and regions[i + 1] lie either side of gates[i] = (net, l)."""
-    end, inner = sizes(width)
-    return {"kind": kind, "w": width, "regions": regions, "gates": gates,
-            "length": 2 * end + sum(l for _, l in gates) + inner * (len(gates) - 1)}
+    s = {"kind": kind, "w": width, "regions": regions, "gates": gates, "end": end}
+    first, inner = sizes(s)
+    s["length"] = 2 * first + sum(l for _, l in gates) + inner * (len(gates) - 1)
+    return s
+
+
+def cleared(s, upper):
+    """The island with end regions wide enough that a stub of an upper net clears the gate stub beside it."""
+    need = 0.0
+    for i, (net, (_, length)) in enumerate(zip(s["regions"], s["gates"] + s["gates"][-1:])):
+        if net not in upper:
+            continue
+        if 0 < i < len(s["regions"]) - 1:
+            if sizes(s)[1] / 2 + length / 2 < STUB + 0.18:
+                raise ValueError(f"an inner region on {net} is too narrow for its stub")
+            continue
+        need = max(need, STUB + 0.18 + 0.15 - length / 2)
+    return segment(s["kind"], s["w"], s["regions"], s["gates"], need) if need > sizes(s)[0] else s
 
 
 def fingers(device):
@@ -237,7 +256,7 @@ def halved(net, x, centre):
 
 def places(s, x):
     """Contact centres of the regions and the spans of the gates of an island that starts at x."""
-    end, inner = sizes(s["w"])
+    end, inner = sizes(s)
     regions, gates, left = [], [], x
     for i in range(len(s["regions"])):
         size = end if i in (0, len(s["regions"]) - 1) else inner
@@ -263,26 +282,28 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
     matrix = drains is not None
 
     def name(net, x):
-        return halved(net, x, axis) if paired(net) and net not in above else net
+        return halved(net, x, axis) if paired(net) else net
 
     starts = [x0 + sum(s["length"] + GAP for s in segments[:i]) for i in range(len(segments))]
     terminals = [(net, centre, "region") for s, x in zip(segments, starts)
                  for net, centre in zip(s["regions"], places(s, x)[0])]
     terminals += [(net, (low + high) / 2, "gate") for s, x in zip(segments, starts)
                   for (net, _), (low, high) in zip(s["gates"], places(s, x)[1])]
-    nets, gate_nets = {}, {}
+    nets, gate_nets, upper_nets = {}, {}, {}
     for net, x, what in terminals:
-        if net == tie or (what == "region" and net in above):
+        if net == tie:
             continue
         key = net if matrix and what == "gate" else name(net, x)
-        (nets if what == "region" else gate_nets).setdefault(key, set()).add(x < axis)
+        found = upper_nets if what == "region" and net in above else nets if what == "region" else gate_nets
+        found.setdefault(key, set()).add(x < axis)
     if matrix:
         # the input lines go farthest from the tail track, in turns, so that both see it alike
         inputs = [net for net in ("set", "rail")[::1 - 2 * flip] if net in gate_nets]
         others = sorted(net for net in gate_nets if net not in inputs)
         gate_levels = [[net] for net in list(above) + others + inputs]
     else:
-        drains, gate_levels = core_levels(nets, False), core_levels(gate_nets, True)
+        drains = core_levels(nets, False)
+        gate_levels = core_levels(gate_nets, True) + core_levels(upper_nets, True)
     listed = {net for level in drains for net in level}
     if listed != set(nets):
         raise ValueError(f"drain levels {drains} do not cover {nets}")
@@ -310,12 +331,15 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
                 high = pad + 0.13 if dummy_gate else bottom + rows[-1] + CONT / 2 + 0.05
                 box("metal1", centre - STUB / 2, base - 0.13, centre + STUB / 2, high)
             elif net in above:
-                box("metal1", centre - STUB / 2, bottom + rows[0] - CONT / 2 - 0.05, centre + STUB / 2, gate_y[net] + 0.15)
+                net = name(net, centre)
+                box("metal1", centre - STRAP / 2, bottom + rows[0] - CONT / 2 - 0.05, centre + STRAP / 2, gate_y[net])
+                box("metal1", centre - STUB / 2, gate_y[net] - 0.15, centre + STUB / 2, gate_y[net] + 0.15)
                 square("via1", centre, gate_y[net], VIA)
                 track(net, gate_y[net], centre)
             else:
                 net = name(net, centre)
-                box("metal1", centre - STUB / 2, drain_y[net] - 0.15, centre + STUB / 2, bottom + rows[-1] + CONT / 2 + 0.05)
+                box("metal1", centre - STRAP / 2, drain_y[net], centre + STRAP / 2, bottom + rows[-1] + CONT / 2 + 0.05)
+                box("metal1", centre - STUB / 2, drain_y[net] - 0.15, centre + STUB / 2, drain_y[net] + 0.15)
                 square("via1", centre, drain_y[net], VIA)
                 track(net, drain_y[net], centre)
         for (net, length), (low, high) in zip(s["gates"], spans):
@@ -333,17 +357,11 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
 
     right = starts[-1] + segments[-1]["length"]
 
-    # matched tracks of a matrix row span the same length, and every gate track crosses the whole row
+    # every gate track of a matrix row crosses the whole row
     if matrix:
         gates = [x for net in gate_nets for x in tracks[net][gate_y[net]]]
         for net in gate_nets:
             tracks[net][gate_y[net]] += [min(gates), max(gates)]
-        for left in (True, False):
-            names = [net for level in drains for net in level if net in tracks and drain_y[net] in tracks[net]
-                     and (net.rstrip("'").endswith("l") != net.endswith("'")) == left]
-            ends = [x for net in names for x in tracks[net][drain_y[net]]]
-            for net in names:
-                tracks[net][drain_y[net]] += [min(ends), max(ends)]
 
     # the two pieces of a core level span mirror images, also where a single-finger pair is not mirrored
     else:
@@ -578,6 +596,13 @@ def pair(left, right):
     if any(left[key] != right[key] for key in ("kind", "w", "l", "ng")):
         raise ValueError(f"{left['name']} and {right['name']} differ in size")
     count = left["ng"]
+
+    # a device paired with itself has half its fingers on each side, drains towards the axis
+    if left is right:
+        if count % 2:
+            raise ValueError(f"{left['name']}: {count} fingers cannot be split between the halves")
+        unit = segment(left["kind"], left["w"] / count, [left["s"], left["d"]], [(left["g"], left["l"])])
+        return [unit] * (count // 2), [reverse(unit)] * (count // 2)
     if count == 1:
         return [single(left)], [single(right)]
     if count % 2:
@@ -625,7 +650,7 @@ def main():
     centre = snap((COLUMNS // 2 + 1) * pitch + rows_matrix[0][0]["length"] / 2)
 
     # core rows about the axis of the matrix
-    listed = [name for _, pairs, _ in CORE for two in pairs for name in two]
+    listed = [name for _, pairs, _ in CORE for two in pairs for name in dict.fromkeys(two)]
     listed += [name for _, _, middle in CORE for name in middle]
     missing = {device["name"] for device in devices} - {device["name"] for device in elements + capacitors}
     missing ^= set(listed)
@@ -644,11 +669,12 @@ def main():
         if pairs:
             ends = [dummy(unit["gates"][0][1], unit["w"], unit["kind"], tie) for unit in (segments[0], segments[-1])]
             segments = ends[:1] + segments + ends[1:]
-        rows_core.append((tie, segments))
+        upper = tuple(net for net in UPPER if any(net in unit["regions"] for unit in segments))
+        rows_core.append((tie, [cleared(unit, upper) for unit in segments], upper))
 
     # core at the bottom, pmos rows in one well between the nmos rows, then the matrix
     base, well, core_left = 0.0, None, centre
-    for tie, segments in rows_core:
+    for tie, segments, upper in rows_core:
         if tie == "vdd" and well is None:
             well = [base - 0.2, None]
             base += 0.6
@@ -657,7 +683,7 @@ def main():
             base += 0.8
         x0 = snap(centre - length_of(segments) / 2)
         core_left = min(core_left, x0)
-        base, right = row(segments, base, tie, centre, x0)
+        base, right = row(segments, base, tie, centre, x0, above=upper)
         if tie == "vdd":
             box("nwell", x0 - 0.6, well[0], right + 0.6, base - 0.2)
     if well is None or well[1] is None:
