@@ -33,8 +33,10 @@ PITCH = 0.44        # metal2 tracks
 WIDE_PITCH = 1.0    # beside a fast net
 MATE_PITCH = 1.5    # between the two members of a pair
 MATE_SPACE = 2.0    # between the spines of the two members of a pair
+BANK_SPACE = 4.0    # the same for the bank spines, which run the height of the matrix
 SPINE_PITCH = 0.50  # metal3 spines
 GAP = 0.30          # between diffusion islands
+MATE_GAP = 1.2      # between islands whose facing ends are on the two members of a pair
 PAD = 0.50          # gate contact centre above the widest diffusion of a row
 ROWS, COLUMNS = 7, 9
 
@@ -284,7 +286,7 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
     def name(net, x):
         return halved(net, x, axis) if paired(net) else net
 
-    starts = [x0 + sum(s["length"] + GAP for s in segments[:i]) for i in range(len(segments))]
+    starts = [x0 + sum(s["length"] + gap(s, after) for s, after in zip(segments[:i], segments[1:])) for i in range(len(segments))]
     terminals = [(net, centre, "region") for s, x in zip(segments, starts)
                  for net, centre in zip(s["regions"], places(s, x)[0])]
     terminals += [(net, (low + high) / 2, "gate") for s, x in zip(segments, starts)
@@ -383,7 +385,11 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
 
 
 def length_of(segments):
-    return sum(s["length"] for s in segments) + GAP * (len(segments) - 1)
+    return sum(s["length"] for s in segments) + sum(gap(s, after) for s, after in zip(segments, segments[1:]))
+
+
+def gap(s, after):
+    return MATE_GAP if facing([s["regions"][-1]], [after["regions"][0]]) else GAP
 
 
 def capacitor(device, x, y):
@@ -435,7 +441,11 @@ def allocate(nets, centre, sides):
 
     def free(net, x, span):
         for other, position, (low, high) in taken:
-            space = MATE_SPACE if facing([net], [other]) else WIDE_PITCH if fast([net, other]) else SPINE_PITCH
+            space = WIDE_PITCH if fast([net, other]) else SPINE_PITCH
+            if facing([net], [other]):
+                space = BANK_SPACE if net.startswith("bank") else MATE_SPACE
+            elif {net.rstrip("'")[:4], other.rstrip("'")[:4]} == {"bank", "tail"}:
+                space = BANK_SPACE
             if abs(x - position) < space - 1e-6 and span[1] > low - 0.3 and span[0] < high + 0.3:
                 return False
         return True
@@ -731,8 +741,8 @@ def main():
         high = min(extent(net)[1], extent(net + "'")[1]) - 0.3
 
         def free(y):
-            return all(other == net or x1 < left - 0.3 or x0 > right + 0.3 or y + 0.15 <= y0 - 0.3 or y - 0.15 >= y1 + 0.3
-                       for other, x0, y0, x1, y1 in metal4)
+            return all(other == net or x1 < left - 0.3 or x0 > right + 0.3 or y + 0.15 <= y0 - space or y - 0.15 >= y1 + space
+                       for other, x0, y0, x1, y1 in metal4 for space in [MATE_SPACE if facing([net], [other]) else 0.3])
 
         y = next((y for y in (low + 0.05 * k for k in range(int((high - low) / 0.05) + 1)) if free(y)), None)
         if y is None:
