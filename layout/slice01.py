@@ -135,21 +135,22 @@ def square(layer, x, y, size):
 
 
 def sizes(s):
+    """Widths of the first and last regions of an island, and of the regions between its gates."""
     end, inner = (END + 0.03, INNER + 0.06) if s["w"] < NARROW else (END, INNER)
-    return max(end, s.get("end", 0.0)), inner
+    return [max(end, wide) for wide in s["ends"]], inner
 
 
-def segment(kind, width, regions, gates, end=0.0):
+def segment(kind, width, regions, gates, ends=(0.0, 0.0)):
     """One diffusion island: regions[i] and regions[i + 1] lie either side of gates[i] = (net, l)."""
-    s = {"kind": kind, "w": width, "regions": regions, "gates": gates, "end": end}
-    first, inner = sizes(s)
-    s["length"] = 2 * first + sum(l for _, l in gates) + inner * (len(gates) - 1)
+    s = {"kind": kind, "w": width, "regions": regions, "gates": gates, "ends": ends}
+    (first, last), inner = sizes(s)
+    s["length"] = first + last + sum(l for _, l in gates) + inner * (len(gates) - 1)
     return s
 
 
 def cleared(s, upper):
     """The island with end regions wide enough that a stub of an upper net clears the gate stub beside it."""
-    need = 0.0
+    need = [0.0, 0.0]
     for i, (net, (_, length)) in enumerate(zip(s["regions"], s["gates"] + s["gates"][-1:])):
         if net not in upper:
             continue
@@ -157,8 +158,10 @@ def cleared(s, upper):
             if sizes(s)[1] / 2 + length / 2 < STUB + 0.18:
                 raise ValueError(f"an inner region on {net} is too narrow for its stub")
             continue
-        need = max(need, STUB + 0.18 + 0.15 - length / 2)
-    return segment(s["kind"], s["w"], s["regions"], s["gates"], need) if need > sizes(s)[0] else s
+        need[i > 0] = STUB + 0.18 + 0.15 - length / 2
+    if all(wide <= end for wide, end in zip(need, sizes(s)[0])):
+        return s
+    return segment(s["kind"], s["w"], s["regions"], s["gates"], tuple(need))
 
 
 def fingers(device):
@@ -247,7 +250,7 @@ def core_levels(names, gate_side):
 
 
 def reverse(segment):
-    return dict(segment, regions=segment["regions"][::-1], gates=segment["gates"][::-1])
+    return dict(segment, regions=segment["regions"][::-1], gates=segment["gates"][::-1], ends=segment["ends"][::-1])
 
 
 def halved(net, x, centre):
@@ -258,11 +261,11 @@ def halved(net, x, centre):
 
 def places(s, x):
     """Contact centres of the regions and the spans of the gates of an island that starts at x."""
-    end, inner = sizes(s)
-    regions, gates, left = [], [], x
-    for i in range(len(s["regions"])):
-        size = end if i in (0, len(s["regions"]) - 1) else inner
-        regions.append(left + (0.15 if i == 0 else size - 0.15 if size == end else size / 2))
+    (first, last), inner = sizes(s)
+    regions, gates, left, count = [], [], x, len(s["regions"])
+    for i in range(count):
+        size = first if i == 0 else last if i == count - 1 else inner
+        regions.append(left + (0.15 if i == 0 else size - 0.15 if i == count - 1 else size / 2))
         left += size
         if i < len(s["gates"]):
             gates.append((left, left + s["gates"][i][1]))
@@ -680,6 +683,8 @@ def main():
             ends = [dummy(unit["gates"][0][1], unit["w"], unit["kind"], tie) for unit in (segments[0], segments[-1])]
             segments = ends[:1] + segments + ends[1:]
         upper = tuple(net for net in UPPER if any(net in unit["regions"] for unit in segments))
+        if "xcore_xm4l" in [name for two in pairs for name in two] or "xcore_xmeq" in middle:
+            upper = ("xcore_nl", "xcore_nr")
         rows_core.append((tie, [cleared(unit, upper) for unit in segments], upper))
 
     # core at the bottom, pmos rows in one well between the nmos rows, then the matrix
@@ -740,11 +745,13 @@ def main():
         low = max(extent(net)[0], extent(net + "'")[0]) + 0.3
         high = min(extent(net)[1], extent(net + "'")[1]) - 0.3
 
-        def free(y):
+        def free(y, apart):
             return all(other == net or x1 < left - 0.3 or x0 > right + 0.3 or y + 0.15 <= y0 - space or y - 0.15 >= y1 + space
-                       for other, x0, y0, x1, y1 in metal4 for space in [MATE_SPACE if facing([net], [other]) else 0.3])
+                       for other, x0, y0, x1, y1 in metal4 for space in [apart if facing([net], [other]) else 0.3])
 
-        y = next((y for y in (low + 0.05 * k for k in range(int((high - low) / 0.05) + 1)) if free(y)), None)
+        # the joins of two mates keep apart where the spines leave room
+        heights = [low + 0.05 * k for k in range(int((high - low) / 0.05) + 1)]
+        y = next((y for apart in (MATE_SPACE, 0.3) for y in heights if free(y, apart)), None)
         if y is None:
             raise ValueError(f"no room on Metal4 to join the halves of {net}")
         metal4.append((net, left, y - 0.15, right, y + 0.15))
