@@ -31,6 +31,7 @@ STRAP = 0.16        # metal1 along a region and on to its via
 TRACK = 0.20
 PITCH = 0.44        # metal2 tracks
 WIDE_PITCH = 1.0    # beside a fast net
+TAIL_PITCH = 2.0    # from the tail track of a matrix row to its first gate line
 MATE_PITCH = 1.5    # between the two members of a pair
 MATE_SPACE = 2.0    # between the spines of the two members of a pair
 BANK_SPACE = 4.0    # the same for the bank spines, which run the height of the matrix
@@ -215,7 +216,8 @@ def stack(levels, start):
     heights, y, previous = {}, start, None
     for level in levels:
         if previous is not None:
-            y += MATE_PITCH if facing(level, previous) else WIDE_PITCH if fast(level + previous) else PITCH
+            y += (MATE_PITCH if facing(level, previous) else TAIL_PITCH if previous == ["tail"] and not fast(level)
+                  else WIDE_PITCH if fast(level + previous) else PITCH)
         for net in level:
             heights[net] = y
         previous = level
