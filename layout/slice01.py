@@ -48,18 +48,16 @@ SENSITIVE = ("outl", "xcore_nl", "bankl", "rail")  # outermost first
 LOADS = (("xsr_set", "xsr_reset"),)
 ELEMENT = re.compile(r"xm(i|r)(l|r)\d+$")
 
-# core rows from the bottom: tie, pairs from the outside in, devices on the axis
+# core rows from the bottom: tie, pairs from the outside in, devices on the axis, and the nets
+# whose regions take tracks on the gate side, towards the row above
 CORE = [
-    ("vss", [], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"]),
-    ("vdd", [], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"]),
-    ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"]),
-    ("vdd", [("xsr_xmsp", "xsr_xmrp"), ("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"]),
-    ("vss", [("xsr_xmsn", "xsr_xmrn"), ("xcore_xm4l", "xcore_xm4r")], []),
-    ("vss", [("xcore_xm3l", "xcore_xm3r"), ("xcore_xm7", "xcore_xm7")], ["xcore_xm6"]),
+    ("vss", [], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"], ()),
+    ("vdd", [], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"], ()),
+    ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"], ()),
+    ("vdd", [("xsr_xmsp", "xsr_xmrp"), ("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"], ("xcore_nl", "xcore_nr")),
+    ("vss", [("xsr_xmsn", "xsr_xmrn"), ("xcore_xm4l", "xcore_xm4r")], [], ("xcore_nl", "xcore_nr")),
+    ("vss", [("xcore_xm3l", "xcore_xm3r"), ("xcore_xm7", "xcore_xm7")], ["xcore_xm6"], ("bankl", "bankr", "tail")),
 ]
-
-# nets of the row below the matrix whose regions take tracks on the gate side, next to the matrix
-UPPER = ("bankl", "bankr", "tail")
 LONGEST_FINGER = 10.0
 
 
@@ -279,10 +277,11 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
     """Tie strip at base, source and drain tracks, the diffusion, then gate tracks; returns the next base.
 
     Regions and gates on the tie net reach the strip on Metal1 and take no track, and regions on
-    the nets in above take tracks next to the gate contacts. The tracks of pair nets are split
-    at the axis into halves, named by halved(). A row of the matrix gives drains as levels of its
-    bank halves, and flip alternates the order of its input lines; each half of a level spans the same length as the other tracks on that half,
-    and every gate track crosses the whole row, so that the spines across the row meet each of
+    the nets in above take tracks on the gate side: next to the gate contacts in a matrix row,
+    beyond the gate tracks in a core row. The tracks of pair nets are split at the axis into
+    halves, named by halved(). A row of the matrix gives drains as levels of its bank halves,
+    each track spanning its own contacts, and flip alternates the order of its input lines;
+    every gate track crosses the whole row, so that the spines across the row meet each of
     them alike. A row of the core is its own mirror image with left and right nets swapped, and
     takes its levels from core_levels(), so that its tracks are mirror images too.
     """
@@ -291,7 +290,9 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
     def name(net, x):
         return halved(net, x, axis) if paired(net) else net
 
-    starts = [x0 + sum(s["length"] + gap(s, after) for s, after in zip(segments[:i], segments[1:])) for i in range(len(segments))]
+    starts = [x0]
+    for s, after in zip(segments, segments[1:]):
+        starts.append(starts[-1] + s["length"] + gap(s, after))
     terminals = [(net, centre, "region") for s, x in zip(segments, starts)
                  for net, centre in zip(s["regions"], places(s, x)[0])]
     terminals += [(net, (low + high) / 2, "gate") for s, x in zip(segments, starts)
@@ -447,9 +448,10 @@ def allocate(nets, centre, sides):
     def free(net, x, span):
         for other, position, (low, high) in taken:
             space = WIDE_PITCH if fast([net, other]) else SPINE_PITCH
+            names = {net.rstrip("'"), other.rstrip("'")}
             if facing([net], [other]):
-                space = BANK_SPACE if net.startswith("bank") else MATE_SPACE
-            elif {net.rstrip("'")[:4], other.rstrip("'")[:4]} == {"bank", "tail"}:
+                space = BANK_SPACE if names == {"bankl", "bankr"} else MATE_SPACE
+            elif "tail" in names and names & {"bankl", "bankr"}:
                 space = BANK_SPACE
             if abs(x - position) < space - 1e-6 and span[1] > low - 0.3 and span[0] < high + 0.3:
                 return False
@@ -665,14 +667,14 @@ def main():
     centre = snap((COLUMNS // 2 + 1) * pitch + rows_matrix[0][0]["length"] / 2)
 
     # core rows about the axis of the matrix
-    listed = [name for _, pairs, _ in CORE for two in pairs for name in dict.fromkeys(two)]
-    listed += [name for _, _, middle in CORE for name in middle]
+    listed = [name for _, pairs, _, _ in CORE for two in pairs for name in dict.fromkeys(two)]
+    listed += [name for _, _, middle, _ in CORE for name in middle]
     missing = {device["name"] for device in devices} - {device["name"] for device in elements + capacitors}
     missing ^= set(listed)
     if missing or len(listed) != len(set(listed)):
         raise ValueError(f"the core floorplan and the schematic differ in {sorted(missing)}")
     rows_core = []
-    for tie, pairs, middle in CORE:
+    for tie, pairs, middle, upper in CORE:
         lefts, rights = [], []
         for left, right in pairs:
             halves = pair(by_name[left], by_name[right])
@@ -684,9 +686,6 @@ def main():
         if pairs:
             ends = [dummy(unit["gates"][0][1], unit["w"], unit["kind"], tie) for unit in (segments[0], segments[-1])]
             segments = ends[:1] + segments + ends[1:]
-        upper = tuple(net for net in UPPER if any(net in unit["regions"] for unit in segments))
-        if "xcore_xm4l" in [name for two in pairs for name in two] or "xcore_xmeq" in middle:
-            upper = ("xcore_nl", "xcore_nr")
         rows_core.append((tie, [cleared(unit, upper) for unit in segments], upper))
 
     # core at the bottom, pmos rows in one well between the nmos rows, then the matrix
