@@ -35,6 +35,7 @@ TAIL_PITCH = 2.0    # from the tail track of a matrix row to its first gate line
 MATE_PITCH = 1.5    # between the two members of a pair
 MATE_SPACE = 2.0    # between the spines of the two members of a pair
 BANK_SPACE = 4.0    # the same for the bank spines, which run the height of the matrix
+FAST_SPACE = 2.0    # between a spine of a fast net and any other spine
 SPINE_PITCH = 0.50  # metal3 spines
 GAP = 0.30          # between diffusion islands
 MATE_GAP = 1.2      # between islands whose facing ends are on the two members of a pair
@@ -447,7 +448,7 @@ def allocate(nets, centre, sides):
 
     def free(net, x, span):
         for other, position, (low, high) in taken:
-            space = WIDE_PITCH if fast([net, other]) else SPINE_PITCH
+            space = FAST_SPACE if fast([net, other]) or set(TWIN) & {net, other} else SPINE_PITCH
             names = {net.rstrip("'"), other.rstrip("'")}
             if facing([net], [other]):
                 space = BANK_SPACE if names == {"bankl", "bankr"} else MATE_SPACE
@@ -711,9 +712,9 @@ def main():
         base, _ = row(segments, base, "vss", centre, drains=levels[::1 - 2 * (number % 2)], above=["tail"],
                       flip=number % 2 == 1)
 
-    # neutralizer capacitors left of the core
+    # neutralizer capacitors left of the core, from the lowest clock track up, so that the clock spines stay short
     leads = []
-    x, y = core_left - 4.0, 2.0
+    x, y = core_left - 4.0, min(tracks["ck"]) + 0.3
     for device in capacitors:
         x_cap = x - device["w"]
         leads += capacitor(device, x_cap, y)
