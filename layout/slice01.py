@@ -45,6 +45,7 @@ ROWS, COLUMNS = 7, 9
 AXIS = ("tail",)
 TWIN = ("ck",)
 FAST = {"outl", "outr", "xcore_nl", "xcore_nr", "bankl", "bankr", "tail"}
+SWITCHED = {"ck", "xsr_set", "xsr_reset", "xsr_setb", "xsr_qb", "q"}  # spines kept apart like those of fast nets
 SENSITIVE = ("outl", "xcore_nl", "bankl", "rail")  # outermost first
 LOADS = (("xsr_set", "xsr_reset"),)
 ELEMENT = re.compile(r"xm(i|r)(l|r)\d+$")
@@ -52,11 +53,11 @@ ELEMENT = re.compile(r"xm(i|r)(l|r)\d+$")
 # core rows from the bottom: tie, pairs from the outside in, devices on the axis, and the nets
 # whose regions take tracks on the gate side, towards the row above
 CORE = [
-    ("vss", [], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"], ()),
-    ("vdd", [], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"], ()),
+    ("vss", [("xsr_xmsn", "xsr_xmrn")], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"], ()),
+    ("vdd", [("xsr_xmsp", "xsr_xmrp")], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"], ()),
     ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"], ()),
-    ("vdd", [("xsr_xmsp", "xsr_xmrp"), ("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"], ("xcore_nl", "xcore_nr")),
-    ("vss", [("xsr_xmsn", "xsr_xmrn"), ("xcore_xm4l", "xcore_xm4r")], [], ("xcore_nl", "xcore_nr")),
+    ("vdd", [("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"], ("xcore_nl", "xcore_nr")),
+    ("vss", [("xcore_xm4l", "xcore_xm4r")], [], ("xcore_nl", "xcore_nr")),
     ("vss", [("xcore_xm3l", "xcore_xm3r"), ("xcore_xm7", "xcore_xm7")], ["xcore_xm6"], ("bankl", "bankr", "tail")),
 ]
 LONGEST_FINGER = 10.0
@@ -448,7 +449,7 @@ def allocate(nets, centre, sides):
 
     def free(net, x, span):
         for other, position, (low, high) in taken:
-            space = FAST_SPACE if fast([net, other]) or set(TWIN) & {net, other} else SPINE_PITCH
+            space = FAST_SPACE if fast([net, other]) or SWITCHED & {net, other} else SPINE_PITCH
             names = {net.rstrip("'"), other.rstrip("'")}
             if facing([net], [other]):
                 space = BANK_SPACE if names == {"bankl", "bankr"} else MATE_SPACE
