@@ -50,15 +50,16 @@ SENSITIVE = ("outl", "xcore_nl", "bankl", "rail")  # outermost first
 LOADS = (("xsr_set", "xsr_reset"),)
 ELEMENT = re.compile(r"xm(i|r)(l|r)\d+$")
 
-# core rows from the bottom: tie, pairs from the outside in, devices on the axis, and the nets
-# whose regions take tracks on the gate side, towards the row above
+# core rows from the bottom: tie, pairs from the outside in, devices on the axis, the nets whose
+# regions take tracks on the gate side, and whether the row is drawn upside down
+LATCH = ("xsr_set", "xsr_reset", "xsr_setb", "q", "xsr_qb")
 CORE = [
-    ("vss", [("xsr_xmsn", "xsr_xmrn")], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"], ()),
-    ("vdd", [("xsr_xmsp", "xsr_xmrp")], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"], ()),
-    ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"], ()),
-    ("vdd", [("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"], ("xcore_nl", "xcore_nr")),
-    ("vss", [("xcore_xm4l", "xcore_xm4r")], [], ("xcore_nl", "xcore_nr")),
-    ("vss", [("xcore_xm3l", "xcore_xm3r"), ("xcore_xm7", "xcore_xm7")], ["xcore_xm6"], ("bankl", "bankr", "tail")),
+    ("vss", [("xsr_xmsn", "xsr_xmrn")], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"], LATCH, False),
+    ("vdd", [("xsr_xmsp", "xsr_xmrp")], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"], LATCH, True),
+    ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"], (), False),
+    ("vdd", [("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"], ("xcore_nl", "xcore_nr"), False),
+    ("vss", [("xcore_xm4l", "xcore_xm4r")], [], ("xcore_nl", "xcore_nr"), False),
+    ("vss", [("xcore_xm3l", "xcore_xm3r"), ("xcore_xm7", "xcore_xm7")], ["xcore_xm6"], ("bankl", "bankr", "tail"), False),
 ]
 LONGEST_FINGER = 10.0
 
@@ -313,7 +314,8 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
         gate_levels = [[net] for net in list(above) + others + inputs]
     else:
         drains = core_levels(nets, False)
-        gate_levels = core_levels(gate_nets, True) + core_levels(upper_nets, True)
+        gate_levels = core_levels(gate_nets, True)
+        gate_levels += core_levels({net: sides for net, sides in upper_nets.items() if net not in gate_nets}, True)
     listed = {net for level in drains for net in level}
     if listed != set(nets):
         raise ValueError(f"drain levels {drains} do not cover {nets}")
@@ -390,6 +392,29 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
         square("cont", x0 + 0.18 + i * 0.5, base, CONT)
     ties.setdefault(tie, []).append((base, x0, right))
     return last + 0.55, right
+
+
+def inverted_row(segments, base, tie, axis, x0, above):
+    """A core row drawn upside down, its tracks at the bottom next to the row below and its tie on top."""
+    before = len(cell.polygons)
+    drawn = {net: {y: len(xs) for y, xs in ys.items()} for net, ys in tracks.items()}
+    tied = {net: len(rows) for net, rows in ties.items()}
+    top, right = row(segments, base, tie, axis, x0, above=above)
+    top -= 0.55
+    for polygon in cell.polygons[before:]:
+        polygon.mirror((0, (base + top) / 2), (1, (base + top) / 2))
+    for net, ys in tracks.items():
+        for y in list(ys):
+            old = drawn.get(net, {}).get(y, 0)
+            if len(ys[y]) > old:
+                moved = ys[y][old:]
+                del ys[y][old:]
+                if not ys[y]:
+                    del ys[y]
+                ys.setdefault(snap(base + top - y), []).extend(moved)
+    for net, rows in ties.items():
+        rows[tied.get(net, 0):] = [(snap(base + top - y), low, high) for y, low, high in rows[tied.get(net, 0):]]
+    return top + 0.65, right
 
 
 def length_of(segments):
@@ -669,14 +694,14 @@ def main():
     centre = snap((COLUMNS // 2 + 1) * pitch + rows_matrix[0][0]["length"] / 2)
 
     # core rows about the axis of the matrix
-    listed = [name for _, pairs, _, _ in CORE for two in pairs for name in dict.fromkeys(two)]
-    listed += [name for _, _, middle, _ in CORE for name in middle]
+    listed = [name for _, pairs, _, _, _ in CORE for two in pairs for name in dict.fromkeys(two)]
+    listed += [name for _, _, middle, _, _ in CORE for name in middle]
     missing = {device["name"] for device in devices} - {device["name"] for device in elements + capacitors}
     missing ^= set(listed)
     if missing or len(listed) != len(set(listed)):
         raise ValueError(f"the core floorplan and the schematic differ in {sorted(missing)}")
     rows_core = []
-    for tie, pairs, middle, upper in CORE:
+    for tie, pairs, middle, upper, upside_down in CORE:
         lefts, rights = [], []
         for left, right in pairs:
             halves = pair(by_name[left], by_name[right])
@@ -688,11 +713,11 @@ def main():
         if pairs:
             ends = [dummy(unit["gates"][0][1], unit["w"], unit["kind"], tie) for unit in (segments[0], segments[-1])]
             segments = ends[:1] + segments + ends[1:]
-        rows_core.append((tie, [cleared(unit, upper) for unit in segments], upper))
+        rows_core.append((tie, [cleared(unit, upper) for unit in segments], upper, upside_down))
 
     # core at the bottom, pmos rows in one well between the nmos rows, then the matrix
     base, well, core_left = 0.0, None, centre
-    for tie, segments, upper in rows_core:
+    for tie, segments, upper, upside_down in rows_core:
         if tie == "vdd" and well is None:
             well = [base - 0.2, None]
             base += 0.6
@@ -701,7 +726,10 @@ def main():
             base += 0.8
         x0 = snap(centre - length_of(segments) / 2)
         core_left = min(core_left, x0)
-        base, right = row(segments, base, tie, centre, x0, above=upper)
+        if upside_down:
+            base, right = inverted_row(segments, base, tie, centre, x0, upper)
+        else:
+            base, right = row(segments, base, tie, centre, x0, above=upper)
         if tie == "vdd":
             box("nwell", x0 - 0.6, well[0], right + 0.6, base - 0.2)
     if well is None or well[1] is None:
