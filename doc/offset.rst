@@ -536,15 +536,20 @@ The estimate is above the specification's stretch figure of 1 mV.
 Extracted and schematic
 -----------------------
 
-The slice of commit 9ae4eca (latch pairs and cascodes interdigitated, single-finger pairs drawn
-in one direction, end dummies on the pair rows) was measured with the offset bench in both
-views on 2026-12-26: ``signoff sim signoff/aladroop.toml offset --corner CORNER --samples 30``
-on the extracted slice, and the same command with ``--schematic``. Both take signoff's draws,
-in which sample N runs the kit's mismatch libraries with ``.option seed=N``, so seeds 1 to 30
-are the same in the two views. The extracted netlist lists its devices in Magic's order and
-has a device for every finger, so a seed falls on other devices there and the samples are not
-paired. Only the sigmas compare, each within about ±13 %. Each cell gives the sigma, then the
-mean and the number of samples inside the ±200 mV bracket.
+Each drawing of slice 01 below was measured with the offset bench on the extracted slice
+(``signoff sim signoff/aladroop.toml offset --corner CORNER --samples 30``), and the schematic
+with the same command and ``--schematic``. Both views take signoff's draws, in which sample N runs the kit's
+mismatch libraries with ``.option seed=N``, so seeds 1 to 30 are the same in the two views. The
+extracted netlist lists its devices in Magic's order and has a device for every finger, so a
+seed falls on other devices there and the samples are not paired. Only the sigmas compare, each
+within about ±13 %. Each cell gives the sigma, then the mean and the number of samples inside
+the ±200 mV bracket.
+
+First drawing
+~~~~~~~~~~~~~
+
+The slice of commit 9ae4eca has its latch pairs and cascodes interdigitated, single-finger
+pairs drawn in one direction and end dummies on the pair rows. It was measured on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -573,3 +578,121 @@ extracted slice and 0.911 ns with ``--schematic``, against the row's 1.0 ns. At 
 schematic read 1.301 ns, and the extracted slice stopped on a read of q at 0.226 V, as the
 offset samples did. Extraction puts about 20 fF of wiring on each output, 18 fF on each latch
 source and 42 fF on each bank drain, of which 14.5 fF couples the two bank drains.
+
+Second drawing
+~~~~~~~~~~~~~~
+
+The second drawing (commit 0047cb3) cuts the wiring of the switched nodes and keeps the
+matching scheme of the first. It differs from the first as follows.
+
+* Each bank track of a matrix row spans its own contacts only. The tail track of a matrix row
+  lies 2 um from the first gate line, where it coupled 7.9 fF to refp.
+* The bank spines lie 4 um apart and 4 um from the tail spine, and the Metal4 joins of two
+  mates keep 2 um apart where the spines leave room.
+* The footer is drawn in the cascode row, one finger on each side of the reset switch, and
+  that row takes its bank and tail tracks on the gate side, next to the matrix. Islands whose
+  facing ends lie on the two members of a pair stand 1.2 um apart.
+* The latch nmos and the equalizer take their nl and nr tracks on the side towards the
+  cascodes.
+* The inverters of the output latch moved from the latch rows into the output latch rows, and
+  the pmos row of the output latch is drawn upside down, so that the tracks of both rows lie
+  between them.
+* The spines of the fast nets, of ck and of the output latch's nets keep 2 um from other
+  spines. The neutralizers stand from the lowest clock track up, so that the ck spines end
+  there.
+* Region straps are 0.16 um wide up to their via.
+
+A region that leaves on the gate side next to a short gate needs a wider diffusion, so that its
+strap clears the gate's. This adds 0.7 um² of junction to nl and to nr, 0.27 um² to each bank
+drain and 2.85 um² to tail.
+
+The wiring of a net below is the sum of the extracted capacitors on it (coupling to every other
+net and to the substrate), read from the netlists of the slice_decision runs at tt. Junctions
+are in the device lines and not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - first drawing (fF)
+     - second drawing (fF)
+   * - bankl, bankr
+     - 42.1, 41.6
+     - 34.2, 34.5
+   * - bankl to bankr
+     - 14.5
+     - 6.2
+   * - outl, outr
+     - 19.7, 20.0
+     - 16.7, 17.2
+   * - nl, nr
+     - 18.0, 18.0
+     - 12.0, 12.0
+   * - tail
+     - 34.5
+     - 31.9
+   * - ck
+     - 18.1
+     - 18.5
+   * - set, reset (output latch)
+     - 7.2, 7.1
+     - 3.3, 3.5
+   * - q
+     - 5.4
+     - 7.2
+
+A first cut (commit b6c7c93) changed only the matrix, the cascode row and the nl and nr tracks.
+It reached the same bank, nl and tail figures, but slice_decision read 1.155 ns at tt, slower
+than the first drawing. The ck spines, which now reached the footer, ran 1 um beside the
+spines of set, reset and the outputs, and the set spine ran beside outl. Rerunning the
+decision deck of that run on its netlist with the first drawing's capacitors on ck and ckb gave
+1.095 ns, so the later steps kept the clock and the output latch apart.
+
+The runs below were made on the extracted slice with ``signoff sim
+signoff/aladroop_slice_01.toml slice_decision --corner CORNER`` and the offset bench as above,
+each cell of the offset columns in the form of the first drawing's table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drawing
+     - slice_decision
+     - offset (mV)
+   * - tt
+     - first (9ae4eca)
+     - 1.119 ns
+     - 15.6 (+147.1, 30 of 30)
+   * - tt
+     - first cut (b6c7c93)
+     - 1.155 ns
+     - 13.6 (+151.2, 30 of 30)
+   * - tt
+     - second (0047cb3)
+     - 1.081 ns
+     - 11.7 (+147.6, 30 of 30)
+   * - slow_cold
+     - first (9ae4eca)
+     - stops on a read of q at 0.226 V
+     - 17.6 (+140.4, 8 of 30)
+   * - slow_cold
+     - first cut (b6c7c93)
+     - stops on a read of q at 0.463 V
+     - 8.4 (+154.8, 2 of 30)
+   * - slow_cold
+     - second (0047cb3)
+     - stops on a read of q at 0.287 V
+     - 15.3 (+144.7, 10 of 30)
+
+At slow_cold every drawing leaves samples whose bisection reads q between 0.2 and 0.8 vdd, so
+signoff gives the row no sigma there, and the sigmas in that row are over the samples that
+finished. The second drawing decides 38 ps sooner than the first at tt and still misses the
+row's 1.0 ns.
+
+What the wiring still costs was measured by rerunning the tt decision deck of the second
+drawing on its netlist with groups of capacitors removed. Without any wiring capacitor it
+decides in 0.874 ns (0.866 ns with the first drawing's netlist), so wiring costs 0.21 ns.
+Removing the capacitors on outl and outr alone gives 1.041 ns, those on ck and ckb 1.056 ns,
+and those to vdd, vss and vb 1.014 ns. The set and reset nodes weigh most for their size,
+because a 0.5u pmos drives each: in the cut of commit 2229b16, removing the 4.1 fF on set moved
+the rising delay from 1.091 to 0.940 ns.
