@@ -643,10 +643,12 @@ are in the device lines and not counted.
 
 A first cut (commit b6c7c93) changed only the matrix, the cascode row and the nl and nr tracks.
 It reached the same bank, nl and tail figures, but slice_decision read 1.155 ns at tt, slower
-than the first drawing. The ck spines, which now reached the footer, ran 1 um beside the
-spines of set, reset and the outputs, and the set spine ran beside outl. Rerunning the
-decision deck of that run on its netlist with the first drawing's capacitors on ck and ckb gave
-1.095 ns, so the later steps kept the clock and the output latch apart.
+than the first drawing. Its spines had moved, so that set and reset ran 1 um beside outl and
+outr (1.2 fF each, against 0.1 fF) and ck beside the outputs (1.7 fF each, against 0.4 fF).
+The decision deck of that run was rerun on both netlists with groups of capacitors removed.
+Without those on the output latch's nets the first drawing gained 160 ps and the first cut
+212 ps, and without those on outl and outr 64 and 103 ps, which is why the later steps moved
+the output latch and keep its spines, the clock's and the outputs' apart.
 
 The runs below were made on the extracted slice with ``signoff sim
 signoff/aladroop_slice_01.toml slice_decision --corner CORNER`` and the offset bench as above,
@@ -693,6 +695,6 @@ What the wiring still costs was measured by rerunning the tt decision deck of th
 drawing on its netlist with groups of capacitors removed. Without any wiring capacitor it
 decides in 0.874 ns (0.866 ns with the first drawing's netlist), so wiring costs 0.21 ns.
 Removing the capacitors on outl and outr alone gives 1.041 ns, those on ck and ckb 1.056 ns,
-and those to vdd, vss and vb 1.014 ns. The set and reset nodes weigh most for their size,
-because a 0.5u pmos drives each: in the cut of commit 2229b16, removing the 4.1 fF on set moved
-the rising delay from 1.091 to 0.940 ns.
+and those to vdd, vss and vb 1.014 ns. Removing the capacitors on one net of the output latch
+moves its rising and falling delays in opposite directions, and without those on set the slice
+decides a cycle wrongly, so the output latch gives no single figure.
