@@ -695,6 +695,6 @@ What the wiring still costs was measured by rerunning the tt decision deck of th
 drawing on its netlist with groups of capacitors removed. Without any wiring capacitor it
 decides in 0.874 ns (0.866 ns with the first drawing's netlist), so wiring costs 0.21 ns.
 Removing the capacitors on outl and outr alone gives 1.041 ns, those on ck and ckb 1.056 ns,
-and those to vdd, vss and vb 1.014 ns. Removing the capacitors on one net of the output latch
-moves its rising and falling delays in opposite directions, and without those on set the slice
-decides a cycle wrongly, so the output latch gives no single figure.
+and those to vdd, vss and vb 1.014 ns. Removing the capacitors on q, qb or reset alone speeds one edge
+of q and slows the other, and without those on set the slice decides a cycle wrongly, so the
+output latch gives no single figure.
