@@ -586,7 +586,7 @@ The second drawing (commit 0047cb3) cuts the wiring of the switched nodes and ke
 matching scheme of the first. It differs from the first as follows.
 
 * Each bank track of a matrix row spans its own contacts only. The tail track of a matrix row
-  lies 2 um from the first gate line, where it coupled 7.9 fF to refp.
+  lies 2 um from the first gate line (refp in most rows), which it coupled by 7.9 fF at 1 um.
 * The bank spines lie 4 um apart and 4 um from the tail spine, and the Metal4 joins of two
   mates keep 2 um apart where the spines leave room.
 * The footer is drawn in the cascode row, one finger on each side of the reset switch, and
@@ -603,7 +603,7 @@ matching scheme of the first. It differs from the first as follows.
 * Region straps are 0.16 um wide up to their via.
 
 A region that leaves on the gate side next to a short gate needs a wider diffusion, so that its
-strap clears the gate's. This adds 0.7 um² of junction to nl and to nr, 0.27 um² to each bank
+strap clears the gate's. This adds 1.5 um² of junction to nl and to nr, 0.27 um² to each bank
 drain and 2.85 um² to tail.
 
 The wiring of a net below is the sum of the extracted capacitors on it (coupling to every other
