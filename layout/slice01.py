@@ -40,6 +40,7 @@ SPINE_PITCH = 0.50  # metal3 spines
 GAP = 0.30          # between diffusion islands
 MATE_GAP = 1.2      # between islands whose facing ends are on the two members of a pair
 PAD = 0.50          # gate contact centre above the widest diffusion of a row
+TOP_WIDTH = 1.64    # TopMetal1
 ROWS, COLUMNS = 7, 9
 
 AXIS = ("tail",)
@@ -441,7 +442,8 @@ def capacitor(device, x, y):
 
     # top plate lead: TopMetal1 to a Metal5 island beside the bottom plate, then Metal4
     island = x - 1.51
-    box("topmetal1", island - 0.63, start[1] - 0.42, high_x, high_y)
+    half = max(high_y - start[1] + 0.42, TOP_WIDTH) / 2
+    box("topmetal1", island - 0.63, middle - half, high_x, middle + half)
     box("metal5", island - 0.31, middle - 0.31, island + 0.31, middle + 0.31)
     square("topvia1", island, middle, 0.42)
     square("via4", island, middle, VIA)
