@@ -582,7 +582,7 @@ source and 42 fF on each bank drain, of which 14.5 fF couples the two bank drain
 Second drawing
 ~~~~~~~~~~~~~~
 
-The second drawing (commit 0047cb3) cuts the wiring of the switched nodes and keeps the
+The second drawing (commit 001fa67) cuts the wiring of the switched nodes and keeps the
 matching scheme of the first. It differs from the first as follows.
 
 * Each bank track of a matrix row spans its own contacts only. The tail track of a matrix row
@@ -604,11 +604,13 @@ matching scheme of the first. It differs from the first as follows.
 
 A region that leaves on the gate side next to a short gate needs a wider diffusion, so that its
 strap clears the gate's. This adds 1.5 um² of junction to nl and to nr, 0.27 um² to each bank
-drain and 2.85 um² to tail.
+drain and, with the 20u footer, 5.7 um² to tail.
 
-The wiring of a net below is the sum of the extracted capacitors on it (coupling to every other
-net and to the substrate), read from the netlists of the slice_decision runs at tt. Junctions
-are in the device lines and not counted.
+Both drawings were run on the cells of commit 5be4285 (footer 20u, neutralizers 2.2u by 2.2u),
+the first built from its own script of commit 9ae4eca. The wiring of a net below is the sum of
+the extracted capacitors on it (coupling to every other net and to the substrate), read from
+the netlists of the slice_decision runs at tt. Junctions are in the device lines and not
+counted.
 
 .. list-table::
    :header-rows: 1
@@ -617,23 +619,23 @@ are in the device lines and not counted.
      - first drawing (fF)
      - second drawing (fF)
    * - bankl, bankr
-     - 42.1, 41.6
-     - 34.2, 34.5
+     - 42.0, 41.4
+     - 34.4, 34.7
    * - bankl to bankr
-     - 14.5
+     - 14.4
      - 6.2
    * - outl, outr
      - 19.7, 20.0
      - 16.7, 17.2
    * - nl, nr
-     - 18.0, 18.0
+     - 18.8, 18.8
      - 12.0, 12.0
    * - tail
-     - 34.5
-     - 31.9
+     - 36.1
+     - 32.3
    * - ck
-     - 18.1
-     - 18.5
+     - 18.4
+     - 17.0
    * - set, reset (output latch)
      - 7.2, 7.1
      - 3.3, 3.5
@@ -641,18 +643,9 @@ are in the device lines and not counted.
      - 5.4
      - 7.2
 
-A first cut (commit b6c7c93) changed only the matrix, the cascode row and the nl and nr tracks.
-It reached the same bank, nl and tail figures, but slice_decision read 1.155 ns at tt, slower
-than the first drawing. Its spines had moved, so that set and reset ran 1 um beside outl and
-outr (1.2 fF each, against 0.1 fF) and ck beside the outputs (1.7 fF each, against 0.4 fF).
-The decision deck of that run was rerun on both netlists with groups of capacitors removed.
-Without those on the output latch's nets the first drawing gained 160 ps and the first cut
-212 ps, and without those on outl and outr 64 and 103 ps, which is why the later steps moved
-the output latch and keep its spines, the clock's and the outputs' apart.
-
 The runs below were made on the extracted slice with ``signoff sim
 signoff/aladroop_slice_01.toml slice_decision --corner CORNER`` and the offset bench as above,
-each cell of the offset columns in the form of the first drawing's table.
+each offset cell in the form of the first drawing's table.
 
 .. list-table::
    :header-rows: 1
@@ -662,39 +655,74 @@ each cell of the offset columns in the form of the first drawing's table.
      - slice_decision
      - offset (mV)
    * - tt
-     - first (9ae4eca)
+     - first
+     - 1.089 ns
+     - 15.3 (+149.0, 30 of 30)
+   * - tt
+     - second
+     - 1.050 ns
+     - 14.8 (+146.5, 30 of 30)
+   * - slow_cold
+     - first
+     - q stays low in a cycle above the threshold
+     - 18.1 (+150.3, 26 of 30)
+   * - slow_cold
+     - second
+     - stops on a read of q at 0.629 V
+     - 18.5 (+144.4, 24 of 30)
+
+The second drawing decides 39 ps sooner than the first at tt and still misses the row's
+1.0 ns. At slow_cold both drawings leave samples whose bisection reads q between 0.2 and 0.8
+vdd, so signoff gives the row no sigma there, and the sigmas in that row are over the samples
+that finished. The cut in wiring does not change the offset that the sampling can resolve.
+
+The same drawings were first run on the cells before commit 7858aed (footer 10u, neutralizers
+3.5u by 3.5u), together with a first cut that changed only the matrix, the cascode row and the
+nl and nr tracks (the layout of commit 9364f79).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drawing
+     - slice_decision
+     - offset (mV)
+   * - tt
+     - first
      - 1.119 ns
      - 15.6 (+147.1, 30 of 30)
    * - tt
-     - first cut (b6c7c93)
+     - first cut
      - 1.155 ns
      - 13.6 (+151.2, 30 of 30)
    * - tt
-     - second (0047cb3)
+     - second
      - 1.081 ns
      - 11.7 (+147.6, 30 of 30)
    * - slow_cold
-     - first (9ae4eca)
+     - first
      - stops on a read of q at 0.226 V
      - 17.6 (+140.4, 8 of 30)
    * - slow_cold
-     - first cut (b6c7c93)
+     - first cut
      - stops on a read of q at 0.463 V
      - 8.4 (+154.8, 2 of 30)
    * - slow_cold
-     - second (0047cb3)
+     - second
      - stops on a read of q at 0.287 V
      - 15.3 (+144.7, 10 of 30)
 
-At slow_cold every drawing leaves samples whose bisection reads q between 0.2 and 0.8 vdd, so
-signoff gives the row no sigma there, and the sigmas in that row are over the samples that
-finished. The second drawing decides 38 ps sooner than the first at tt and still misses the
-row's 1.0 ns.
+The first cut reached the bank, nl and tail figures of the second drawing, but decided later
+than the first drawing. Its spines had moved, so that set and reset ran 1 um beside outl and
+outr (1.2 fF each, against 0.1 fF) and ck beside the outputs (1.7 fF each, against 0.4 fF).
+Its tt decision deck was rerun on both netlists with groups of capacitors removed. Without
+those on the output latch's nets the first drawing gained 160 ps and the first cut 212 ps, and
+without those on outl and outr 64 and 103 ps, so the later steps moved the output latch and
+keep its spines, the clock's and the outputs' apart.
 
-What the wiring still costs was measured by rerunning the tt decision deck of the second
-drawing on its netlist with groups of capacitors removed. Without any wiring capacitor it
-decides in 0.874 ns (0.866 ns with the first drawing's netlist), so wiring costs 0.21 ns.
-Removing the capacitors on outl and outr alone gives 1.041 ns, those on ck and ckb 1.056 ns,
-and those to vdd, vss and vb 1.014 ns. Removing the capacitors on q, qb or reset alone speeds one edge
-of q and slows the other, and without those on set the slice decides a cycle wrongly, so the
-output latch gives no single figure.
+What the wiring still costs was measured in the same way on the second drawing with the older
+cells. Without any wiring capacitor it decides in 0.874 ns (0.866 ns with the first drawing's
+netlist), so wiring costs 0.21 ns at tt. Removing the capacitors on outl and outr alone gives
+1.041 ns, those on ck and ckb 1.056 ns, and those to vdd, vss and vb 1.014 ns. Removing the
+capacitors on q, qb or reset alone speeds one edge of q and slows the other, and without those
+on set the slice decides a cycle wrongly, so the output latch gives no single figure.
