@@ -582,7 +582,7 @@ source and 42 fF on each bank drain, of which 14.5 fF couples the two bank drain
 Second drawing
 ~~~~~~~~~~~~~~
 
-The second drawing (commit 001fa67) cuts the wiring of the switched nodes and keeps the
+The second drawing (commit dacf5ec) cuts the wiring of the switched nodes and keeps the
 matching scheme of the first. It differs from the first as follows.
 
 * Each bank track of a matrix row spans its own contacts only. The tail track of a matrix row
@@ -678,7 +678,7 @@ that finished. The cut in wiring does not change the offset that the sampling ca
 
 The same drawings were first run on the cells before commit 7858aed (footer 10u, neutralizers
 3.5u by 3.5u), together with a first cut that changed only the matrix, the cascode row and the
-nl and nr tracks (the layout of commit 9364f79).
+nl and nr tracks (the layout of commit a953048).
 
 .. list-table::
    :header-rows: 1
