@@ -568,15 +568,20 @@ The estimate is above the specification's stretch figure of 1 mV.
 Extracted and schematic
 -----------------------
 
-The slice of commit 9ae4eca (latch pairs and cascodes interdigitated, single-finger pairs drawn
-in one direction, end dummies on the pair rows) was measured with the offset bench in both
-views on 2026-12-26: ``signoff sim signoff/aladroop.toml offset --corner CORNER --samples 30``
-on the extracted slice, and the same command with ``--schematic``. Both take signoff's draws,
-in which sample N runs the kit's mismatch libraries with ``.option seed=N``, so seeds 1 to 30
-are the same in the two views. The extracted netlist lists its devices in Magic's order and
-has a device for every finger, so a seed falls on other devices there and the samples are not
-paired. Only the sigmas compare, each within about ±13 %. Each cell gives the sigma, then the
-mean and the number of samples inside the ±200 mV bracket.
+Each drawing of slice 01 below was measured with the offset bench on the extracted slice
+(``signoff sim signoff/aladroop.toml offset --corner CORNER --samples 30``), and the schematic
+with the same command and ``--schematic``. Both views take signoff's draws, in which sample N runs the kit's
+mismatch libraries with ``.option seed=N``, so seeds 1 to 30 are the same in the two views. The
+extracted netlist lists its devices in Magic's order and has a device for every finger, so a
+seed falls on other devices there and the samples are not paired. Only the sigmas compare, each
+within about ±13 %. Each cell gives the sigma, then the mean and the number of samples inside
+the ±200 mV bracket.
+
+First drawing
+~~~~~~~~~~~~~
+
+The slice of commit 9ae4eca has its latch pairs and cascodes interdigitated, single-finger
+pairs drawn in one direction and end dummies on the pair rows. It was measured on 2026-12-26.
 
 .. list-table::
    :header-rows: 1
@@ -605,3 +610,151 @@ extracted slice and 0.911 ns with ``--schematic``, against the row's 1.0 ns. At 
 schematic read 1.301 ns, and the extracted slice stopped on a read of q at 0.226 V, as the
 offset samples did. Extraction puts about 20 fF of wiring on each output, 18 fF on each latch
 source and 42 fF on each bank drain, of which 14.5 fF couples the two bank drains.
+
+Second drawing
+~~~~~~~~~~~~~~
+
+The second drawing (commit dacf5ec) cuts the wiring of the switched nodes and keeps the
+matching scheme of the first. It differs from the first as follows.
+
+* Each bank track of a matrix row spans its own contacts only. The tail track of a matrix row
+  lies 2 um from the first gate line (refp in most rows), which it coupled by 7.9 fF at 1 um.
+* The bank spines lie 4 um apart and 4 um from the tail spine, and the Metal4 joins of two
+  mates keep 2 um apart where the spines leave room.
+* The footer is drawn in the cascode row, one finger on each side of the reset switch, and
+  that row takes its bank and tail tracks on the gate side, next to the matrix. Islands whose
+  facing ends lie on the two members of a pair stand 1.2 um apart.
+* The latch nmos and the equalizer take their nl and nr tracks on the side towards the
+  cascodes.
+* The inverters of the output latch moved from the latch rows into the output latch rows, and
+  the pmos row of the output latch is drawn upside down, so that the tracks of both rows lie
+  between them.
+* The spines of the fast nets, of ck and of the output latch's nets keep 2 um from other
+  spines. The neutralizers stand from the lowest clock track up, so that the ck spines end
+  there.
+* Region straps are 0.16 um wide up to their via.
+
+A region that leaves on the gate side next to a short gate needs a wider diffusion, so that its
+strap clears the gate's. This adds 1.5 um² of junction to nl and to nr, 0.27 um² to each bank
+drain and, with the 20u footer, 5.7 um² to tail.
+
+Both drawings were run on the cells of commit 5be4285 (footer 20u, neutralizers 2.2u by 2.2u),
+the first built from its own script of commit 9ae4eca. The wiring of a net below is the sum of
+the extracted capacitors on it (coupling to every other net and to the substrate), read from
+the netlists of the slice_decision runs at tt. Junctions are in the device lines and not
+counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - first drawing (fF)
+     - second drawing (fF)
+   * - bankl, bankr
+     - 42.0, 41.4
+     - 34.4, 34.7
+   * - bankl to bankr
+     - 14.4
+     - 6.2
+   * - outl, outr
+     - 19.7, 20.0
+     - 16.7, 17.2
+   * - nl, nr
+     - 18.8, 18.8
+     - 12.0, 12.0
+   * - tail
+     - 36.1
+     - 32.3
+   * - ck
+     - 18.4
+     - 17.0
+   * - set, reset (output latch)
+     - 7.2, 7.1
+     - 3.3, 3.5
+   * - q
+     - 5.4
+     - 7.2
+
+The runs below were made on the extracted slice with ``signoff sim
+signoff/aladroop_slice_01.toml slice_decision --corner CORNER`` and the offset bench as above,
+each offset cell in the form of the first drawing's table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drawing
+     - slice_decision
+     - offset (mV)
+   * - tt
+     - first
+     - 1.089 ns
+     - 15.3 (+149.0, 30 of 30)
+   * - tt
+     - second
+     - 1.050 ns
+     - 14.8 (+146.5, 30 of 30)
+   * - slow_cold
+     - first
+     - q stays low in a cycle above the threshold
+     - 18.1 (+150.3, 26 of 30)
+   * - slow_cold
+     - second
+     - stops on a read of q at 0.629 V
+     - 18.5 (+144.4, 24 of 30)
+
+The second drawing decides 39 ps sooner than the first at tt and still misses the row's
+1.0 ns. At slow_cold both drawings leave samples whose bisection reads q between 0.2 and 0.8
+vdd, so signoff gives the row no sigma there, and the sigmas in that row are over the samples
+that finished. The cut in wiring does not change the offset that the sampling can resolve.
+
+The same drawings were first run on the cells before commit 7858aed (footer 10u, neutralizers
+3.5u by 3.5u), together with a first cut that changed only the matrix, the cascode row and the
+nl and nr tracks (the layout of commit a953048).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - drawing
+     - slice_decision
+     - offset (mV)
+   * - tt
+     - first
+     - 1.119 ns
+     - 15.6 (+147.1, 30 of 30)
+   * - tt
+     - first cut
+     - 1.155 ns
+     - 13.6 (+151.2, 30 of 30)
+   * - tt
+     - second
+     - 1.081 ns
+     - 11.7 (+147.6, 30 of 30)
+   * - slow_cold
+     - first
+     - stops on a read of q at 0.226 V
+     - 17.6 (+140.4, 8 of 30)
+   * - slow_cold
+     - first cut
+     - stops on a read of q at 0.463 V
+     - 8.4 (+154.8, 2 of 30)
+   * - slow_cold
+     - second
+     - stops on a read of q at 0.287 V
+     - 15.3 (+144.7, 10 of 30)
+
+The first cut reached the bank, nl and tail figures of the second drawing, but decided later
+than the first drawing. Its spines had moved, so that set and reset ran 1 um beside outl and
+outr (1.2 fF each, against 0.1 fF) and ck beside the outputs (1.7 fF each, against 0.4 fF).
+Its tt decision deck was rerun on both netlists with groups of capacitors removed. Without
+those on the output latch's nets the first drawing gained 160 ps and the first cut 212 ps, and
+without those on outl and outr 64 and 103 ps, so the later steps moved the output latch and
+keep its spines, the clock's and the outputs' apart.
+
+What the wiring still costs was measured in the same way on the second drawing with the older
+cells. Without any wiring capacitor it decides in 0.874 ns (0.866 ns with the first drawing's
+netlist), so wiring costs 0.21 ns at tt. Removing the capacitors on outl and outr alone gives
+1.041 ns, those on ck and ckb 1.056 ns, and those to vdd, vss and vb 1.014 ns. Removing the
+capacitors on q, qb or reset alone speeds one edge of q and slows the other, and without those
+on set the slice decides a cycle wrongly, so the output latch gives no single figure.

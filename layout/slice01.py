@@ -27,32 +27,40 @@ CONT = 0.16
 CONT_PITCH = 0.34
 VIA = 0.19
 STUB = 0.21         # metal1 that lands a via1
+STRAP = 0.16        # metal1 along a region and on to its via
 TRACK = 0.20
 PITCH = 0.44        # metal2 tracks
 WIDE_PITCH = 1.0    # beside a fast net
+TAIL_PITCH = 2.0    # from the tail track of a matrix row to its first gate line
 MATE_PITCH = 1.5    # between the two members of a pair
 MATE_SPACE = 2.0    # between the spines of the two members of a pair
+BANK_SPACE = 4.0    # the same for the bank spines, which run the height of the matrix
+FAST_SPACE = 2.0    # between a spine of a fast net and any other spine
 SPINE_PITCH = 0.50  # metal3 spines
 GAP = 0.30          # between diffusion islands
+MATE_GAP = 1.2      # between islands whose facing ends are on the two members of a pair
 PAD = 0.50          # gate contact centre above the widest diffusion of a row
+TOP_WIDTH = 1.64    # TopMetal1
 ROWS, COLUMNS = 7, 9
 
 AXIS = ("tail",)
 TWIN = ("ck",)
 FAST = {"outl", "outr", "xcore_nl", "xcore_nr", "bankl", "bankr", "tail"}
+SWITCHED = {"ck", "xsr_set", "xsr_reset", "xsr_setb", "xsr_qb", "q"}  # spines kept apart like those of fast nets
 SENSITIVE = ("outl", "xcore_nl", "bankl", "rail")  # outermost first
 LOADS = (("xsr_set", "xsr_reset"),)
 ELEMENT = re.compile(r"xm(i|r)(l|r)\d+$")
 
-# core rows from the bottom: tie, pairs from the outside in, devices on the axis
+# core rows from the bottom: tie, pairs from the outside in, devices on the axis, the nets whose
+# regions take tracks on the gate side, and whether the row is drawn upside down
+LATCH = ("xsr_set", "xsr_reset", "xsr_setb", "q", "xsr_qb")
 CORE = [
-    ("vss", [], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"]),
-    ("vdd", [], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"]),
-    ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"]),
-    ("vdd", [("xsr_xmsp", "xsr_xmrp"), ("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"]),
-    ("vss", [("xsr_xmsn", "xsr_xmrn"), ("xcore_xm4l", "xcore_xm4r")], []),
-    ("vss", [], ["xcore_xm7"]),
-    ("vss", [("xcore_xm3l", "xcore_xm3r")], ["xcore_xm6"]),
+    ("vss", [("xsr_xmsn", "xsr_xmrn")], ["xsr_xmbn", "xsr_xmdn", "xsr_xmkn", "xsr_xmhn"], LATCH, False),
+    ("vdd", [("xsr_xmsp", "xsr_xmrp")], ["xsr_xmbp", "xsr_xmdp", "xsr_xmkp", "xsr_xmhp"], LATCH, True),
+    ("vdd", [("xcore_xmpl", "xcore_xmpr")], ["xcore_xmeo"], (), False),
+    ("vdd", [("xcore_xm5l", "xcore_xm5r")], ["xcore_xmeq"], ("xcore_nl", "xcore_nr"), False),
+    ("vss", [("xcore_xm4l", "xcore_xm4r")], [], ("xcore_nl", "xcore_nr"), False),
+    ("vss", [("xcore_xm3l", "xcore_xm3r"), ("xcore_xm7", "xcore_xm7")], ["xcore_xm6"], ("bankl", "bankr", "tail"), False),
 ]
 LONGEST_FINGER = 10.0
 
@@ -129,15 +137,34 @@ def square(layer, x, y, size):
     box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def sizes(width):
-    return (END + 0.03, INNER + 0.06) if width < NARROW else (END, INNER)
+def sizes(s):
+    """Widths of the first and last regions of an island, and of the regions between its gates."""
+    end, inner = (END + 0.03, INNER + 0.06) if s["w"] < NARROW else (END, INNER)
+    return [max(end, wide) for wide in s["ends"]], inner
 
 
-def segment(kind, width, regions, gates):
+def segment(kind, width, regions, gates, ends=(0.0, 0.0)):
     """One diffusion island: regions[i] and regions[i + 1] lie either side of gates[i] = (net, l)."""
-    end, inner = sizes(width)
-    return {"kind": kind, "w": width, "regions": regions, "gates": gates,
-            "length": 2 * end + sum(l for _, l in gates) + inner * (len(gates) - 1)}
+    s = {"kind": kind, "w": width, "regions": regions, "gates": gates, "ends": ends}
+    (first, last), inner = sizes(s)
+    s["length"] = first + last + sum(l for _, l in gates) + inner * (len(gates) - 1)
+    return s
+
+
+def cleared(s, upper):
+    """The island with end regions wide enough that a stub of an upper net clears the gate stub beside it."""
+    need = [0.0, 0.0]
+    for i, (net, (_, length)) in enumerate(zip(s["regions"], s["gates"] + s["gates"][-1:])):
+        if net not in upper:
+            continue
+        if 0 < i < len(s["regions"]) - 1:
+            if sizes(s)[1] / 2 + length / 2 < STUB + 0.18:
+                raise ValueError(f"an inner region on {net} is too narrow for its stub")
+            continue
+        need[i > 0] = STUB + 0.18 + 0.15 - length / 2
+    if all(wide <= end for wide, end in zip(need, sizes(s)[0])):
+        return s
+    return segment(s["kind"], s["w"], s["regions"], s["gates"], tuple(need))
 
 
 def fingers(device):
@@ -191,7 +218,8 @@ def stack(levels, start):
     heights, y, previous = {}, start, None
     for level in levels:
         if previous is not None:
-            y += MATE_PITCH if facing(level, previous) else WIDE_PITCH if fast(level + previous) else PITCH
+            y += (MATE_PITCH if facing(level, previous) else TAIL_PITCH if previous == ["tail"] and not fast(level)
+                  else WIDE_PITCH if fast(level + previous) else PITCH)
         for net in level:
             heights[net] = y
         previous = level
@@ -226,7 +254,7 @@ def core_levels(names, gate_side):
 
 
 def reverse(segment):
-    return dict(segment, regions=segment["regions"][::-1], gates=segment["gates"][::-1])
+    return dict(segment, regions=segment["regions"][::-1], gates=segment["gates"][::-1], ends=segment["ends"][::-1])
 
 
 def halved(net, x, centre):
@@ -237,11 +265,11 @@ def halved(net, x, centre):
 
 def places(s, x):
     """Contact centres of the regions and the spans of the gates of an island that starts at x."""
-    end, inner = sizes(s["w"])
-    regions, gates, left = [], [], x
-    for i in range(len(s["regions"])):
-        size = end if i in (0, len(s["regions"]) - 1) else inner
-        regions.append(left + (0.15 if i == 0 else size - 0.15 if size == end else size / 2))
+    (first, last), inner = sizes(s)
+    regions, gates, left, count = [], [], x, len(s["regions"])
+    for i in range(count):
+        size = first if i == 0 else last if i == count - 1 else inner
+        regions.append(left + (0.15 if i == 0 else size - 0.15 if i == count - 1 else size / 2))
         left += size
         if i < len(s["gates"]):
             gates.append((left, left + s["gates"][i][1]))
@@ -253,36 +281,42 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
     """Tie strip at base, source and drain tracks, the diffusion, then gate tracks; returns the next base.
 
     Regions and gates on the tie net reach the strip on Metal1 and take no track, and regions on
-    the nets in above take tracks next to the gate contacts. The tracks of pair nets are split
-    at the axis into halves, named by halved(). A row of the matrix gives drains as levels of its
-    bank halves, and flip alternates the order of its input lines; each half of a level spans the same length as the other tracks on that half,
-    and every gate track crosses the whole row, so that the spines across the row meet each of
+    the nets in above take tracks on the gate side: next to the gate contacts in a matrix row,
+    beyond the gate tracks in a core row. The tracks of pair nets are split at the axis into
+    halves, named by halved(). A row of the matrix gives drains as levels of its bank halves,
+    each track spanning its own contacts, and flip alternates the order of its input lines;
+    every gate track crosses the whole row, so that the spines across the row meet each of
     them alike. A row of the core is its own mirror image with left and right nets swapped, and
     takes its levels from core_levels(), so that its tracks are mirror images too.
     """
     matrix = drains is not None
 
     def name(net, x):
-        return halved(net, x, axis) if paired(net) and net not in above else net
+        return halved(net, x, axis) if paired(net) else net
 
-    starts = [x0 + sum(s["length"] + GAP for s in segments[:i]) for i in range(len(segments))]
+    starts = [x0]
+    for s, after in zip(segments, segments[1:]):
+        starts.append(starts[-1] + s["length"] + gap(s, after))
     terminals = [(net, centre, "region") for s, x in zip(segments, starts)
                  for net, centre in zip(s["regions"], places(s, x)[0])]
     terminals += [(net, (low + high) / 2, "gate") for s, x in zip(segments, starts)
                   for (net, _), (low, high) in zip(s["gates"], places(s, x)[1])]
-    nets, gate_nets = {}, {}
+    nets, gate_nets, upper_nets = {}, {}, {}
     for net, x, what in terminals:
-        if net == tie or (what == "region" and net in above):
+        if net == tie:
             continue
         key = net if matrix and what == "gate" else name(net, x)
-        (nets if what == "region" else gate_nets).setdefault(key, set()).add(x < axis)
+        found = upper_nets if what == "region" and net in above else nets if what == "region" else gate_nets
+        found.setdefault(key, set()).add(x < axis)
     if matrix:
         # the input lines go farthest from the tail track, in turns, so that both see it alike
         inputs = [net for net in ("set", "rail")[::1 - 2 * flip] if net in gate_nets]
         others = sorted(net for net in gate_nets if net not in inputs)
         gate_levels = [[net] for net in list(above) + others + inputs]
     else:
-        drains, gate_levels = core_levels(nets, False), core_levels(gate_nets, True)
+        drains = core_levels(nets, False)
+        gate_levels = core_levels(gate_nets, True)
+        gate_levels += core_levels({net: sides for net, sides in upper_nets.items() if net not in gate_nets}, True)
     listed = {net for level in drains for net in level}
     if listed != set(nets):
         raise ValueError(f"drain levels {drains} do not cover {nets}")
@@ -310,12 +344,15 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
                 high = pad + 0.13 if dummy_gate else bottom + rows[-1] + CONT / 2 + 0.05
                 box("metal1", centre - STUB / 2, base - 0.13, centre + STUB / 2, high)
             elif net in above:
-                box("metal1", centre - STUB / 2, bottom + rows[0] - CONT / 2 - 0.05, centre + STUB / 2, gate_y[net] + 0.15)
+                net = name(net, centre)
+                box("metal1", centre - STRAP / 2, bottom + rows[0] - CONT / 2 - 0.05, centre + STRAP / 2, gate_y[net])
+                box("metal1", centre - STUB / 2, gate_y[net] - 0.15, centre + STUB / 2, gate_y[net] + 0.15)
                 square("via1", centre, gate_y[net], VIA)
                 track(net, gate_y[net], centre)
             else:
                 net = name(net, centre)
-                box("metal1", centre - STUB / 2, drain_y[net] - 0.15, centre + STUB / 2, bottom + rows[-1] + CONT / 2 + 0.05)
+                box("metal1", centre - STRAP / 2, drain_y[net], centre + STRAP / 2, bottom + rows[-1] + CONT / 2 + 0.05)
+                box("metal1", centre - STUB / 2, drain_y[net] - 0.15, centre + STUB / 2, drain_y[net] + 0.15)
                 square("via1", centre, drain_y[net], VIA)
                 track(net, drain_y[net], centre)
         for (net, length), (low, high) in zip(s["gates"], spans):
@@ -333,17 +370,11 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
 
     right = starts[-1] + segments[-1]["length"]
 
-    # matched tracks of a matrix row span the same length, and every gate track crosses the whole row
+    # every gate track of a matrix row crosses the whole row
     if matrix:
         gates = [x for net in gate_nets for x in tracks[net][gate_y[net]]]
         for net in gate_nets:
             tracks[net][gate_y[net]] += [min(gates), max(gates)]
-        for left in (True, False):
-            names = [net for level in drains for net in level if net in tracks and drain_y[net] in tracks[net]
-                     and (net.rstrip("'").endswith("l") != net.endswith("'")) == left]
-            ends = [x for net in names for x in tracks[net][drain_y[net]]]
-            for net in names:
-                tracks[net][drain_y[net]] += [min(ends), max(ends)]
 
     # the two pieces of a core level span mirror images, also where a single-finger pair is not mirrored
     else:
@@ -364,8 +395,35 @@ def row(segments, base, tie, axis, x0=0.0, drains=None, above=(), flip=False):
     return last + 0.55, right
 
 
+def inverted_row(segments, base, tie, axis, x0, above):
+    """A core row drawn upside down, its tracks at the bottom next to the row below and its tie on top."""
+    before = len(cell.polygons)
+    drawn = {net: {y: len(xs) for y, xs in ys.items()} for net, ys in tracks.items()}
+    tied = {net: len(rows) for net, rows in ties.items()}
+    top, right = row(segments, base, tie, axis, x0, above=above)
+    top -= 0.55
+    for polygon in cell.polygons[before:]:
+        polygon.mirror((0, (base + top) / 2), (1, (base + top) / 2))
+    for net, ys in tracks.items():
+        for y in list(ys):
+            old = drawn.get(net, {}).get(y, 0)
+            if len(ys[y]) > old:
+                moved = ys[y][old:]
+                del ys[y][old:]
+                if not ys[y]:
+                    del ys[y]
+                ys.setdefault(snap(base + top - y), []).extend(moved)
+    for net, rows in ties.items():
+        rows[tied.get(net, 0):] = [(snap(base + top - y), low, high) for y, low, high in rows[tied.get(net, 0):]]
+    return top + 0.65, right
+
+
 def length_of(segments):
-    return sum(s["length"] for s in segments) + GAP * (len(segments) - 1)
+    return sum(s["length"] for s in segments) + sum(gap(s, after) for s, after in zip(segments, segments[1:]))
+
+
+def gap(s, after):
+    return MATE_GAP if facing([s["regions"][-1]], [after["regions"][0]]) else GAP
 
 
 def capacitor(device, x, y):
@@ -384,7 +442,8 @@ def capacitor(device, x, y):
 
     # top plate lead: TopMetal1 to a Metal5 island beside the bottom plate, then Metal4
     island = x - 1.51
-    box("topmetal1", island - 0.63, start[1] - 0.42, high_x, high_y)
+    half = max(high_y - start[1] + 0.42, TOP_WIDTH) / 2
+    box("topmetal1", island - 0.63, middle - half, high_x, middle + half)
     box("metal5", island - 0.31, middle - 0.31, island + 0.31, middle + 0.31)
     square("topvia1", island, middle, 0.42)
     square("via4", island, middle, VIA)
@@ -417,7 +476,12 @@ def allocate(nets, centre, sides):
 
     def free(net, x, span):
         for other, position, (low, high) in taken:
-            space = MATE_SPACE if facing([net], [other]) else WIDE_PITCH if fast([net, other]) else SPINE_PITCH
+            space = FAST_SPACE if fast([net, other]) or SWITCHED & {net, other} else SPINE_PITCH
+            names = {net.rstrip("'"), other.rstrip("'")}
+            if facing([net], [other]):
+                space = BANK_SPACE if names == {"bankl", "bankr"} else MATE_SPACE
+            elif "tail" in names and names & {"bankl", "bankr"}:
+                space = BANK_SPACE
             if abs(x - position) < space - 1e-6 and span[1] > low - 0.3 and span[0] < high + 0.3:
                 return False
         return True
@@ -578,6 +642,13 @@ def pair(left, right):
     if any(left[key] != right[key] for key in ("kind", "w", "l", "ng")):
         raise ValueError(f"{left['name']} and {right['name']} differ in size")
     count = left["ng"]
+
+    # a device paired with itself has half its fingers on each side, drains towards the axis
+    if left is right:
+        if count % 2:
+            raise ValueError(f"{left['name']}: {count} fingers cannot be split between the halves")
+        unit = segment(left["kind"], left["w"] / count, [left["s"], left["d"]], [(left["g"], left["l"])])
+        return [unit] * (count // 2), [reverse(unit)] * (count // 2)
     if count == 1:
         return [single(left)], [single(right)]
     if count % 2:
@@ -625,14 +696,14 @@ def main():
     centre = snap((COLUMNS // 2 + 1) * pitch + rows_matrix[0][0]["length"] / 2)
 
     # core rows about the axis of the matrix
-    listed = [name for _, pairs, _ in CORE for two in pairs for name in two]
-    listed += [name for _, _, middle in CORE for name in middle]
+    listed = [name for _, pairs, _, _, _ in CORE for two in pairs for name in dict.fromkeys(two)]
+    listed += [name for _, _, middle, _, _ in CORE for name in middle]
     missing = {device["name"] for device in devices} - {device["name"] for device in elements + capacitors}
     missing ^= set(listed)
     if missing or len(listed) != len(set(listed)):
         raise ValueError(f"the core floorplan and the schematic differ in {sorted(missing)}")
     rows_core = []
-    for tie, pairs, middle in CORE:
+    for tie, pairs, middle, upper, upside_down in CORE:
         lefts, rights = [], []
         for left, right in pairs:
             halves = pair(by_name[left], by_name[right])
@@ -644,11 +715,11 @@ def main():
         if pairs:
             ends = [dummy(unit["gates"][0][1], unit["w"], unit["kind"], tie) for unit in (segments[0], segments[-1])]
             segments = ends[:1] + segments + ends[1:]
-        rows_core.append((tie, segments))
+        rows_core.append((tie, [cleared(unit, upper) for unit in segments], upper, upside_down))
 
     # core at the bottom, pmos rows in one well between the nmos rows, then the matrix
     base, well, core_left = 0.0, None, centre
-    for tie, segments in rows_core:
+    for tie, segments, upper, upside_down in rows_core:
         if tie == "vdd" and well is None:
             well = [base - 0.2, None]
             base += 0.6
@@ -657,7 +728,10 @@ def main():
             base += 0.8
         x0 = snap(centre - length_of(segments) / 2)
         core_left = min(core_left, x0)
-        base, right = row(segments, base, tie, centre, x0)
+        if upside_down:
+            base, right = inverted_row(segments, base, tie, centre, x0, upper)
+        else:
+            base, right = row(segments, base, tie, centre, x0, above=upper)
         if tie == "vdd":
             box("nwell", x0 - 0.6, well[0], right + 0.6, base - 0.2)
     if well is None or well[1] is None:
@@ -669,9 +743,9 @@ def main():
         base, _ = row(segments, base, "vss", centre, drains=levels[::1 - 2 * (number % 2)], above=["tail"],
                       flip=number % 2 == 1)
 
-    # neutralizer capacitors left of the core
+    # neutralizer capacitors left of the core, from the lowest clock track up, so that the clock spines stay short
     leads = []
-    x, y = core_left - 4.0, 2.0
+    x, y = core_left - 4.0, min(tracks["ck"]) + 0.3
     for device in capacitors:
         x_cap = x - device["w"]
         leads += capacitor(device, x_cap, y)
@@ -704,11 +778,13 @@ def main():
         low = max(extent(net)[0], extent(net + "'")[0]) + 0.3
         high = min(extent(net)[1], extent(net + "'")[1]) - 0.3
 
-        def free(y):
-            return all(other == net or x1 < left - 0.3 or x0 > right + 0.3 or y + 0.15 <= y0 - 0.3 or y - 0.15 >= y1 + 0.3
-                       for other, x0, y0, x1, y1 in metal4)
+        def free(y, apart):
+            return all(other == net or x1 < left - 0.3 or x0 > right + 0.3 or y + 0.15 <= y0 - space or y - 0.15 >= y1 + space
+                       for other, x0, y0, x1, y1 in metal4 for space in [apart if facing([net], [other]) else 0.3])
 
-        y = next((y for y in (low + 0.05 * k for k in range(int((high - low) / 0.05) + 1)) if free(y)), None)
+        # the joins of two mates keep apart where the spines leave room
+        heights = [low + 0.05 * k for k in range(int((high - low) / 0.05) + 1)]
+        y = next((y for apart in (MATE_SPACE, 0.3) for y in heights if free(y, apart)), None)
         if y is None:
             raise ValueError(f"no room on Metal4 to join the halves of {net}")
         metal4.append((net, left, y - 0.15, right, y + 0.15))
