@@ -677,36 +677,48 @@ counted.
 
 The runs below were made on the extracted slice with ``signoff sim
 signoff/aladroop_slice_01.toml slice_decision --corner CORNER`` and the offset bench as above,
-each offset cell in the form of the first drawing's table.
+each offset cell in the form of the first drawing's table. They were repeated on the tree of
+commit b257916, whose replica bias differs, with the same drawings.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - drawing
-     - slice_decision
-     - offset (mV)
+     - slice_decision, 5be4285
+     - offset, 5be4285 (mV)
+     - slice_decision, b257916
+     - offset, b257916 (mV)
    * - tt
      - first
      - 1.089 ns
      - 15.3 (+149.0, 30 of 30)
+     - 1.154 ns
+     - 15.3 (+140.7, 30 of 30)
    * - tt
      - second
      - 1.050 ns
      - 14.8 (+146.5, 30 of 30)
+     - 1.115 ns
+     - 18.6 (+145.0, 30 of 30)
    * - slow_cold
      - first
      - q stays low in a cycle above the threshold
      - 18.1 (+150.3, 26 of 30)
+     - stops on a read of q at 0.282 V
+     - none of 30
    * - slow_cold
      - second
      - stops on a read of q at 0.629 V
      - 18.5 (+144.4, 24 of 30)
+     - stops on a read of q at 0.249 V
+     - 6.6 (+129.2, 3 of 30)
 
-The second drawing decides 39 ps sooner than the first at tt and still misses the row's
-1.0 ns. At slow_cold both drawings leave samples whose bisection reads q between 0.2 and 0.8
-vdd, so signoff gives the row no sigma there, and the sigmas in that row are over the samples
-that finished. The cut in wiring does not change the offset that the sampling can resolve.
+The second drawing decides 39 ps sooner than the first at tt on both trees and still misses
+the row's 1.0 ns. At slow_cold both drawings leave samples whose bisection reads q between 0.2
+and 0.8 vdd, so signoff gives the row no sigma there, and the sigmas in that row are over the
+samples that finished. At tt the two drawings' sigmas differ by less than the ±13 % that 30
+samples resolve on 5be4285, and on b257916 the second drawing reads 22 % higher.
 
 The same drawings were first run on the cells before commit 7858aed (footer 10u, neutralizers
 3.5u by 3.5u), together with a first cut that changed only the matrix, the cascode row and the
