@@ -3,11 +3,12 @@
 
 * output inverters
 * both latch outputs see the same small gate whatever the stored state; the trip point sits
-* low, so that the common-mode fall of both outputs at slow_cold trips neither
-xmsn set outl vss vss sg13_lv_nmos w=1u l=0.13u
-xmsp set outl vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xmrn reset outr vss vss sg13_lv_nmos w=1u l=0.13u
-xmrp reset outr vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* low, so that the common-mode fall of both outputs at slow_cold trips neither. Twice the
+* first widths, because the drawn set and reset wiring slowed the extracted slice by 0.15 ns
+xmsn set outl vss vss sg13_lv_nmos w=2u l=0.13u
+xmsp set outl vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmrn reset outr vss vss sg13_lv_nmos w=2u l=0.13u
+xmrp reset outr vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmbn setb set vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmbp setb set vdd vdd sg13_lv_pmos w=1u l=0.13u
 

@@ -111,8 +111,15 @@ thresholds at 1.08 V. The clock is a sixth of the delay.
        which take 0.37 pF off ck
      - 1279 (decision bench)
      -
+   * - D5, kept
+     - the output latch's input inverters at twice their widths (2u and 1u), after the drawn
+       set and reset wiring was found to slow the extracted slice
+     - slice_decision at tt on the extracted slice, 1060.4 against 1110.8 without it
+     -
 
-D1 to D3 ran the same deck (levels of the bench's run, the whole quantizer on the schematic)
+D5 was run as ``signoff sim signoff/aladroop_slice_01.toml slice_decision --corner tt`` on
+the extracted slice, with and without the change on the tree of commit 4dd6e78, where at
+slow_cold both stop on an undecided read. D1 to D3 ran the same deck (levels of the bench's run, the whole quantizer on the schematic)
 with one cell edited in the run folder's netlist, and D4 the decision bench itself through
 ``signoff sim`` on the schematic, all on 2026-12-26. None comes within 0.27 ns of the limit.
 The drive of the footer path is worth about 50 ps and a footer of twice the width about 40
