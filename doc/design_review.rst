@@ -516,8 +516,12 @@ repository, and their figures are the reviewer's.
        output latch (0.15u/0.5u) has too little loop gain to take q to a rail, so q can reach
        the encoder between levels (22 of 30 extracted offset samples).
      - medium
-     - Open, listed in signoff/pending: an output latch that regenerates on its own, or a
-       longer evaluation phase from the clock buffer.
+     - The output latch's input inverters are now twice as wide (attempt D5 in "Slow
+       regeneration at slow_cold"). A keeper of 0.3u/0.13u was tried on the extracted slice
+       on 2026-12-26 and read 1.072 ns at tt against 1.060 ns, while slice_decision at
+       slow_cold still stopped on q at 0.60 V, so it was not kept. Open, listed in
+       signoff/pending: an output latch that regenerates on its own, or a longer evaluation
+       phase from the clock buffer.
      - offset and slice_decision at slow_cold on the extracted slice
    * - V8
      - The replica cascode is one 4.29u finger against the slice cascode's 10 um fingers,
