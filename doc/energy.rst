@@ -26,49 +26,49 @@ and the energy is the capacitance times the swing times vdd.
      - energy (fJ)
      - drawn from
    * - outl, latch output
-     - 57.8
-     - 0.480
-     - 33.3
+     - 60.3
+     - 0.478
+     - 34.6
      - slice supply
    * - outr, latch output
-     - 57.8
-     - 1.123
-     - 77.8
+     - 60.2
+     - 1.118
+     - 80.8
      - slice supply
    * - nl, below the latch NMOS
      - 41.3
-     - 0.738
-     - 36.6
+     - 0.737
+     - 36.5
      - slice supply
    * - nr, below the latch NMOS
      - 41.3
-     - 0.700
-     - 34.7
+     - 0.696
+     - 34.5
      - slice supply
    * - bankl, bank drain
      - 151.2
-     - 0.341
-     - 61.9
+     - 0.339
+     - 61.5
      - slice supply
    * - bankr, bank drain
      - 153.1
-     - 0.318
-     - 58.4
+     - 0.315
+     - 57.9
      - slice supply
    * - tail, element sources
      - 200.5
-     - 0.382
-     - 92.0
+     - 0.381
+     - 91.7
      - slice supply
    * - set, output inverter
-     - 3.9
+     - 5.5
      - 0.009
-     - 0.0
+     - 0.1
      - slice supply
    * - reset, output inverter
-     - 3.0
-     - 1.215
-     - 4.3
+     - 4.6
+     - 1.214
+     - 6.7
      - slice supply
    * - setb, driver gate
      - 3.5
@@ -77,12 +77,12 @@ and the energy is the capacitance times the swing times vdd.
      - slice supply
    * - q, output, with 5 fF of encoder input
      - 8.8
-     - 0.073
+     - 0.076
      - 0.8
      - slice supply
    * - qb, keeper
      - 1.9
-     - 0.007
+     - 0.008
      - 0.0
      - slice supply
    * - gates on ck (equalizer below the latch, output equalizer, footers, neutralizers, precharge PMOS)
@@ -98,12 +98,12 @@ and the energy is the capacitance times the swing times vdd.
    * - sum of the nodes on the slice supply
      - 
      - 
-     - 399.7
+     - 405.1
      - slice supply
    * - slice supply, measured through its own source
      - 
      - 
-     - 438.5
+     - 447.4
      - slice supply
    * - sum of the slice's gates on ck and ckb
      - 
@@ -135,14 +135,14 @@ second column starts from the operating point and averages the same edges as the
      - from the operating point (fJ)
      - from the operating point (mW)
    * - slice 01
-     - 438.5
-     - 0.175
-     - 398.9
-     - 0.160
+     - 447.4
+     - 0.179
+     - 408.5
+     - 0.163
    * - clock buffer, with the clock loads of 15 slices
-     - 1789.0
-     - 0.716
-     - 1779.7
+     - 1788.6
+     - 0.715
+     - 1779.2
      - 0.712
    * - replica bias
      - 123.4
@@ -155,37 +155,37 @@ second column starts from the operating point and averages the same edges as the
      - 0.0
      - 0.000
    * - 15 slices and the shared blocks, from slice 01
-     - 8489.3
-     - 3.396
-     - 7886.6
-     - 3.155
+     - 8622.9
+     - 3.449
+     - 8030.1
+     - 3.212
    * - the bench's own total (slice 01, the two lumped slices and the shared blocks)
-     - 8738.7
-     - 3.495
-     - 8108.8
-     - 3.244
+     - 8882.9
+     - 3.553
+     - 8261.8
+     - 3.305
    * - ramp bench, power_mw
      - 
      - 
-     - 7961.0
-     - 3.184
+     - 8726.8
+     - 3.491
 
-The replica bias draws 41.1 uA. From the operating point, fifteen times slice 01 with the shared blocks comes to 3.155 mW
-and the bench's own total to 3.244 mW, against 3.184 mW in the ramp bench, whose comparators decide both ways as the
+The replica bias draws 41.1 uA. From the operating point, fifteen times slice 01 with the shared blocks comes to 3.212 mW
+and the bench's own total to 3.305 mW, against 3.491 mW in the ramp bench, whose comparators decide both ways as the
 rail passes through the range while slice 01 decides 0 here in every cycle. Settled, the bench's own
-total is 3.495 mW, within the 3.6 mW that the specification allows at tt. With vb at its clocked level the bank
-drains and element sources float higher in reset, the element sources to 0.295 V against 0.263 V
+total is 3.553 mW, within the 3.6 mW that the specification allows at tt. With vb at its clocked level the bank
+drains and element sources float higher in reset, the element sources to 0.294 V against 0.263 V
 at the end of the run from the operating point, and the ramp bench does not reach that state in its 38 cycles.
 
 Run
 ---
 
-The figures were made by ``make energy`` on 2026-12-26, commit 012dcaf as committed, cells sha256 21ce5e3c239e, on the schematic at tt (1.2 V, 27 C).
+The figures were made by ``make energy`` on 2026-12-26, commit bed3c55 as committed, cells sha256 0653721c0d6c, on the schematic at tt (1.2 V, 27 C).
 The bench is comparator 1 alone in the top level's input and reference networks, with the 14
 other slices lumped into two, in the fine range with rail - set held at +12 mV (code 8),
 so that slice 01 decides 0 in every cycle. vb settles slowly, so each run started it from
-the level that the run before it settled towards, and the last of 3 runs (0.6541 V at the start) held
-its level at the end of the low phase at 0.6148 V (+0.06 mV over its last 10 cycles). The table takes the last 6 cycles
-of that run. The run from the operating point ended at 0.5661 V after 38 cycles, still rising 6.81 mV
+the level that the run before it settled towards, and the last of 3 runs (0.6535 V at the start) held
+its level at the end of the low phase at 0.6142 V (+0.06 mV over its last 10 cycles). The table takes the last 6 cycles
+of that run. The run from the operating point ended at 0.5659 V after 38 cycles, still rising 6.76 mV
 in 10 cycles. The ramp bench's figure comes from ``signoff sim signoff/aladroop.toml ramp --corner tt --schematic --out build/ramp_tt``,
 which simulates slice 01 from its schematic.
