@@ -9,6 +9,23 @@ layout/picture.py renders doc/slice01_layout.png from that file with the kit's l
 
 .. image:: ../slice01_layout.png
 
+Second drawing
+--------------
+
+The slice was drawn again for the core without bypass (design review findings R3.5 and V7).
+The floorplan below is that of the first drawing, with these changes. The bypass row is gone,
+and the footer sits in the cascode row with one finger on each side of the reset switch. The
+output latch's input inverters (xmsn, xmrn, xmsp, xmrp) moved from the latch rows into the
+output latch rows, whose pmos row is drawn upside down so that the tracks of both rows lie
+between them. Single-finger pairs are drawn in one direction and every fingered device has as
+many fingers one way as the other, the pairs are interdigitated (not common-centroid), and
+dummies sit at both ends of the precharge, latch and cascode rows. Each bank drain track spans
+only its own contacts, the bank spines are 4 um apart and 4 um from the tail spine, each tail
+track sits 2 um from the first gate line, and straps are 0.16 um wide up to their via. The
+extracted wiring per net fell from 42 to 34 fF on each bank drain (14.4 to 6.2 fF between
+them), from 20 to 17 fF on each output and from 19 to 12 fF on nl and nr, as listed in
+"Extracted and schematic" of "Offset of comparator 1".
+
 Floorplan
 ---------
 
