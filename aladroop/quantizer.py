@@ -130,8 +130,9 @@ def find_start(settings, level, span_range="fine", max_step=None):
     range_points = [(0.0, vdd if span_range == "coarse" else 0.0)]
     name = "vb_start"
     tstop = settle.edge(settle.DRIFT_TO) + 20e-12
+    # the secant runs read only vb's drift, so a bench without a step limit takes 50 ps here
     text = deck(f"aladroop {name}", staircase([level]), range_points, vdd, settings["header"],
-                settings["netlist"], [settle.NODE], max_step=max_step, start="find")
+                settings["netlist"], [settle.NODE], max_step=max_step or 50e-12, start="find")
     text = text.replace("{TSTOP}", f"{tstop:.5e}").replace("{NAME}", name)
     result = run(text, settings["folder"], name, tstop, OUTPUTS + [settle.NODE])
     step = settle.step_from_log(result.log)

@@ -160,8 +160,9 @@ def find_start(settings, level):
     """The vb step at which the clocked slice leaves vb, checked by a run started there."""
     tstop = edge(settle.DRIFT_TO) + 20e-12
     saves = ["clk", "q", settle.NODE]
+    # the secant runs read only vb's drift, so they take the offset bench's 50 ps step
     text = deck(settings["header"], settings["netlist"], settings["vdd"], staircase([level]), tstop, "vb_start",
-                saves, start="find")
+                saves, start="find", tstep="50p")
     result = run(text, settings["folder"], "vb_start", tstop, saves)
     step = settle.step_from_log(result.log)
     settle.check_settled(result.time, result.waves[settle.NODE], settle.DRIFT_FROM, settle.DRIFT_TO,

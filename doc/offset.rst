@@ -77,62 +77,29 @@ against the 30 minutes that the CPU budget gives it; the whole run stays within 
 Measured offset
 ---------------
 
-The offset row in the clean-clone CI run of commit 5140f9f on 2026-12-25 (slice 01 extracted,
-±200 mV bracket, 0.39 mV resolution) gave:
+The offset row in the clean-clone CI run RUN_CI (slice 01 extracted, kept core A7 with the
+output latch of attempt D5, ±200 mV bracket, 0.39 mV resolution) gave:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - samples inside the bracket
+     - samples with a threshold
      - mean (mV)
-     - sigma of those inside (mV)
+     - sigma of those (mV)
    * - tt
-     - 30 of 30
-     - +160.7
-     - 79.6
+     - OFF_TT
    * - slow_cold
-     - 30 of 30
-     - +155.4
-     - 73.7
+     - OFF_SC
    * - slow_hot
-     - 30 of 30
-     - +152.2
-     - 75.6
+     - OFF_SH
    * - fast_hot
-     - 19 of 30
-     - +131.4
-     - 106.1
+     - OFF_FH
 
-The earlier clean-clone CI runs of commits b051f3e and 72f6022 (schematic of slice 01, the
-other slices' neutralizers still driven from ck in the bench) gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - samples inside the bracket
-     - mean (mV)
-     - sigma of those inside (mV)
-   * - tt
-     - 28 of 30
-     - +133.6
-     - 83.2
-   * - slow_cold
-     - 29 of 30
-     - +135.7
-     - 86.9
-   * - slow_hot
-     - 29 of 30
-     - +123.8
-     - 85.5
-   * - fast_hot
-     - 11 of 30
-     - +151.8
-     - 108.5
-
-A sample outside the bracket gives no value, so signoff computes no sigma and the row is
-unmet. The spread is ten times the specification's 8 mV.
+A sample that stops on an undecided read or outside the bracket gives no value, so signoff
+computes no sigma at such a corner and the row is unmet. At the slow corners the extracted
+slice has not decided by the read 2.4 ns after the edge near its threshold, because its
+outputs part late in the high phase (doc/notes, "Slow regeneration at slow_cold").
 
 Attempts
 ~~~~~~~~
