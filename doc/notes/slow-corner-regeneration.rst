@@ -127,3 +127,18 @@ ps more, while the common fall of the outputs and the slow regeneration at 1.08 
 0.9 ns. D1's wider clock buffer drew 3.567 mW at tt, so D4 gets its faster ck from the lighter
 load instead, at 3.482 mW. The row stays unmet at the slow corners with the figure of the clean-clone
 CI run.
+
+Extracted slice at the slow corners
+-----------------------------------
+
+With slice 01 drawn and extracted, its outputs part 1.0 to 1.2 ns after the edge at slow_cold,
+near the end of the high phase, and the drawn wiring adds about 0.2 ns at tt (Extracted and
+schematic, in "Offset of comparator 1"). When ck falls before the output latch has been set,
+its input inverters return to their reset state and the weak keeper leaves q between levels
+at the read. In the clean-clone CI run of commit ccad55c this stopped the decision and
+slice_decision benches at slow_cold and slow_hot, 26 of 30 offset samples at slow_cold and all
+30 at slow_hot, the threshold searches, the range toggle at slow_hot and the ramp at slow_hot,
+where comparator 1 had not decided at 81.25 ns. The widened output latch (D5) gains about
+50 ps at tt, which does not change this. Cause and candidate fixes are the design review's
+findings V1 and V7: a faster common fall of the outputs, or an evaluation phase longer than
+the reset phase with an output latch that regenerates on its own.

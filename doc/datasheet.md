@@ -112,15 +112,17 @@ Figures of the clean-clone CI run of commit 399ee93 on 2026-12-25, read from its
 | slice_decision_time: clock edge to latched output at 12 mV about its own threshold, worse polarity, extracted slice 01 alone with its input networks | at most 1 | ns | 0.8043 | 1.389 | cycle 5: q reads 0, the input asks for 1 | cycle 2: q reads 0, the input asks for 1 | extracted | slice_decision (aladroop_slice_01) | open, pending |
 <!-- end of specification rows -->
 
-Threshold figures have a resolution of 0.31 mV and offsets one of 0.39 mV. A sample of the
-offset bench whose threshold lies outside its ±200 mV bracket gives no value, and the sigma is
-then taken over the other samples, so it understates the spread at that corner. The threshold
-errors come from the kick of the footer edge on the gate lines (doc/notes, "Kick of the footer
-edge on the gate lines"), the offset from a decision that forms in the stack above the banks
-("Offset of comparator 1"), and the slow decisions from the latch's gate drive at 1.08 V (doc/notes,
-"Slow regeneration at slow_cold"). A comparator that has just made a full-scale decision can
-decide the next small input wrongly (design review, case C2), which is what the failure lines
-"q reads 0, the input asks for 1" record.
+Threshold figures have a resolution of 0.31 mV and offsets one of 0.39 mV. A bench that stops
+on a bracket end or on an output between levels at a read gives no value at that corner, and
+the table shows its failure line. The offset sigma is taken over the samples that gave a
+value. At slow_cold and slow_hot the extracted comparator 1 has not decided by the read 2.4 ns
+after the edge near its threshold, because without a bypass the outputs part late in the high
+phase and the drawn wiring adds 0.15 to 0.2 ns (doc/notes, "Slow regeneration at slow_cold"),
+and this stops the threshold searches, the decision benches, most offset samples and the ramp
+at slow_hot. The threshold errors come from the kick of the footer edge on the gate lines
+(doc/notes, "Kick of the footer edge on the gate lines"), and the offset from the cascode and
+the latch NMOS above the banks ("Offset of comparator 1"). Every open row stands in the
+pending list with its cause.
 
 ## Curves
 
@@ -151,21 +153,22 @@ corner of the greatest sigma, from its per-sample run folders.
 
 Clock edge to q of slice 01 alone, extracted, in its input networks, for steps of 1, 3, 6, 12,
 24 and 48 mV about its own threshold at tt and slow_cold. Each step follows a full-scale cycle
-above, one below and a settling cycle, as in the decision bench. A cross marks an overdrive at
-which q gave the wrong decision, so it has no time. The figures are in doc/curves/decision_time.csv,
-from `make curves-decision` on commit 5140f9f, whose cells are those of 68e6ba9.
+above, one below and a settling cycle, as in the decision bench. The figures are in
+doc/curves/decision_time.csv, from `make curves-decision` on commit 6f22300 (the kept core with
+the widened output latch). At slow_cold the slice's own threshold search stops on q at 0.37 V
+at a read, so that corner has no curve.
 
-| overdrive (mV) | tt, worse edge (ns) | slow_cold, worse edge (ns) |
+| overdrive (mV) | tt, rising q (ns) | tt, falling q (ns) |
 |---|---|---|
-| 1 | q reads 0 in the first cycle above | q reads 0 in the first cycle above |
-| 3 | q reads 0 in the first cycle above | q reads 0 in the first cycle above |
-| 6 | 0.835 | q reads 0 in the first cycle above |
-| 12 | 0.804 | 1.389 |
-| 24 | 0.782 | 1.321 |
-| 48 | 0.762 | 1.271 |
+| 1 | 1.184 | 1.142 |
+| 3 | 1.139 | 1.088 |
+| 6 | 1.104 | 1.050 |
+| 12 | 1.065 | 1.009 |
+| 24 | 1.023 | 0.967 |
+| 48 | 0.981 | 0.925 |
 
-The rising edge of q is the slower at every point. At 12 mV the sweep gives the same times as the
-slice_decision row of the sign-off run, which runs the same bench.
+The rising edge of q is the slower at every point. The time falls by about 40 ps for each
+doubling of the overdrive, a regeneration time constant near 60 ps at tt.
 
 ### Power against supply
 
@@ -173,7 +176,9 @@ slice_decision row of the sign-off run, which runs the same bench.
 
 Average supply power of the whole quantizer converting the ramp at 400 MS/s at tt, for supplies
 of 1.08, 1.2 and 1.32 V, with slice 01 extracted. The figures are in doc/curves/power.csv, from
-`make curves-power` on commit 5140f9f.
+`make curves-power` on commit 5140f9f, the earlier core with the bypass, started from the
+operating point. They were not run again for the kept core; its power at tt with vb settled is
+the power row of the table above.
 
 | supply (V) | power (mW) | codes on the ramp |
 |---|---|---|
@@ -182,7 +187,7 @@ of 1.08, 1.2 and 1.32 V, with slice 01 extracted. The figures are in doc/curves/
 | 1.32 | 3.61 | 16 |
 
 Power grows a little faster than the square of the supply.
-The 1.2 V point equals the power row of the sign-off run.
+The 1.2 V point was the power row of the sign-off run of that commit.
 
 ### Model spectrum
 
@@ -190,7 +195,9 @@ The 1.2 V point equals the power row of the sign-off run.
 
 Spectrum of the real-number model's codes for a coherent sine of 1024 samples, 127 cycles, at
 95 % of the fine range's full scale (±192 mV), with the parameters fitted at tt in the thresholds_fine
-bench of the clean-clone CI run of commit 399ee93. Its SNDR is 25.9 dB at tt and 25.1 dB at
+bench of the clean-clone CI run of commit 399ee93, on the earlier core with the bypass. The kept
+core has no spectrum yet, because its whole-quantizer threshold search stops before the model
+runs. Its SNDR is 25.9 dB at tt and 25.1 dB at
 slow_hot (the sndr row). The model takes each threshold from the slice alone and a kick term
 from the same slice among the other fourteen lumped into two slices, and lies within 2.19 mV of
 the transistors' thresholds at tt and 4.78 mV at slow_hot in that run (the model_fine row and
