@@ -27,63 +27,46 @@ the specification with its figure and view at each corner, and the main curves.
 
 ## Results
 
-The table comes from the clean-clone CI run of commit 399ee93 on 2026-12-25 (`.ci/run`, which
+The table comes from the clean-clone CI run of commit 94e94e3 on 2026-12-26 (`.ci/run`, which
 runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Slice 01 is
 drawn, and every bench that contains it simulates its layout, extracted for capacitance; the
 other 14 slices and the blocks around them are schematics with the kit's junction areas and
-estimated wire loads. Threshold figures have a resolution of 0.31 mV, offsets of 0.39 mV.
+estimated wire loads. Every bench starts vb at its settled level. A cell that gives a bench's
+stop instead of a figure names why the bench gave no value there.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | view |
 |---|---|---|---|---|---|---|
-| ramp, distinct codes (fine range, 400 MS/s) | 16 | 16 | 16 | 16 | 16 | schematic, slice 01 extracted |
-| power (mW) | 3.6 at tt | 2.91 | 2.05 | 2.09 | 4.00 | schematic, slice 01 extracted |
-| supply current in the last 0.5 ns of the low phase (mA) | | 1.76 | 2.35 | 2.34 | 1.76 | schematic, slice 01 extracted |
-| bank Vds of comparator 1 when its outputs part by 10 % (mV) | | 46 | 17 | 33 | 91 | extracted |
-| threshold error, fine range (mV) | 6 | 5.31 | comparator 0 above its +178 mV bracket end | 9.69 | comparator 14 above its -158 mV bracket end | schematic, slice 01 extracted |
-| threshold error, coarse range (mV) | 6 | 7.81 | comparator 0 above its +234 mV bracket end | 9.69 | comparator 0 above its +234 mV bracket end | schematic, slice 01 extracted |
-| hysteresis, fine range (mV) | | 0.63 | | 1.25 | | schematic, slice 01 extracted |
-| input lines against reference lines, mean deviation during integration, fine range (mV) | 7 (design target) | 26.4 | 52.7 | 55.5 | 9.1 | schematic, slice 01 extracted |
-| decision time at 12 mV, whole quantizer (ns) | 1.0 | 0.830 | 1.427 | 1.368 | comparator 1 below the 30 mV bracket | extracted |
-| decision time at 12 mV, slice 01 alone (ns) | 1.0 | 0.804 | 1.389 | q misses the first +12 mV cycle | q misses the full-scale cycle above | extracted |
-| range toggle (cycles) | 4 | 3 | 4 | 4 | 4 | schematic, slice 01 extracted |
-| offset sigma, comparator 1 (mV) | 8 | 79.6 | 73.7 | 75.6 | 106.1 (19 of 30 samples) | extracted |
-| LU.b, farthest N+ point from a tie (um) | 20 | 4.82 | | | | drawn |
-| wide-metal spacing violations | 0 | 0 | | | | drawn |
-| input noise, .noise estimate (mV rms, stretch) | 1 | 2.09 | 2.60 | 2.72 | 2.45 | extracted |
-| model against transistors, fine range (mV) | 2 | 2.19 | no whole-quantizer thresholds | 4.78 | no whole-quantizer thresholds | model |
-| model against transistors, coarse range (mV) | 2 | 2.11 | no whole-quantizer thresholds | 5.17 | no whole-quantizer thresholds | model |
-| model SNDR, near-full-scale sine, fine range (dB, stretch) | 22 | 25.9 | | 25.1 | | model |
-| encoder testbench failures | 0 | 0 | | | | RTL |
-| encoder outputs unknown after reset (bits) | 0 | 0 | | | | RTL |
-| encoder setup slack, slow and fast corner (ns) | 0 | 0.510 and 1.251 | | | | routed |
-| encoder hold slack, slow and fast corner (ns) | 0 | 0.455 and 0.240 | | | | routed |
-| encoder detailed-route violations | 0 | 0 | | | | routed |
+| ramp, distinct codes (fine range, 400 MS/s) | 16 | 16 | 16 | comparator 1 undecided at 81.25 ns | 16 | schematic, slice 01 extracted |
+| ramp, falling steps and sparkles | | 0 and 0 | 0 and 0 | | 0 and 0 | schematic, slice 01 extracted |
+| power (mW) | 3.6 at tt | 3.519 | 2.491 | | 4.673 | schematic, slice 01 extracted |
+| bank Vds of comparator 1, mean over the ramp's decisions (mV) | | 170 | 108 | | 236 | schematic, slice 01 extracted |
+| threshold error, both ranges (mV) | 6 | search stops: comparator 1 below +134 mV (fine) | search stops on an undecided read | search stops on an undecided read | search stops: comparator 0 below its bracket | schematic, slice 01 extracted |
+| input lines against reference lines, mean deviation during integration, fine range (mV) | 7 (design target) | 36.7 | 13.1 | | 51.8 | schematic, slice 01 extracted |
+| decision time at 12 mV, whole quantizer (ns) | 1.0 | DEC_TT | undecided at a read | undecided at a read | DEC_FH | schematic, slice 01 extracted |
+| decision time at 12 mV, slice 01 alone (ns) | 1.0 | 1.061 | undecided at a read | undecided at a read | SD_FH | extracted |
+| memory after a full-scale cycle, slice 01 alone (mV) | 3 (design review) | 8.0 | | | SDM_FH | extracted |
+| reset residue at the next edge, slice 01 alone (mV) | 1 (design review) | 6.8 | | | SDR_FH | extracted |
+| range toggle (cycles) | 4 | 3 | 3 | 4 | 7 | schematic, slice 01 extracted |
+| offset sigma, comparator 1 (mV) | 8 | 16.70 (30 of 30) | 13.73 (13 of 30, 17 undecided) | no sample decided (30 undecided) | 14.36 (26 of 30, 4 undecided) | extracted |
+| LU.b, farthest N+ point from a tie (um) | 20 | LUB | | | | drawn |
+| wide-metal spacing violations | 0 | WM | | | | drawn |
+| input noise, .noise estimate (mV rms, stretch) | 1 | NOISE | | | | extracted |
+| model against transistors, both ranges (mV) | 2 | no whole-quantizer thresholds | no whole-quantizer thresholds | no whole-quantizer thresholds | no whole-quantizer thresholds | model |
+| encoder testbench failures | 0 | ENCF | | | | RTL |
+| encoder outputs unknown after reset (bits) | 0 | ENCU | | | | RTL |
+| encoder setup slack, slow and fast corner (ns) | 0 | SETUP | | | | routed |
+| encoder hold slack, slow and fast corner (ns) | 0 | HOLD | | | | routed |
+| encoder detailed-route violations | 0 | ROUTE | | | | routed |
 
-Samples of the offset bench whose threshold lies outside its ±200 mV bracket are left out of
-the sigma, which therefore understates it at fast_hot. The rows that fail are listed with
-their causes in signoff/pending. The threshold errors come from the kick of the footer edge
-on the gate lines, the offset from a decision that forms in the stack above the banks
-("Offset of comparator 1" in doc/), and the slow decisions from the latch's gate drive at
-1.08 V. The comparator reads about 0.55 mV of input for every aF of difference between the
-clock's coupling to its two latch outputs ("Drawn slice 01" in doc/notes), which the layout
-now balances. The real-number model takes each threshold from its slice alone and adds the
-kick of the other fourteen slices, measured with the slice among them lumped into two slices;
-it lies within 2.19 mV (fine) and 2.11 mV (coarse) of the transistors at tt and within 4.8 and
-5.2 mV at slow_hot, against 2 mV ("Model thresholds at the range ends" in doc/notes). The design review
-in doc/ keeps the reviewers' cases, the notes in doc/notes/
-each design failure and its attempts, and doc/energy.rst the energy of a slice node by node.
-
-![ramp transfer](doc/ramp.png)
-
-![threshold error](doc/thresholds.png)
-
-Both plots are drawn by `make plots LABEL=...` (aladroop/plots.py) from that run's folder.
-A corner whose threshold search stopped on a bracket end has no curve (slow_cold and fast_hot
-in both ranges).
-
-![slice 01](doc/slice01_layout.png)
-
-Slice 01 (36.3 by 99.7 um), drawn by layout/slice01.py and rendered by `make picture`.
+Every row that fails stands in signoff/pending with its cause. Without the bypass the banks
+set the decision (referral of one element 0.07 to 0.09), and the offset is set by the cascode
+and the latch NMOS above them, after seven recorded attempts on the bank Vds ("Offset of
+comparator 1" in doc/). At the slow corners the extracted comparator 1 has not decided by the
+read 2.4 ns after the edge near its threshold, which stops the benches there ("Slow
+regeneration at slow_cold" in doc/notes). The threshold errors come from the kick of the
+footer edge on the gate lines, and the energy of the core node by node, its clock loads and
+the kick per line are in "Energy of a slice" in doc/. The design review in doc/ keeps the
+reviewers' cases, the notes in doc/notes/ each design failure with its cause and fix.
 
 ## Ports
 
