@@ -174,6 +174,7 @@ def main():
     spec = Path(args.run)
     transfer(spec, args.label, Path(args.out) / "ramp.png")
 
+    missing = []  # ranges with no threshold at any corner
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for axis, span in zip(axes, RANGES):
         drawn = 0
@@ -181,15 +182,15 @@ def main():
             # a corner whose search stopped on a bracket end has no thresholds to draw
             try:
                 rows = read(spec / f"thresholds_{span}" / corner / "command.log")
-            except SystemExit as missing:
-                print(f"{span} range, {corner} left out: {missing}", file=sys.stderr)
+            except SystemExit as why:
+                print(f"{span} range, {corner} left out: {why}", file=sys.stderr)
                 continue
             drawn += 1
             index = [row[0] for row in rows]
             axis.plot(index, [row[2] - row[1] for row in rows], "v-", color=colour, label=f"{corner}, from above")
             axis.plot(index, [row[3] - row[1] for row in rows], "^--", color=colour, label=f"{corner}, from below")
         if not drawn:
-            raise SystemExit(f"no corner of the {span} range has thresholds")
+            missing.append(f"no corner of the {span} range has thresholds")
         for limit in (-6, 6):
             axis.axhline(limit, color="grey", linewidth=0.8)
         axis.set_title(f"{span} range")
@@ -198,7 +199,12 @@ def main():
     axes[0].set_ylabel("threshold error (mV)")
     axes[1].legend(fontsize=7)
     figure.suptitle(f"schematic with slice 01 extracted, {args.label}", fontsize=8)
-    save(figure, Path(args.out) / "thresholds.png")
+    if missing:
+        # the other curves are still drawn; the run still ends in failure below
+        plt.close(figure)
+        print("thresholds.png not drawn: " + "; ".join(missing), file=sys.stderr)
+    else:
+        save(figure, Path(args.out) / "thresholds.png")
 
     try:
         offset_histogram(spec, args.label, Path(args.out) / "offset.png")
@@ -207,6 +213,8 @@ def main():
     except (DatasheetError, SweepError) as error:
         raise SystemExit(f"plots: {error}") from None
     spectrum(spec, args.label, Path(args.out) / "spectrum.png")
+    if missing:
+        raise SystemExit("plots: " + "; ".join(missing))
 
 
 if __name__ == "__main__":

@@ -410,7 +410,7 @@ fix column name their runs.
      - The offset row was called out of reach after attempts that did not act on the bank
        Vds, on the schematic, with a best figure that was not the row's worst corner.
      - high
-     - Five recorded attempts on the bank Vds, each with the offset sweep at tt and
+     - Seven recorded attempts on the bank Vds, each with the offset sweep at tt and
        slow_cold, its power and its decision time ("Offset of comparator 1", Attempts). The
        row stays pending with the extracted slice's figure at its worst corner.
      - offset on the extracted slice at every corner; signoff/pending

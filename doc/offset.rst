@@ -70,14 +70,16 @@ and 16 at tt agreed within 0.3 mV).
 CPU time
 ~~~~~~~~
 
-With the ±200 mV bracket and ten rounds the offset row took 31.9 CPU minutes over the four
-corners and 120 samples in the clean-clone CI run of commit f624a46 (about 16 s a sample),
-against the 30 minutes that the CPU budget gives it; the whole run stays within its 200.
+With the ±200 mV bracket and ten rounds, each sample started from its settled state, the
+offset row took 34.2 CPU minutes over the four corners and 120 samples in the clean-clone CI
+run of commit 68786ec (about 17 s a sample; the samples at the slow corners stop early on an
+undecided read); the whole run took 119 CPU minutes, within its 200 (the CI time table in
+doc/).
 
 Measured offset
 ---------------
 
-The offset row in the clean-clone CI run RUN_CI (slice 01 extracted, kept core A7 with the
+The offset row in the clean-clone CI run of commit 68786ec (slice 01 extracted, kept core A7 with the
 output latch of attempt D5, ±200 mV bracket, 0.39 mV resolution) gave:
 
 .. list-table::
@@ -86,15 +88,23 @@ output latch of attempt D5, ±200 mV bracket, 0.39 mV resolution) gave:
    * - corner
      - samples with a threshold
      - mean (mV)
-     - sigma of those (mV)
+     - sigma of those, n - 1 (mV)
    * - tt
-     - OFF_TT
+     - 30 of 30
+     - 145.16
+     - 16.70
    * - slow_cold
-     - OFF_SC
+     - 13 of 30 (17 undecided)
+     - 149.69
+     - 13.73
    * - slow_hot
-     - OFF_SH
+     - 0 of 30 (30 undecided)
+     - none
+     - none
    * - fast_hot
-     - OFF_FH
+     - 26 of 30 (4 undecided)
+     - 146.73
+     - 14.36
 
 A sample that stops on an undecided read or outside the bracket gives no value, so signoff
 computes no sigma at such a corner and the row is unmet. At the slow corners the extracted

@@ -26,6 +26,11 @@ extracted wiring per net fell from 42 to 34 fF on each bank drain (14.4 to 6.2 f
 them), from 20 to 17 fF on each output and from 19 to 12 fF on nl and nr, as listed in
 "Extracted and schematic" of "Offset of comparator 1".
 
+In the clean-clone CI run of commit 68786ec the second drawing gave DRC 0, LVS match, the planted
+fault (an element gate on refn) caught by LVS, LU.b 9.05 um, no wide-metal space violation and
+39.58 by 120.65 um (4775 um2 by signoff's area figure). The results below are those of the first
+drawing.
+
 Floorplan
 ---------
 

@@ -27,7 +27,7 @@ the specification with its figure and view at each corner, and the main curves.
 
 ## Results
 
-The table comes from the clean-clone CI run of commit 94e94e3 on 2026-12-26 (`.ci/run`, which
+The table comes from the clean-clone CI run of commit 68786ec on 2026-12-26 (`.ci/run`, which
 runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Slice 01 is
 drawn, and every bench that contains it simulates its layout, extracted for capacitance; the
 other 14 slices and the blocks around them are schematics with the kit's junction areas and
@@ -40,23 +40,23 @@ stop instead of a figure names why the bench gave no value there.
 | ramp, falling steps and sparkles | | 0 and 0 | 0 and 0 | | 0 and 0 | schematic, slice 01 extracted |
 | power (mW) | 3.6 at tt | 3.519 | 2.491 | | 4.673 | schematic, slice 01 extracted |
 | bank Vds of comparator 1, mean over the ramp's decisions (mV) | | 170 | 108 | | 236 | schematic, slice 01 extracted |
-| threshold error, both ranges (mV) | 6 | search stops: comparator 1 below +134 mV (fine) | search stops on an undecided read | search stops on an undecided read | search stops: comparator 0 below its bracket | schematic, slice 01 extracted |
+| threshold error, both ranges (mV) | 6 | search stops: comparator 1 undecided at +134 mV (fine), comparator 0 below its bracket (coarse) | search stops: vb not settled (fine), comparator 13 undecided (coarse) | search stops on an undecided read | search stops: comparator 0 below its bracket | schematic, slice 01 extracted |
 | input lines against reference lines, mean deviation during integration, fine range (mV) | 7 (design target) | 36.7 | 13.1 | | 51.8 | schematic, slice 01 extracted |
-| decision time at 12 mV, whole quantizer (ns) | 1.0 | DEC_TT | undecided at a read | undecided at a read | DEC_FH | schematic, slice 01 extracted |
-| decision time at 12 mV, slice 01 alone (ns) | 1.0 | 1.061 | undecided at a read | undecided at a read | SD_FH | extracted |
-| memory after a full-scale cycle, slice 01 alone (mV) | 3 (design review) | 8.0 | | | SDM_FH | extracted |
-| reset residue at the next edge, slice 01 alone (mV) | 1 (design review) | 6.8 | | | SDR_FH | extracted |
+| decision time at 12 mV, whole quantizer (ns) | 1.0 | 1.042 | undecided at a read | undecided at a read | 1.188 | schematic, slice 01 extracted |
+| decision time at 12 mV, slice 01 alone (ns) | 1.0 | 1.061 | undecided at a read | undecided at a read | 1.165, then the memory run is undecided in its cycle 5 | extracted |
+| memory after a full-scale cycle, whole quantizer and slice 01 alone (mV) | 3 (design review) | 2.7 and 8.0 | | | 4.2 and no value | whole quantizer with slice 01 extracted, and slice 01 extracted |
+| reset residue at the next edge, whole quantizer and slice 01 alone (mV) | 1 (design review) | 6.7 and 6.8 | | | 9.3 and no value | whole quantizer with slice 01 extracted, and slice 01 extracted |
 | range toggle (cycles) | 4 | 3 | 3 | 4 | 7 | schematic, slice 01 extracted |
 | offset sigma, comparator 1 (mV) | 8 | 16.70 (30 of 30) | 13.73 (13 of 30, 17 undecided) | no sample decided (30 undecided) | 14.36 (26 of 30, 4 undecided) | extracted |
-| LU.b, farthest N+ point from a tie (um) | 20 | LUB | | | | drawn |
-| wide-metal spacing violations | 0 | WM | | | | drawn |
-| input noise, .noise estimate (mV rms, stretch) | 1 | NOISE | | | | extracted |
+| LU.b, farthest N+ point from a tie (um) | 20 | 9.05 | | | | drawn |
+| wide-metal spacing violations | 0 | 0 | | | | drawn |
+| input noise, .noise estimate (mV rms, stretch) | 1 | 1.39 | 1.57 | 1.89 | 1.76 | extracted |
 | model against transistors, both ranges (mV) | 2 | no whole-quantizer thresholds | no whole-quantizer thresholds | no whole-quantizer thresholds | no whole-quantizer thresholds | model |
-| encoder testbench failures | 0 | ENCF | | | | RTL |
-| encoder outputs unknown after reset (bits) | 0 | ENCU | | | | RTL |
-| encoder setup slack, slow and fast corner (ns) | 0 | SETUP | | | | routed |
-| encoder hold slack, slow and fast corner (ns) | 0 | HOLD | | | | routed |
-| encoder detailed-route violations | 0 | ROUTE | | | | routed |
+| encoder testbench failures | 0 | 0 | | | | RTL |
+| encoder outputs unknown after reset (bits) | 0 | 0 | | | | RTL |
+| encoder setup slack, slow and fast corner (ns) | 0 | 0.305 and 0.653 | | | | routed |
+| encoder hold slack, slow and fast corner (ns) | 0 | 0.449 and 0.243 | | | | routed |
+| encoder detailed-route violations | 0 | 0 | | | | routed |
 
 Every row that fails stands in signoff/pending with its cause. Without the bypass the banks
 set the decision (referral of one element 0.07 to 0.09), and the offset is set by the cascode

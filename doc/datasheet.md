@@ -84,32 +84,32 @@ real-number model. The sign-off column repeats the verdict of the sign-off run, 
 open row stands in the list of pending items with its cause.
 
 <!-- specification rows: written by python3 -m aladroop.datasheet -->
-Figures of the clean-clone CI run of commit 399ee93 on 2026-12-25, read from its sign-off folders by `make datasheet`. A corner at which a row is not specified is left empty, and a corner whose bench gave no value shows the bench's own failure line.
+Figures of the clean-clone CI run of 68786ec on 2026-12-26, read from its sign-off folders by `make datasheet`. A corner at which a row is not specified is left empty, and a corner whose bench gave no value shows the bench's own failure line.
 
 | row | limit | unit | tt | slow_cold | slow_hot | fast_hot | view | bench | sign-off |
 |---|---|---|---|---|---|---|---|---|---|
 | ramp_typical: whole quantizer, fine range, 400 MS/s, slow ramp: distinct codes seen, transistors | at least 16 | codes | 16 |  |  |  | schematic, slice 01 extracted | ramp (aladroop) | met |
-| ramp: whole quantizer, fine range, 400 MS/s, slow ramp: all 16 codes, none missing, transistors, every corner | at least 16 | codes | 16 | 16 | 16 | 16 | schematic, slice 01 extracted | ramp (aladroop) | met |
-| threshold_error_fine: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 168 mV, no mismatch, transistors | at most 6 | mV | 5.313 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 9.687 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_fine (aladroop) | open, pending |
-| threshold_error_coarse: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 224 mV, no mismatch, transistors | at most 6 | mV | 7.813 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | 9.687 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_coarse (aladroop) | open, pending |
-| offset_sigma: threshold offset sigma of comparator 1, extracted slice, fixed-seed Monte Carlo at every corner, worst corner, untrimmed | at most 8 | mV | 79.6 | 73.74 | 75.55 | 106.1 over 19 of 30 samples (sample 1: the bottom end -56.00 mV read 1 from below, so the threshold lies outside -56.00 to +344.00 mV) | extracted | offset (aladroop) | open, pending |
-| decision_time: clock edge to latched output at 12 mV overdrive, worse polarity, extracted slice | at most 1 | ns | 0.8299 | 1.427 | 1.368 | lower end 0.114 V reads 1 | extracted | decision (aladroop) | open, pending |
-| range_toggle: clock cycles until the codes are correct after the range pin toggles, input held mid-code, both directions, transistors | at most 4 | cycles | 3 | 4 | 4 | 4 | schematic, slice 01 extracted | toggle (aladroop) | met |
-| power: average supply power of the whole quantizer at 400 MS/s, transistors | at most 3.6 | mW | 2.91 |  |  |  | schematic, slice 01 extracted | ramp (aladroop) | met |
-| model_fine: worst difference between a model threshold and the same threshold on transistors, same corner, fine range | at most 2 | mV | 2.187 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 4.784 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | open, pending |
-| model_coarse: worst difference between a model threshold and the same threshold on transistors, same corner, coarse range | at most 2 | mV | 2.11 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | 5.174 | comparator 0 from above: upper end 0.234 V reads 0, so its threshold lies outside the bracket | model | thresholds_coarse (aladroop) | open, pending |
+| ramp: whole quantizer, fine range, 400 MS/s, slow ramp: all 16 codes, none missing, transistors, every corner | at least 16 | codes | 16 | 16 | comparator 1 does not decide after the clock edge at 8.125e-08 s | 16 | schematic, slice 01 extracted | ramp (aladroop) | open, pending |
+| threshold_error_fine: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 168 mV, no mismatch, transistors | at most 6 | mV | thresholds_6: therm13 undecided in cycle 54 at +134.00 mV, 0.7244 V is neither below 0.24 V nor above 0.96 V | thresholds_6: vb is 616.49 mV after the lead, against 614.34 mV in the run that checked its start, so the run ... | thresholds_0: therm13 undecided in cycle 8 at +134.00 mV, 0.3508 V is neither below 0.216 V nor above 0.864 V | comparator 0 from above: lower end 0.158 V reads 1, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_fine (aladroop) | open, pending |
+| threshold_error_coarse: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 224 mV, no mismatch, transistors | at most 6 | mV | comparator 0 from above: lower end 0.214 V reads 1, so its threshold lies outside the bracket | thresholds_5: therm1 undecided in cycle 29 at -186.38 mV, 0.6497 V is neither below 0.216 V nor above 0.864 V | thresholds_0: therm13 undecided in cycle 8 at +182.00 mV, 0.8436 V is neither below 0.216 V nor above 0.864 V | comparator 0 from above: lower end 0.214 V reads 1, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_coarse (aladroop) | open, pending |
+| offset_sigma: threshold offset sigma of comparator 1, extracted slice, fixed-seed Monte Carlo at every corner, worst corner, untrimmed | at most 8 | mV | 16.7 | 13.73 over 13 of 30 samples (sample 1: 0.6848 V is neither below 0.216 V nor above 0.864 V) | 0.2711 V is neither below 0.216 V nor above 0.864 V | 14.36 over 26 of 30 samples (sample 3: 0.6339 V is neither below 0.264 V nor above 1.056 V) | extracted | offset (aladroop) | open, pending |
+| decision_time: clock edge to latched output at 12 mV overdrive, worse polarity, extracted slice | at most 1 | ns | 1.042 | decision at slow_cold: bisect_7: therm13 undecided in cycle 2 at +141.19 mV, 0.6438 V is neither below 0.216 ... | decision at slow_hot: bisect_6: therm13 undecided in cycle 1 at +142.12 mV, 0.7697 V is neither below 0.216 V ... | 1.188 | extracted | decision (aladroop) | open, pending |
+| range_toggle: clock cycles until the codes are correct after the range pin toggles, input held mid-code, both directions, transistors | at most 4 | cycles | 3 | 3 | 4 | 7 | schematic, slice 01 extracted | toggle (aladroop) | open, pending |
+| power: average supply power of the whole quantizer at 400 MS/s, transistors | at most 3.6 | mW | 3.519 |  |  |  | schematic, slice 01 extracted | ramp (aladroop) | met |
+| model_fine: worst difference between a model threshold and the same threshold on transistors, same corner, fine range | at most 2 | mV | thresholds_6: therm13 undecided in cycle 54 at +134.00 mV, 0.7244 V is neither below 0.24 V nor above 0.96 V | thresholds_6: vb is 616.49 mV after the lead, against 614.34 mV in the run that checked its start, so the run ... | thresholds_0: therm13 undecided in cycle 8 at +134.00 mV, 0.3508 V is neither below 0.216 V nor above 0.864 V | comparator 0 from above: lower end 0.158 V reads 1, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | open, pending |
+| model_coarse: worst difference between a model threshold and the same threshold on transistors, same corner, coarse range | at most 2 | mV | comparator 0 from above: lower end 0.214 V reads 1, so its threshold lies outside the bracket | thresholds_5: therm1 undecided in cycle 29 at -186.38 mV, 0.6497 V is neither below 0.216 V nor above 0.864 V | thresholds_0: therm13 undecided in cycle 8 at +182.00 mV, 0.8436 V is neither below 0.216 V nor above 0.864 V | comparator 0 from above: lower end 0.214 V reads 1, so its threshold lies outside the bracket | model | thresholds_coarse (aladroop) | open, pending |
 | encoder_bench: self-checking bench of the encoder around the quantizer model, Icarus | at most 0 | failures | 0 |  |  |  | RTL | encoder (aladroop) | met |
 | encoder_reset: encoder outputs unknown after reset, Icarus | at most 0 | bits | 0 |  |  |  | RTL | encoder (aladroop) | met |
-| flow_setup_slow: encoder, routed, setup slack at the slow corner with 5% derate | at least 0 | ns | 0.5095 |  |  |  | routed | flow (aladroop) | met |
-| flow_hold_slow: encoder, routed, hold slack at the slow corner with 5% derate | at least 0 | ns | 0.4549 |  |  |  | routed | flow (aladroop) | met |
-| flow_setup_fast: encoder, routed, setup slack at the fast corner with 5% derate | at least 0 | ns | 1.251 |  |  |  | routed | flow (aladroop) | met |
-| flow_hold_fast: encoder, routed, hold slack at the fast corner with 5% derate | at least 0 | ns | 0.2395 |  |  |  | routed | flow (aladroop) | met |
+| flow_setup_slow: encoder, routed, setup slack at the slow corner with 5% derate | at least 0 | ns | 0.3051 |  |  |  | routed | flow (aladroop) | met |
+| flow_hold_slow: encoder, routed, hold slack at the slow corner with 5% derate | at least 0 | ns | 0.449 |  |  |  | routed | flow (aladroop) | met |
+| flow_setup_fast: encoder, routed, setup slack at the fast corner with 5% derate | at least 0 | ns | 0.6534 |  |  |  | routed | flow (aladroop) | met |
+| flow_hold_fast: encoder, routed, hold slack at the fast corner with 5% derate | at least 0 | ns | 0.2425 |  |  |  | routed | flow (aladroop) | met |
 | flow_routing: encoder, detailed-route violations | at most 0 | violations | 0 |  |  |  | routed | flow (aladroop) | met |
-| rule_lu_b: LU.b: farthest point of an N+ area outside a well from a substrate tie, drawn slice 01 | at most 20 | um | 4.82 |  |  |  | drawn | rules (aladroop) | met |
+| rule_lu_b: LU.b: farthest point of an N+ area outside a well from a substrate tie, drawn slice 01 | at most 20 | um | 9.05 |  |  |  | drawn | rules (aladroop) | met |
 | rule_wide_metal: space beside wide lines on Metal1 to Metal5 and TopMetal2, drawn slice 01 | at most 0 | violations | 0 |  |  |  | drawn | rules (aladroop) | met |
-| sndr: fine-range SNDR of the model for a near-full-scale sine | at least 22 | dB | 25.9 | comparator 0 from above: upper end 0.178 V reads 0, so its threshold lies outside the bracket | 25.07 | comparator 14 from above: upper end -0.158 V reads 0, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | stretch |
-| noise: input-referred comparator noise, an estimate from .noise | at most 1 | mV rms | 2.089 | 2.604 | 2.717 | 2.445 | extracted | noise (aladroop) | stretch |
-| slice_decision_time: clock edge to latched output at 12 mV about its own threshold, worse polarity, extracted slice 01 alone with its input networks | at most 1 | ns | 0.8043 | 1.389 | cycle 5: q reads 0, the input asks for 1 | cycle 2: q reads 0, the input asks for 1 | extracted | slice_decision (aladroop_slice_01) | open, pending |
+| sndr: fine-range SNDR of the model for a near-full-scale sine | at least 22 | dB | thresholds_6: therm13 undecided in cycle 54 at +134.00 mV, 0.7244 V is neither below 0.24 V nor above 0.96 V | thresholds_6: vb is 616.49 mV after the lead, against 614.34 mV in the run that checked its start, so the run ... | thresholds_0: therm13 undecided in cycle 8 at +134.00 mV, 0.3508 V is neither below 0.216 V nor above 0.864 V | comparator 0 from above: lower end 0.158 V reads 1, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | stretch |
+| noise: input-referred comparator noise, an estimate from .noise | at most 1 | mV rms | 1.385 | 1.57 | 1.888 | 1.764 | extracted | noise (aladroop) | stretch |
+| slice_decision_time: clock edge to latched output at 12 mV about its own threshold, worse polarity, extracted slice 01 alone with its input networks | at most 1 | ns | 1.061 | slice_decision at slow_cold: steady_7 at slow_cold: cycle 2 at +141.30 mV: q is undecided, 0.3214 V is ... | slice_decision at slow_hot: 0.7896 V is neither below 0.216 V nor above 0.864 V | slice_decision at fast_hot: memory_14 at fast_hot: cycle 5 at +143.41 mV: q is undecided, 0.9975 V is neither ... | extracted | slice_decision (aladroop_slice_01) | open, pending |
 <!-- end of specification rows -->
 
 Threshold figures have a resolution of 0.31 mV and offsets one of 0.39 mV. A bench that stops
@@ -138,14 +138,20 @@ the input at its clock edge, with the ideal thresholds in grey.
 ![threshold error](thresholds.png)
 
 Threshold error of each comparator, approached from above and from below, in both ranges. A
-corner whose threshold search stopped on a bracket end has no curve.
+corner whose threshold search stopped on a bracket end has no curve. The kept core has no
+curve at any corner: in the clean-clone CI run of 68786ec every search stopped on a bracket
+end, an undecided read or an unsettled start (the table above), and `make plots` ends in
+failure for it. The plot shown is the one of the clean-clone CI run of 399ee93, on the earlier
+core with the bypass, as its title says.
 
 ### Offset
 
 ![offset histogram](offset.png)
 
 Thresholds of comparator 1 over the 30 fixed-seed mismatch samples of the offset bench at the
-corner of the greatest sigma, from its per-sample run folders.
+corner of the greatest sigma, from its per-sample run folders. This is tt (16.7 mV over 30 of 30
+samples); at slow_cold 13 and at fast_hot 26 of the 30 samples gave a threshold, and at slow_hot
+none did, so the row's worst corner has no histogram.
 
 ### Decision time against overdrive
 
@@ -197,8 +203,8 @@ Spectrum of the real-number model's codes for a coherent sine of 1024 samples, 1
 95 % of the fine range's full scale (±192 mV), with the parameters fitted at tt in the thresholds_fine
 bench of the clean-clone CI run of commit 399ee93, on the earlier core with the bypass. The kept
 core has no spectrum yet, because its whole-quantizer threshold search stops before the model
-runs. Its SNDR is 25.9 dB at tt and 25.1 dB at
-slow_hot (the sndr row). The model takes each threshold from the slice alone and a kick term
+runs. The earlier core's SNDR was 25.9 dB at tt and 25.1 dB at
+slow_hot (the sndr row of that run). The model takes each threshold from the slice alone and a kick term
 from the same slice among the other fourteen lumped into two slices, and lies within 2.19 mV of
 the transistors' thresholds at tt and 4.78 mV at slow_hot in that run (the model_fine row and
 "Model thresholds at the range ends" in doc/notes), so the spectrum is close to, but not the
@@ -208,7 +214,8 @@ same as, that of the whole quantizer.
 
 ![slice 01](slice01_layout.png)
 
-Slice 01 (36.3 by 99.7 um), drawn by layout/slice01.py and rendered by `make picture`.
+Slice 01, second drawing (39.58 by 120.65 um, 4775 um2 in the clean-clone CI run of 68786ec), drawn by
+layout/slice01.py and rendered by `make picture`.
 
 ## Regenerating
 
