@@ -59,3 +59,16 @@ over the cycles after the change, and that bias was not kept.
 The row is met at every corner with the wider gates, but with no cycle to spare at three
 corners. What is left is set by the end comparators' threshold errors, which put them within
 a few millivolts of the ±208 mV levels.
+
+Kept core
+---------
+
+With the kept core (no bypass, 7.6 fF neutralizers) the toggle took 3 cycles at tt and
+slow_cold, 4 at slow_hot and 7 at fast_hot in the clean-clone CI run of commit 68786ec. At
+fast_hot the case from fine to coarse gave code 15 at +208 mV and code 0 at -208 mV in all six
+observed cycles, so 7 is the most the bench can print and no settling is seen: comparators 0
+and 14 lie more than 16 mV inward of their coarse thresholds there. The coarse threshold search
+of the same run stops at fast_hot with comparator 0 below +214 mV, and the input and reference
+lines differ by 51.8 mV during integration at fast_hot against 36.7 mV at tt. The cause is
+the kick of the footer edge on the lines ("Kick of the footer edge on the gate lines" and
+"Element sources held low in reset"), not the selector, and the row stays pending with it.
