@@ -478,6 +478,7 @@ def test_line_deviations_fail_on_a_missing_line():
 # decision bench
 
 from aladroop import decision
+from synthetic import after_full_scale
 
 TRUE_THRESHOLD = 0.1452
 
@@ -518,20 +519,10 @@ def memory_run(levels, residue_node=None):
     """A memory run: comparator 1 trips MEMORY away from its threshold in the cycle after a
     full-scale cycle, while rail still carries RAIL_LEFT at that edge."""
     time = np.arange(0, edge(len(levels) - 1) + 2.5e-9, 5e-12)
-    rail = np.zeros_like(time)
-    nodes = {node: np.full_like(time, 0.3) for node in decision.memory.RESET_NODES}
-    bits = []
-    for cycle, level in enumerate(levels):
-        window = (time >= edge(cycle) - PERIOD / 2) & (time < edge(cycle) + PERIOD / 2)
-        polarity = None
-        if cycle and abs(levels[cycle - 1]) > 0.19:
-            polarity = "+" if levels[cycle - 1] > 0 else "-"
-        left = RAIL_LEFT[polarity] if polarity else 0.0
-        rail = np.where(window, level + left, rail)
-        if polarity and residue_node:
-            nodes[residue_node] = np.where(window, 0.3 + 0.0007, nodes[residue_node])
-        trip = TRUE_THRESHOLD + (MEMORY[polarity] if polarity else 0.0)
-        bits.append([0] * 13 + [int(level + left > trip), 0])
+    residues = {polarity: {residue_node: 0.0007} for polarity in "+-"} if residue_node else {}
+    rail, nodes, decisions = after_full_scale(levels, time, decision.memory.RESET_NODES, RAIL_LEFT, MEMORY,
+                                              TRUE_THRESHOLD, residues)
+    bits = [[0] * 13 + [bit, 0] for bit in decisions]
     waves = {"xdut.rail": 0.95 + rail, "xdut.set": np.full_like(time, 0.95)}
     waves.update({f"xdut.xslice01.{node}": wave for node, wave in nodes.items()})
     return Result(time, waves), bits

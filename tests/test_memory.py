@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from aladroop import memory
-from aladroop.quantizer import PERIOD, edge
+from aladroop.quantizer import edge
+from synthetic import after_full_scale
 
 STEADY = 0.1432
 STEP = 5e-12
@@ -26,24 +27,10 @@ class Comparator:
     def __call__(self, levels):
         self.calls.append(list(levels))
         time = np.arange(0.0, edge(len(levels)) + 1e-9, STEP)
-        rail = np.zeros_like(time)
-        nodes = {name: np.full_like(time, 0.3) for name in memory.RESET_NODES}
-        decisions = []
-        for cycle, level in enumerate(levels):
-            window = (time >= edge(cycle) - PERIOD / 2) & (time < edge(cycle) + PERIOD / 2)
-            polarity = None
-            if cycle and abs(levels[cycle - 1]) > 0.19:
-                polarity = "+" if levels[cycle - 1] > 0 else "-"
-            residue = self.rail_residues[polarity] if polarity else 0.0
-            rail = np.where(window, level + residue, rail)
-            if polarity:
-                for name, value in self.node_residues.get(polarity, {}).items():
-                    nodes[name] = np.where(window, 0.3 + value, nodes[name])
-            shift = self.shifts[polarity] if polarity else 0.0
-            decision = int(level + residue > STEADY + shift)
-            if abs(level) > 0.19 and self.wrong_full_scale:
-                decision = 1 - decision
-            decisions.append(decision)
+        rail, nodes, decisions = after_full_scale(levels, time, memory.RESET_NODES, self.rail_residues,
+                                                  self.shifts, STEADY, self.node_residues)
+        if self.wrong_full_scale:
+            decisions = [1 - bit if abs(level) > 0.19 else bit for bit, level in zip(decisions, levels)]
         waves = {"rail": 0.95 + rail, "set": np.full_like(time, 0.95), **nodes}
         return (decisions[:-1] if self.short else decisions), time, waves
 
