@@ -64,7 +64,8 @@ Kept core
 ---------
 
 With the kept core (no bypass, 7.6 fF neutralizers) the toggle took 3 cycles at tt and
-slow_cold, 4 at slow_hot and 7 at fast_hot in the clean-clone CI run of commit 68786ec. At
+slow_cold, 4 at slow_hot and 7 at fast_hot in the clean-clone CI run of commit 68786ec (whole
+quantizer from its schematics with slice 01 extracted). At
 fast_hot the case from fine to coarse gave code 15 at +208 mV and code 0 at -208 mV in all six
 observed cycles, so 7 is the most the bench can print and no settling is seen: comparators 0
 and 14 lie more than 16 mV inward of their coarse thresholds there. The coarse threshold search
