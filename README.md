@@ -27,7 +27,8 @@ the specification with its figure and view at each corner, and the main curves.
 
 ## Results
 
-The table comes from the clean-clone CI run of commit 68786ec on 2026-12-26 (`.ci/run`, which
+The table comes from the clean-clone CI run of commit 68786ec on 2026-12-26, and the run of
+commit e67f533 (tests and notes changed) gave the same values in every row (`.ci/run`, which
 runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Slice 01 is
 drawn, and every bench that contains it simulates its layout, extracted for capacitance; the
 other 14 slices and the blocks around them are schematics with the kit's junction areas and
