@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import toggle
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ["signoff/aladroop.toml", "signoff/aladroop_slice_01.toml"]
 BEGIN = "<!-- specification rows: written by python3 -m aladroop.datasheet -->"
@@ -18,6 +20,16 @@ LONGEST = 110
 
 # benches whose figures come from neither a netlist nor a layout extraction
 VIEWS = {"rules": "drawn", "encoder": "RTL", "flow": "routed"}
+
+NUMBER_WORDS = ["no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten"]
+
+# the levels that a row's figures hold at, where the specification's wording reaches further
+CONDITIONS = {
+    "toggle.cycles": "The cycle counts hold at the toggle bench's four levels of rail - set ("
+    + ", ".join(f"{1e3 * level:+.0f} mV switched to {after}" for level, _, after in toggle.CASES)
+    + "). At other mid-code levels the codes can stay wrong after a range change because of the "
+    "threshold error, as they do at tt with rail - set at +180 mV switched to the coarse range.",
+}
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -139,11 +151,24 @@ def number(value):
     return f"{value:.4g}"
 
 
+def about(spec):
+    text, condition = spec.get("about", ""), CONDITIONS.get(spec["figure"])
+    return f"{text}. {condition}" if condition else text
+
+
+def figure_text(spec, value):
+    """A figure, or words where the number would read as a result that the bench did not see."""
+    # toggle prints one cycle more than it observes when a case is never right
+    if spec["figure"] == "toggle.cycles" and value > toggle.OBSERVE:
+        return f"never right within the {NUMBER_WORDS[toggle.OBSERVE]} observed cycles"
+    return number(value)
+
+
 def corner_cell(spec, corner, bench_folder, recorded, prefixes):
     """Figure of one row at one corner, from values.csv where signoff wrote it, else from the logs."""
     name = spec["figure"].split(".", 1)[1]
     if (spec["name"], corner) in recorded:
-        return number(recorded[spec["name"], corner])
+        return figure_text(spec, recorded[spec["name"], corner])
 
     samples = spec.get("samples")
     if not samples:
@@ -151,7 +176,7 @@ def corner_cell(spec, corner, bench_folder, recorded, prefixes):
         if not folder.is_dir():
             raise DatasheetError(f"{folder} is missing")
         values, line = figures(folder, name, prefixes)
-        return number(worst(values, spec)) if values else shorten(line)
+        return figure_text(spec, worst(values, spec)) if values else shorten(line)
 
     values, failed = sample_values(bench_folder, corner, samples, name, prefixes, spec)
     if len(values) < 2 and failed:
@@ -256,7 +281,7 @@ def rows(run, configs=CONFIGS, root=ROOT):
                 else:
                     raise DatasheetError(f"{spec_folder / bench} is missing, though the configuration has that bench")
             limit = (f"at most {spec['max']:g}" if "max" in spec else f"at least {spec['min']:g}")
-            table.append({"row": spec["name"], "about": spec.get("about", ""), "limit": limit,
+            table.append({"row": spec["name"], "about": about(spec), "limit": limit,
                           "unit": spec.get("unit", ""), "cells": cells, "view": view(spec, config),
                           "bench": f"{bench} ({config['name']})", "status": status(spec, items)})
     return table, corners

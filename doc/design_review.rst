@@ -278,7 +278,8 @@ kept. The figures below are that reviewer's.
        in the clean-clone CI run of commit 9b13c8b, so the replica keeps its single leg
        ("Start-up of the replica bias"). The bias bench runs 1.2 us and shows vb settled at
        every corner: 488.7 ns at tt, 571.2 ns at slow_cold, 846.2 ns at slow_hot and 531.2 ns
-       at fast_hot (``make bias`` on commit 5140f9f, slice 01 extracted). The quantizer's start-up time is given in the README.
+       at fast_hot (``make bias`` on commit 5140f9f, slice 01 extracted). The datasheet's operating
+       conditions say how the quantizer starts.
        Nothing in the replica can fail to start, because its current comes from elements
        whose gates are on setref.
      - make bias (every corner), make crossings
@@ -404,7 +405,7 @@ fix column name their runs.
        differed by under 1 mV.
      - high
      - The bypass is gone, and every whole-quantizer and slice bench starts from a settled
-       state. The start-up time is in the datasheet.
+       state. The datasheet's operating conditions say how the quantizer starts.
      - decision, offset and slice_decision at fast_hot; make start-up
    * - R3.4
      - The offset row was called out of reach after attempts that did not act on the bank

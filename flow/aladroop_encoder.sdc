@@ -11,8 +11,8 @@ if {[info exists ::clock_tree_built]} {
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# therm settles up to 1.6 ns after the rising edge at the clk pin, because the comparators decide
-# in up to 1.43 ns at 12 mV at the slow corners and take about 0.2 ns more at 2 mV
+# therm settles within 1.6 ns of the rising edge at the clk pin at tt and fast_hot, while at the slow
+# corners a decision at 12 mV can come later than that or not by the next edge (decision_time, pending)
 set_input_delay -clock clk -max 1.6 [get_ports {therm[*]}]
 set_input_delay -clock clk -min 0.1 [get_ports {therm[*]}]
 set_input_delay -clock clk -max 0.5 [get_ports rst_n]

@@ -127,3 +127,17 @@ def test_bench_prefix_from_its_command():
     assert datasheet.script_name({"command": "python3 -m aladroop.thresholds --range fine"}) == "thresholds"
     assert datasheet.script_name({"deck": "benches/ramp.sp", "post": "python3 -m aladroop.ramp_post"}) == "ramp_post"
     assert datasheet.script_name({"command": "$PYTHON_EXE layout/rules.py build/gds/x.gds"}) == "rules"
+
+
+def test_toggle_past_its_observed_cycles_reads_in_words():
+    spec = {"name": "range_toggle", "figure": "toggle.cycles", "max": 4}
+    assert datasheet.figure_text(spec, 4.0) == "4"
+    assert datasheet.figure_text(spec, 7.0) == "never right within the six observed cycles"
+    assert datasheet.figure_text({"figure": "ramp.codes"}, 7.0) == "7"
+
+
+def test_toggle_row_names_the_levels_it_holds_at():
+    text = datasheet.about({"figure": "toggle.cycles", "about": "clock cycles until the codes are correct"})
+    assert text.startswith("clock cycles until the codes are correct. The cycle counts hold at")
+    assert "+156 mV switched to fine" in text and "-208 mV switched to coarse" in text
+    assert datasheet.about({"figure": "ramp.codes", "about": "codes"}) == "codes"

@@ -32,8 +32,9 @@ commit e67f533 (tests and notes changed) gave the same values in every row (`.ci
 runs `signoff run` on signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Slice 01 is
 drawn, and every bench that contains it simulates its layout, extracted for capacitance; the
 other 14 slices and the blocks around them are schematics with the kit's junction areas and
-estimated wire loads. Every bench starts vb at its settled level. A cell that gives a bench's
-stop instead of a figure names why the bench gave no value there.
+estimated wire loads. Every bench starts vb at its settled level and drives the pins through
+the sources that the datasheet's operating conditions name. A cell that gives a bench's stop
+instead of a figure names why the bench gave no value there.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | view |
 |---|---|---|---|---|---|---|
@@ -47,7 +48,7 @@ stop instead of a figure names why the bench gave no value there.
 | decision time at 12 mV, slice 01 alone (ns) | 1.0 | 1.061 | undecided at a read | undecided at a read | 1.165, then the memory run is undecided in its cycle 5 | extracted |
 | memory after a full-scale cycle, whole quantizer and slice 01 alone (mV) | 3 (design review) | 2.7 and 8.0 | | | 4.2 and no value | whole quantizer with slice 01 extracted, and slice 01 extracted |
 | reset residue at the next edge, whole quantizer and slice 01 alone (mV) | 1 (design review) | 6.7 and 6.8 | | | 9.3 and no value | whole quantizer with slice 01 extracted, and slice 01 extracted |
-| range toggle (cycles) | 4 | 3 | 3 | 4 | 7 | schematic, slice 01 extracted |
+| range toggle at the toggle bench's four levels (cycles) | 4 | 3 | 3 | 4 | never right within the six observed cycles | schematic, slice 01 extracted |
 | offset sigma, comparator 1 (mV) | 8 | 16.70 (30 of 30) | 13.73 (13 of 30, 17 undecided) | no sample decided (30 undecided) | 14.36 (26 of 30, 4 undecided) | extracted |
 | LU.b, farthest N+ point from a tie (um) | 20 | 9.05 | | | | drawn |
 | wide-metal spacing violations | 0 | 0 | | | | drawn |
@@ -59,15 +60,19 @@ stop instead of a figure names why the bench gave no value there.
 | encoder hold slack, slow and fast corner (ns) | 0 | 0.449 and 0.243 | | | | routed |
 | encoder detailed-route violations | 0 | 0 | | | | routed |
 
-Every row that fails stands in signoff/pending with its cause. Without the bypass the banks
-set the decision (referral of one element 0.07 to 0.09), and the offset is set by the cascode
-and the latch NMOS above them, after seven recorded attempts on the bank Vds ("Offset of
-comparator 1" in doc/). At the slow corners the extracted comparator 1 has not decided by the
-read 2.4 ns after the edge near its threshold, which stops the benches there ("Slow
-regeneration at slow_cold" in doc/notes). The threshold errors come from the kick of the
-footer edge on the gate lines, and the energy of the core node by node, its clock loads and
-the kick per line are in "Energy of a slice" in doc/. The design review in doc/ keeps the
-reviewers' cases, the notes in doc/notes/ each design failure with its cause and fix.
+Every row that fails stands in signoff/pending with its cause. The range toggle holds rail -
+set at ±156 mV when switching to the fine range and at ±208 mV when switching to the coarse
+range. At other mid-code levels the codes can stay wrong after a range change because of the
+threshold error, as they do at tt with rail - set at +180 mV switched to the coarse range.
+Without the bypass the banks set the decision (referral of one element 0.07 to 0.09), and the
+offset is set by the cascode and the latch NMOS above them, after seven recorded attempts on
+the bank Vds ("Offset of comparator 1" in doc/). At the slow corners the extracted comparator
+1 has not decided by the read 2.4 ns after the edge near its threshold, which stops the
+benches there ("Slow regeneration at slow_cold" in doc/notes). The threshold errors come from
+the kick of the footer edge on the gate lines, and the energy of the core node by node, its
+clock loads and the kick per line are in "Energy of a slice" in doc/. The design review in
+doc/ keeps the reviewers' cases, the notes in doc/notes/ each design failure with its cause
+and fix.
 
 ## Ports
 

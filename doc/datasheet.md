@@ -30,17 +30,22 @@ refn, so the quantizer has no resistor ladder. A range pin selects a fine range 
 | sample rate | 400 MS/s (clk period 2.5 ns, high for half of it) |
 | set-point vset | 0.95 V |
 | reference pairs | vset ± 168 mV (fine) and vset ± 224 mV (coarse), each pair decoupled inside by 2 pF |
-| start-up | codes within their limits 266 ns (tt) and 569 ns (fast_hot) after the supply rises |
+| pin sources in the figures | vrail and vset each through 10 ohm with 0.2 pF at the pin, each reference through 50 ohm, clk through 50 ohm with 50 ps edges, 5 fF on each therm output |
 
-The start-up time runs from the supply rising from 0 to vdd in 10 ns, with the clock running,
-to the first cycle from which every code is that of its input level, which steps one code a
-cycle through mid-code levels 12 mV from the nearest threshold (`make start-up` on commit
-ccad55c, the kept core before its output latch was widened, schematic; "Start-up" in
-doc/curves). The cascode gate line vb is held by 10 pF of cap_cmim and charged by the replica
-bias alone, and it is still settling by about 0.5 mV a cycle when the codes are first right.
-Its clocked level lies about 60 mV above its operating point, which every bench starts from
-(README, "Operation"). The replica draws its current from elements whose gates are on setref,
-so it cannot fail to start.
+The thresholds move with the source impedance of vrail and vset and with any difference between
+the two, so both must be driven from equal, low impedances. The footer edge kicks the rail and
+set lines, which have no decoupling of their own, and the two kicks cancel only where both lines
+see the same source.
+
+After the supply rises, vb settles over hundreds of cycles. The cascode gate line vb is held by
+10 pF of cap_cmim and charged by the replica bias alone, and its clocked level lies about 60 mV
+above its operating point, which every bench starts from (README, "Operation"). The replica
+draws its current from elements whose gates are on setref, so it cannot fail to start. No
+start-up time is given for the current core. A staircase of mid-code levels 12 mV from the
+nearest threshold, one code a cycle, is not right at every level at fast_hot at any time after
+the supply rises, because of the threshold error (threshold_error_fine row). The start-up
+figures in doc/curves/start_up.md are of commit ccad55c, the kept core before its output latch
+was widened, on the schematic, as that file says.
 
 ## Transfer function
 
@@ -62,9 +67,9 @@ is sampled by the decision itself, so vrail must be settled at the rising edge.
 | event | time |
 |---|---|
 | decision starts | rising edge of clk |
-| therm[k] valid | clk rising edge plus the decision time, which the specification limits to 1.0 ns (decision_time row below) |
+| therm[k] valid | clk rising edge plus the decision time, which the specification limits to 1.0 ns and which misses that limit at every corner (decision_time row below) |
 | therm[k] held | until the next decision replaces it, a full clock period |
-| range change | codes correct within the cycles of the range_toggle row |
+| range change | codes correct within the cycles of the range_toggle row, at that row's levels |
 
 The shortest decision (large overdrive at fast_hot) sets the hold margin of the stage that reads
 therm. The thermometer-to-binary encoder (aladroop_encoder) registers therm on the rising clk
@@ -94,7 +99,7 @@ Figures of the clean-clone CI run of 68786ec on 2026-12-26, read from its sign-o
 | threshold_error_coarse: worst systematic threshold error of the 15 comparators against (14-2n)/14 of 224 mV, no mismatch, transistors | at most 6 | mV | comparator 0 from above: lower end 0.214 V reads 1, so its threshold lies outside the bracket | thresholds_5: therm1 undecided in cycle 29 at -186.38 mV, 0.6497 V is neither below 0.216 V nor above 0.864 V | thresholds_0: therm13 undecided in cycle 8 at +182.00 mV, 0.8436 V is neither below 0.216 V nor above 0.864 V | comparator 0 from above: lower end 0.214 V reads 1, so its threshold lies outside the bracket | schematic, slice 01 extracted | thresholds_coarse (aladroop) | open, pending |
 | offset_sigma: threshold offset sigma of comparator 1, extracted slice, fixed-seed Monte Carlo at every corner, worst corner, untrimmed | at most 8 | mV | 16.7 | 13.73 over 13 of 30 samples (sample 1: 0.6848 V is neither below 0.216 V nor above 0.864 V) | 0.2711 V is neither below 0.216 V nor above 0.864 V | 14.36 over 26 of 30 samples (sample 3: 0.6339 V is neither below 0.264 V nor above 1.056 V) | extracted | offset (aladroop) | open, pending |
 | decision_time: clock edge to latched output at 12 mV overdrive, worse polarity, extracted slice | at most 1 | ns | 1.042 | decision at slow_cold: bisect_7: therm13 undecided in cycle 2 at +141.19 mV, 0.6438 V is neither below 0.216 ... | decision at slow_hot: bisect_6: therm13 undecided in cycle 1 at +142.12 mV, 0.7697 V is neither below 0.216 V ... | 1.188 | extracted | decision (aladroop) | open, pending |
-| range_toggle: clock cycles until the codes are correct after the range pin toggles, input held mid-code, both directions, transistors | at most 4 | cycles | 3 | 3 | 4 | 7 | schematic, slice 01 extracted | toggle (aladroop) | open, pending |
+| range_toggle: clock cycles until the codes are correct after the range pin toggles, input held mid-code, both directions, transistors. The cycle counts hold at the toggle bench's four levels of rail - set (+156 mV switched to fine, +208 mV switched to coarse, -156 mV switched to fine, -208 mV switched to coarse). At other mid-code levels the codes can stay wrong after a range change because of the threshold error, as they do at tt with rail - set at +180 mV switched to the coarse range. | at most 4 | cycles | 3 | 3 | 4 | never right within the six observed cycles | schematic, slice 01 extracted | toggle (aladroop) | open, pending |
 | power: average supply power of the whole quantizer at 400 MS/s, transistors | at most 3.6 | mW | 3.519 |  |  |  | schematic, slice 01 extracted | ramp (aladroop) | met |
 | model_fine: worst difference between a model threshold and the same threshold on transistors, same corner, fine range | at most 2 | mV | thresholds_6: therm13 undecided in cycle 54 at +134.00 mV, 0.7244 V is neither below 0.24 V nor above 0.96 V | thresholds_6: vb is 616.49 mV after the lead, against 614.34 mV in the run that checked its start, so the run ... | thresholds_0: therm13 undecided in cycle 8 at +134.00 mV, 0.3508 V is neither below 0.216 V nor above 0.864 V | comparator 0 from above: lower end 0.158 V reads 1, so its threshold lies outside the bracket | model | thresholds_fine (aladroop) | open, pending |
 | model_coarse: worst difference between a model threshold and the same threshold on transistors, same corner, coarse range | at most 2 | mV | comparator 0 from above: lower end 0.214 V reads 1, so its threshold lies outside the bracket | thresholds_5: therm1 undecided in cycle 29 at -186.38 mV, 0.6497 V is neither below 0.216 V nor above 0.864 V | thresholds_0: therm13 undecided in cycle 8 at +182.00 mV, 0.8436 V is neither below 0.216 V nor above 0.864 V | comparator 0 from above: lower end 0.214 V reads 1, so its threshold lies outside the bracket | model | thresholds_coarse (aladroop) | open, pending |
