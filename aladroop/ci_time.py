@@ -29,6 +29,12 @@ def bench_minutes(spec, bench):
     return cells
 
 
+def row_name(spec, bench):
+    """A bench's name, with the planted fault whose sign-off run it belongs to."""
+    fault = spec.parent.parent
+    return f"{bench} under fault {fault.name}" if fault.parent.name == "faults" else bench
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", nargs="+", help="spec folders of sign-off runs, e.g. build/signoff/aladroop/spec")
@@ -63,7 +69,7 @@ def main():
             text.append(f"{value:.1f} ({samples} samples)" if samples else f"{value:.1f}")
         bench_sum = sum(value for value, _ in cells.values())
         total += bench_sum
-        print(f"| {bench} | " + " | ".join(text) + f" | {bench_sum:.1f} |")
+        print(f"| {row_name(spec, bench)} | " + " | ".join(text) + f" | {bench_sum:.1f} |")
     print(f"| total | " + " | ".join([""] * len(CORNERS)) + f" | {total:.1f} |")
     print()
     verdict = "within" if total <= BUDGET else "over"

@@ -372,6 +372,18 @@ def test_run_minutes_are_summed_against_the_budget(tmp_path, capsys, monkeypatch
     assert lines[-1] == "The run took 38.5 CPU minutes, within the budget of 200 CPU minutes."
 
 
+def test_fault_runs_count_under_their_own_name(tmp_path, capsys, monkeypatch):
+    spec = tmp_path / "aladroop" / "spec"
+    fault = tmp_path / "aladroop" / "faults" / "refsel_range_swapped" / "run" / "spec"
+    stamp(spec / "ramp" / "tt", 2.5)
+    stamp(fault / "ramp" / "tt", 3)
+    monkeypatch.setattr(sys, "argv", ["ci_time", str(spec), str(fault), "--label", "nightly"])
+    ci_time.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert "| ramp under fault refsel_range_swapped | 3.0 | not run | not run | not run | 3.0 |" in lines
+    assert "| total |  |  |  |  | 5.5 |" in lines
+
+
 def test_run_over_budget_says_so(tmp_path, capsys, monkeypatch):
     spec = tmp_path / "spec"
     for corner, length in zip(ci_time.CORNERS, [60, 70, 50, 21]):
