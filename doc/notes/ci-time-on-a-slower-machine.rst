@@ -5,7 +5,8 @@ The clean-clone CI run of commit 994fda8 took 236 CPU minutes of user and system
 whole of ``.ci/run``, against a budget of 200, where the run of 68786ec had taken 119. Both runs
 gave the same figure in every row, so each simulated the same work, and each bench took 1.8 to
 2.2 times its CPU time in the run of 68786ec. The machine is the cause, and no bench grew. On
-two such cores the run would take about two hours, over the 120 minutes that CI may take.
+two such cores the run would take about two hours, over the 120 minutes that CI may take. The
+run of 06be62b, with the planted faults' runs counted, took 249 CPU minutes.
 
 The table was also incomplete, because it counted the spec runs alone. aladroop/ci_time.py now
 takes the spec folders of the planted faults' runs as well and names each such row after its

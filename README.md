@@ -28,14 +28,14 @@ the specification with its figure and view at each corner, and the main curves.
 ## Results
 
 The table comes from the clean-clone CI run of commit 68786ec on 2026-12-26, and the runs of
-commits e67f533 (tests and notes changed) and 994fda8 (documents changed) gave the same values
-in every row (`.ci/run`, which runs `signoff run` on signoff/aladroop_slice_01.toml and
-signoff/aladroop.toml). Slice 01 is drawn, and every bench that contains it simulates its
-layout, extracted for capacitance; the other 14 slices and the blocks around them are
-schematics with the kit's junction areas and estimated wire loads. Every bench starts vb at
-its settled level and drives the pins through the sources that the datasheet's operating
-conditions name. A cell that gives a bench's stop instead of a figure names why the bench gave
-no value there.
+commits e67f533 (tests and notes changed), 994fda8 (documents changed) and 06be62b (CI time
+table) gave the same values in every row (`.ci/run`, which runs `signoff run` on
+signoff/aladroop_slice_01.toml and signoff/aladroop.toml). Slice 01 is drawn, and every bench
+that contains it simulates its layout, extracted for capacitance; the other 14 slices and the
+blocks around them are schematics with the kit's junction areas and estimated wire loads.
+Every bench starts vb at its settled level and drives the pins through the sources that the
+datasheet's operating conditions name. A cell that gives a bench's stop instead of a figure
+names why the bench gave no value there.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot | view |
 |---|---|---|---|---|---|---|
